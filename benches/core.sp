@@ -1,0 +1,51 @@
+Gorvane core bench: whole channel, code 63, headroom swept 0 to 1.6 V
+.include $ROOT/benches/channel_fixture.sp
+Vddl vddl 0 {vddl}
+
+* CONTROLS
+* full scale on the cathodic path: top_r and bot_w closed
+Vbias bias_en_src 0 {vddl}
+Vmirror mirror_en_src 0 {vddl}
+Vbridge bridge_en_src 0 {vddl}
+Vtop_w top_w_src 0 0
+Vtop_r top_r_src 0 {vddl}
+Vbot_w bot_w_src 0 {vddl}
+Vbot_r bot_r_src 0 0
+Vshort_w short_w_src 0 0
+Vshort_r short_r_src 0 0
+Vcode0 code0_src 0 {vddl}
+Vcode1 code1_src 0 {vddl}
+Vcode2 code2_src 0 {vddl}
+Vcode3 code3_src 0 {vddl}
+Vcode4 code4_src 0 {vddl}
+Vcode5 code5_src 0 {vddl}
+
+* ELECTRODE VOLTAGE
+* headroom is vdda less this source
+Vload elec_r elec_w dc {vdd - 1.0} ac 1
+.csparam supply_a = {vdd}
+
+.control
+* OUTPUT CHARACTERISTIC
+let lowest = supply_a - 1.6
+dc vload $&lowest $&supply_a 0.005
+let headroom = v(vdda) - v(elec_r) + v(elec_w)
+let iload = i(vload)
+write core.raw headroom iload
+
+* SMALL-SIGNAL OUTPUT ADMITTANCE, 0.6 TO 1.5 V
+set appendwrite
+set wr_singlescale
+shell rm -f core_ac.txt
+let step = 0
+while step < 10
+  let setting = supply_a - 0.6 - 0.1 * step
+  alter vload dc = $&setting
+  ac lin 1 1 1
+  let point = real(v(vdda) - v(elec_r) + v(elec_w))
+  let admittance = abs(i(vload))
+  wrdata core_ac.txt point admittance
+  let step = step + 1
+end
+.endc
+.end

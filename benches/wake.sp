@@ -1,0 +1,48 @@
+Gorvane wake bench: DAC and mirror woken on the bypass path with the bias up
+* The blocks are wired here as in stim_channel, with an ammeter between the sink and the bridge.
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* BENCH REFERENCE
+Bref vdda iref I = 1u * tanh(max(v(vdda) - v(iref), 0) / 0.2)
+
+* CONTROLS
+* bias up from 1 us with the bits off, wake at 40 us on the WAKE_C bypass (top_w and bot_w)
+.param on = {vddl}
+Vbias bias_src 0 PWL(0 0 1u 0 1.01u {on})
+Vwake wake_src 0 PWL(0 0 40u 0 40.01u {on})
+Vbridge bridge_src 0 {vddl}
+Vopen open_src 0 0
+Xbuf_bias bias_en bias_src vddl 0 sg13g2_buf_2
+Xbuf_wake wake wake_src vddl 0 sg13g2_buf_2
+Xbuf_bridge bridge_en bridge_src vddl 0 sg13g2_buf_2
+Xbuf_open open open_src vddl 0 sg13g2_buf_2
+
+* CHANNEL BLOCKS
+Xmonitor ok okb vddl vdda 0 vddl_monitor
+Xbias iref ib_dac ib_mirror ib_amp bias_en ok okb vdda vddl 0 bias_splitter
+Xdac a wake wake wake wake wake wake ib_dac bias_en ok okb vdda vddl 0 current_dac
+Xmirror a b sink gate gate m4g ib_mirror wake ok okb vdda vddl 0 output_mirror
+Xamp a b m4g ib_amp wake ok okb vdda vddl 0 boost_amp
+Vsink sink bridge_sink 0
+Xbridge elec_w elec_r bridge_sink wake open wake open open open bridge_en ok okb vdda vddl 0 h_bridge
+
+* ESTIMATED WIRE LOADS
+Cwire_a a 0 80f
+Cwire_b b 0 30f
+Cwire_gate gate 0 20f
+Cwire_m4g m4g 0 20f
+Cwire_sink sink 0 40f
+
+* ELECTRODE LOAD
+Rload elec_w double_layer 5k
+Cload double_layer elec_r 100n
+
+.control
+save i(vsink) v(wake)
+tran 10n 60u 0 20n
+write wake.raw i(vsink) v(wake)
+.endc
+.end

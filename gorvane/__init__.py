@@ -1,0 +1,1 @@
+"""Measurement code and long-train model for the Gorvane stimulator channel."""
