@@ -30,22 +30,19 @@ Vload elec_r elec_w dc {vdd - 1.0} ac 1
 let lowest = supply_a - 1.6
 dc vload $&lowest $&supply_a 0.005
 let headroom = v(vdda) - v(elec_r) + v(elec_w)
-let iload = i(vload)
-write core.raw headroom iload
+write core.raw headroom i(vload)
 
 * SMALL-SIGNAL OUTPUT ADMITTANCE, 0.6 TO 1.5 V
 set appendwrite
 set wr_singlescale
 shell rm -f core_ac.txt
-let step = 0
-while step < 10
-  let setting = supply_a - 0.6 - 0.1 * step
+foreach head 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
+  let setting = supply_a - $head
   alter vload dc = $&setting
   ac lin 1 1 1
-  let point = real(v(vdda) - v(elec_r) + v(elec_w))
+  let point = $head
   let admittance = abs(i(vload))
   wrdata core_ac.txt point admittance
-  let step = step + 1
 end
 .endc
 .end

@@ -44,8 +44,8 @@ Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
 
 .control
-save i(vload) v(bot_w) v(bot_r) v(short_w)
+save i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r)
 tran 20n 160u 0 50n
-write pulse.raw i(vload) v(bot_w) v(bot_r) v(short_w)
+write pulse.raw i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r)
 .endc
 .end

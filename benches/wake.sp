@@ -6,7 +6,10 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * BENCH REFERENCE
-Bref vdda iref I = 1u * tanh(max(v(vdda) - v(iref), 0) / 0.2)
+* 1 uA that fades smoothly to zero as the pin reaches vdda, so an open splitter input carries
+* nothing; 5 pF of output capacitance keeps the pin's edges within the solver's reach
+Bref vdda iref I = 1u * tanh((v(vdda) - v(iref)) / 0.2)
+Cref iref 0 5p
 
 * CONTROLS
 * bias up from 1 us with the bits off, wake at 40 us on the WAKE_C bypass (top_w and bot_w)

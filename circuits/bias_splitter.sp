@@ -6,8 +6,8 @@ xshift en ok okb enable disable vdda vddl vss level_shifter
 * INPUT
 * series switch: open, it lets the pin rise to vdda so the reference stops
 xinput iref enable gate vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 20 um2 gate: every copy sets a block bias, the DAC full scale among them
-xdiode tail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 80 um2 gate: each copy sets a block bias, and the DAC copy sets full scale
+xdiode tail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * short and wide: low gate drive, so the sinks keep about 0.35 V under them
 xcascode gate cascode tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -21,14 +21,14 @@ xpsource cascode pgate vdda vdda sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p 
 xlevel cascode cascode vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUTS
-xdacsink dactail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdacsink dactail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdaccascode ib_dac cascode dactail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmirrorsink1 mirrortail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmirrorsink2 mirrortail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmirrorsink1 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmirrorsink2 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmirrorcascode1 ib_mirror cascode mirrortail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmirrorcascode2 ib_mirror cascode mirrortail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xampsink1 amptail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xampsink2 amptail gate vss vss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xampsink1 amptail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xampsink2 amptail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xampcascode1 ib_amp cascode amptail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xampcascode2 ib_amp cascode amptail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

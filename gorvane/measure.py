@@ -35,11 +35,11 @@ def endpoint_linearity(currents):
 
 
 def inl_lsb(currents):
-    return float(np.max(np.abs(endpoint_linearity(currents)[0])))
+    return abs(worst(endpoint_linearity(currents)[0]))
 
 
 def dnl_lsb(currents):
-    return float(np.max(np.abs(endpoint_linearity(currents)[1])))
+    return abs(worst(endpoint_linearity(currents)[1]))
 
 
 def worst(figures):

@@ -144,3 +144,13 @@ def test_truncated_raw_file_fails(step_raw, tmp_path):
 def test_missing_trace_fails(step_raw):
     with pytest.raises(raw.RawError):
         raw.load(step_raw, ["v(nowhere)"])
+
+
+# CONTROL EDGES
+def test_edges_of_a_square_wave():
+    from gorvane.post import edges
+
+    time = np.linspace(0, 10e-6, 10001)
+    control = np.where((time > 2e-6) & (time < 5e-6), 1.2, 0.0)
+    assert edges(time, control) == pytest.approx([2e-6], abs=2e-9)
+    assert edges(time, control, rising=False) == pytest.approx([5e-6], abs=2e-9)

@@ -11,10 +11,10 @@ bref vdda iref i = 1u*tanh((v(vdda)-v(iref))/0.2)
 cref iref 0 0.2p
 
 * LOGIC INPUTS THROUGH 1 KOHM, 10 NS EDGES
-* bias up at 5 us with code 63 waiting, then each bit alone, then the bits toggle with the bias held
+* bias up at 5 us with code 63 waiting, then each bit alone, then all bits toggle with the bias held
 vbias bias_src 0 pwl(0 0 5u 0 5.01u {vddl} 73u {vddl} 73.01u 0)
 rbias bias_src bias_en 1k
-vcode0 code0_src 0 pwl(0 0 4u 0 4.01u {vddl} 49u {vddl} 49.01u {vddl} 51u {vddl} 51.01u 0 63u 0 63.01u {vddl} 69u {vddl} 69.01u 0)
+vcode0 code0_src 0 pwl(0 0 4u 0 4.01u {vddl} 51u {vddl} 51.01u 0 63u 0 63.01u {vddl} 69u {vddl} 69.01u 0)
 vcode1 code1_src 0 pwl(0 0 4u 0 4.01u {vddl} 49u {vddl} 49.01u 0 51u 0 51.01u {vddl} 53u {vddl} 53.01u 0 63u 0 63.01u {vddl} 69u {vddl} 69.01u 0)
 vcode2 code2_src 0 pwl(0 0 4u 0 4.01u {vddl} 49u {vddl} 49.01u 0 53u 0 53.01u {vddl} 55u {vddl} 55.01u 0 63u 0 63.01u {vddl} 69u {vddl} 69.01u 0)
 vcode3 code3_src 0 pwl(0 0 4u 0 4.01u {vddl} 49u {vddl} 49.01u 0 55u 0 55.01u {vddl} 57u {vddl} 57.01u 0 63u 0 63.01u {vddl} 69u {vddl} 69.01u 0)
@@ -38,7 +38,7 @@ xampload ib_amp ib_amp vdda vdda sg13_hv_pmos w=2u l=5u ng=1 as=0.68p ad=0.68p p
 xdac out code0 code1 code2 code3 code4 code5 ib bias_en ok okb vdda_dac vddl 0 current_dac
 
 * NODE A
-* the mirror holds node A near 150 mV through about 1 kOhm; stepped to 0.1 and 0.3 V at full scale
+* the mirror holds node A near 150 mV through about 1 kOhm, and the bench steps it to 0.1 and 0.3 V at full scale
 vnode node 0 pwl(0 0.15 45u 0.15 45.1u 0.1 47u 0.1 47.1u 0.3 49u 0.3 49.1u 0.15)
 rnode out node 1k
 cnode out 0 0.45p
@@ -48,7 +48,6 @@ set num_threads=1
 save v(out) i(vnode) i(vdac_meter) i(vib_meter) v(xdac.gate) v(ib) v(iref) v(vdda)
 tran 5n 80u 0 20n
 
-* currents out of node A, positive into the DAC load
 let iout = i(vnode)
 let idac = i(vdac_meter)
 let vgate = v(xdac.gate)
@@ -114,7 +113,7 @@ while index < 7
   let groups[index] = m_group
   let index = index + 1
 end
-let zero_code_ua = 1e6*groups[6]
+let code_zero_na = 1e9*groups[6]
 let bit0_ua = 1e6*(groups[0] - groups[6])
 let bit1_ua = 1e6*(groups[1] - groups[6])
 let bit2_ua = 1e6*(groups[2] - groups[6])
@@ -174,7 +173,7 @@ echo "bit2_ua = $&bit2_ua"
 echo "bit3_ua = $&bit3_ua"
 echo "bit4_ua = $&bit4_ua"
 echo "bit5_ua = $&bit5_ua"
-echo "zero_code_ua = $&zero_code_ua"
+echo "code_zero_na = $&code_zero_na"
 echo "full_scale_ua = $&full_scale_ua"
 echo "ib_ua = $&ib_ua"
 echo "out_01_ua = $&out_01_ua"

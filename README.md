@@ -1,0 +1,87 @@
+# Gorvane
+
+Gorvane is one channel of a biphasic constant-current neural stimulator, built as analog IP on
+IHP SG13G2. It sinks up to 252 uA in 64 steps of 4 uA through a low-headroom, high-output-resistance
+sink, steers that current through the electrode in either direction with an H-bridge, and shorts
+the electrodes after each pulse. A 1.2 V SystemVerilog sequencer times the phases.
+
+```
+ iref 1 uA                                   vdda
+    |                                          |   top_w   top_r   (PMOS)
+ bias_splitter --ib_dac--> current_dac      elec_w o-----+-----o elec_r
+    | ib_mirror  ib_amp       | node A         |   5 kOhm + 100 nF  |
+    v            v            v                bot_w             bot_r
+ output_mirror <------------- A                 \_______ sink _______/
+   M1, M2 = 8 x M1 in triode                              |
+   M3 input cascode, M4 output cascode <-- boost_amp (A, B -> M4 gate)
+                                      short_w, short_r to vss
+ vddl_monitor: forces every level shifter off while vddl is missing
+ stim_sequencer (vddl): bias_en mirror_en bridge_en dac_code[5:0] top_* bot_* short_* busy
+```
+
+The 6-bit PMOS DAC delivers one eighth of full scale (0.5 uA a unit) into node A, the drain of M1
+and the source of the input cascode M3. M1 and M2 run in triode, so the sink needs little
+headroom. The boost amplifier holds node B (the drain of M2) at node A by driving the gate of M4,
+so M2 copies eight times the current of M1 and the output resistance is raised by the amplifier's
+gain. This follows Section II.A of "Programmable High-Output-Impedance, Large-Voltage Compliance,
+Microstimulator for Low-Voltage Biomedical Applications" (Farahmand, Maghami and Sodagar, IEEE EMBS
+2012).
+
+## Results
+
+Each figure is from `signoff sim signoff/gorvane.toml BENCH --corner CORNER --samples 0` on the
+schematic (every block as transistors, estimated wire loads). No layout exists yet, so no figure is
+from an extracted netlist, and the model is not built yet.
+
+RESULTS_TABLE
+
+The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 85 C) and
+fast_hot (ff, 3.6 V, 85 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. Rows that are not met, and
+parts that are not built yet, are listed in `signoff/pending`.
+
+## Running
+
+Set-up on a machine with the tools below:
+
+```
+python3 -m pip install -r requirements.txt
+```
+
+The main job, a full-scale pulse (code 63, 50/10/50 us, then shorting) at the typical corner,
+with a plot of the electrode current and voltage in `doc/pulse_tt.png`:
+
+```
+make pulse
+```
+
+The tests (measurement tests, then the whole sign-off):
+
+```
+make test
+```
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, which judges every row of
+`signoff/gorvane.limits.toml` over the corners. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+It also needs ngspice 45 with d_cosim and Icarus Verilog 13 (the pulse bench runs the sequencer
+RTL inside ngspice), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy,
+spicelib and pytest. ngspice raw files are read with spicelib's `RawRead`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits | one subcircuit a block, and the two levels above (stim_core, stim_channel) |
+| rtl | stim_sequencer.sv |
+| benches | sign-off decks; benches/blocks holds each block's own testbench |
+| gorvane | measurement code run after the benches (Python) |
+| signoff | configuration, locked limits, open items |
+| tests | pytest tests; tests/cases holds inputs written by the project |
+| doc | design review record and design notes |
+
+## Run times
+
+RUN_TIMES

@@ -1,0 +1,84 @@
+# Design notes
+
+Failures met while designing, each with its cause and fix.
+
+## Boost loop polarity
+
+The plan fed node B to the amplifier's non-inverting input, with the M4 gate rising when B rose
+above A. M4 follows its gate onto B like a source follower, so that sense is positive feedback.
+Node A now goes to the non-inverting input and node B to the inverting one (stim_core, and the
+benches that wire the blocks themselves).
+
+## Boost amplifier offset
+
+A 40/1.5 um input pair (60 um2) gave 1.03 mV of offset at one sigma over 30 samples, above the
+1 mV that the INL budget assumes. The pair is now 60/1.6 um (96 um2), which gave 0.87 mV
+(boost_amp block bench, tt, 30 samples).
+
+## vddl monitor too slow
+
+The first monitor used a plain 10 nA pull-up chain gated by vddl. ok fell 0.3 to 0.4 us after vddl
+was lost, about 100 pC at full scale, and the chain's channel charge refilled from vdda for about
+100 us after each loss, drawing 30 to 90 nA. The chain is now gated from a small storage node that
+dumps its charge onto the detector when vddl falls, so ok falls within 25 ns, and a weak PMOS
+latches the detector high while vddl is missing.
+
+## Clock edges counted twice in co-simulation
+
+With the XSPICE adc_bridge given separate low and high thresholds, each clock edge passed through
+x, and Icarus took 0 to x and x to 1 as two rising edges, so the 32 BIAS cycles lasted 16 us. The
+bridge now has a single threshold at half of vddl.
+
+## Transfer sweep by operating points
+
+The first transfer bench stepped the code through 64 operating points. Each point needed gmin
+stepping (about 5 s each), and the point at code 32 failed outright. The bench now counts through
+the codes in one transient, 0.6 us a code. Each code settles within 0.001 LSB after 0.7 us and
+within 0.0006 LSB after 1 us (transfer bench with 2 us a code, tt, schematic), and every bit
+shifter is checked at its rails in each sampling window.
+
+## Bench reference
+
+A reference current written with max() had a kinked derivative at zero headroom, and the solver
+stalled on the iref node (timestep too small at 120 us in the transfer bench). A smooth tanh
+version with 0.5 pF on the pin still stalled there at the wake event (wake bench, slow_hot). The
+pin is high-impedance while the splitter's input is open. The reference is now the smooth tanh
+with 5 pF of output capacitance.
+
+## Level shifter and bridge benches
+
+The level shifter bench stopped with "timestep too small" when vddl rose again at slow_cold and
+fast_hot, so it now uses a 5 ns maximum step. The bridge bench failed at the slow corners while
+both electrodes floated with 100 nF between them. It now starts with the electrodes shorted and
+takes its standby figures from operating points afterwards.
+
+## DAC gate line kicked by the bits
+
+The idle bit groups were first dumped straight to vss, so a group's drains stepped by 0.18 V when
+it was steered to node A. The cascode's gate-drain capacitance coupled that step into the cascode
+line and, through the reference, into the gate line (1.1 mV, about 0.45% of the unit current). The
+idle groups now dump into a 4.8 kOhm rppd load that holds their drains near the 150 mV of node A,
+and the cascodes are 1 um wide. The gate line now moves 0.13 mV on a 0 to 63 toggle (current_dac
+block bench, tt).
+
+## DAC reference headroom
+
+A stacked-diode reference left the ib pin at 0.44 V at slow_cold, too little for the splitter's
+cascoded sink. The reference is now a wide-swing pair with a 400 kOhm rhigh level shift between the
+gate line and the ib pin, which keeps ib at 1.1 V or more.
+
+## Full-scale spread from the splitter
+
+With 20 um2 splitter sinks, the DAC's reference copy gave a full-scale sigma of 1.4% over 30
+samples. The sinks are now 80 um2 (4/20 um), which gave 0.80% (current_dac block bench, tt).
+
+## Floating nodes in standby
+
+In STANDBY the sink's nodes A and B and the drain of M4 had no path to any rail, only the leakage
+of off devices, and the same holds for the electrodes and for internal nodes of the boost
+amplifier. At slow_cold the operating point of the whole channel did not converge, and the
+transient operating point ended in NaN. The mirror now ties its three nodes low while it is
+disabled. Ramping the supplies from zero instead made the operating point trivial but stalled
+the transient during the ramp at tt and fast_hot. Every simulation now runs with rshunt=1e12
+(1 TOhm from each node to ground), with which the standby operating point at slow_cold converges
+in 5 s without gmin stepping. The shunts add at most a few pA a node to the supply currents.
