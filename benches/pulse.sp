@@ -39,9 +39,12 @@ Aout [dbias dmirror dbridge dtop_w dtop_r dbot_w dbot_r dshort_w dshort_r
 +     short_w_src short_r_src code5_src code4_src code3_src code2_src code1_src code0_src] to_analog
 
 * ELECTRODE LOAD
+* discharged at the start: the operating point leaves floating electrodes at whatever their
+* leakage sets, and 2 us of shorting against a 500 us time constant would not clear it
 Vload elec_w load_w 0
 Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
+.ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
 .control
 save i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r)

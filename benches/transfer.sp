@@ -18,7 +18,7 @@ Vshort_r short_r_src 0 0
 * a binary count, 0.6 us a code after 20 us of bias settling; bit n toggles every 2^n codes
 .param settle = 20u
 .param dwell = 0.6u
-.param edge = 10n
+.param edge = 40n
 Vcode0 code0_src 0 PULSE(0 {vddl} {settle + dwell} {edge} {edge} {dwell - edge} {2 * dwell})
 Vcode1 code1_src 0 PULSE(0 {vddl} {settle + 2 * dwell} {edge} {edge} {2 * dwell - edge} {4 * dwell})
 Vcode2 code2_src 0 PULSE(0 {vddl} {settle + 4 * dwell} {edge} {edge} {4 * dwell - edge} {8 * dwell})

@@ -70,6 +70,26 @@ It also needs ngspice 45 with d_cosim and Icarus Verilog 13 (the pulse bench run
 RTL inside ngspice), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy,
 spicelib and pytest. ngspice raw files are read with spicelib's `RawRead`.
 
+## Blocks
+
+| Cell | Contents | Standby |
+|---|---|---|
+| bias_splitter | cascoded NMOS input diode for the 1 uA reference, cascoded sinks of 1, 2 and 2 uA | input opened, gate lines at their off rails |
+| dac_unit | 0.5 uA PMOS source (1/10 um) with its cascode | |
+| current_dac | 63 units in binary groups plus 7 edge dummies, each group steered to node A or to a dump load | gate line at vdda |
+| output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink at 1.7 uA | gate node, M4 gate, nodes A and B and the output low |
+| boost_amp | folded cascode with a 60/1.6 um PMOS pair, 1.5 pF MIM to ground at its output | tail and folding currents cut, output low |
+| level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing |
+| vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | |
+| h_bridge | 60/0.4 um PMOS top switches, 20/0.45 um bottom and 16/0.45 um shorting NMOS switches, drivers and shifters | every switch off |
+| stim_core | output_mirror, boost_amp and h_bridge; fb and gate are joined here | |
+| stim_channel | vddl_monitor, bias_splitter, current_dac and stim_core | |
+
+Every enable and switch control enters a block at vddl levels and is level-shifted inside it.
+The sequencer's state table (STANDBY, IDLE with the electrodes shorted, 32 BIAS cycles, a 5-cycle
+bypass wake before each phase, GAP, DEAD and SHORT) is in `rtl/stim_sequencer.sv`. Cathodic current
+is drawn out of elec_w.
+
 ## Layout of the repository
 
 | Folder | Contents |

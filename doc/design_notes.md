@@ -82,3 +82,16 @@ disabled. Ramping the supplies from zero instead made the operating point trivia
 the transient during the ramp at tt and fast_hot. Every simulation now runs with rshunt=1e12
 (1 TOhm from each node to ground), with which the standby operating point at slow_cold converges
 in 5 s without gmin stepping. The shunts add at most a few pA a node to the supply currents.
+
+## Load charged at the start of the pulse bench
+
+With the shunts in place, the standby operating point left the floating electrodes at different
+voltages, so the 100 nF double layer started the pulse bench charged to 0.78 V. The 2 us of
+shorting in IDLE cannot clear it (500 us time constant), and the cathodic phase at tt came out
+2.2% short of the anodic one. The pulse and supply benches now start the load discharged.
+
+## Code edges in the transfer bench
+
+Sample 5 of the mismatch run at tt stopped with "timestep too small" exactly at a code edge
+(23.6 us, code 5 to 6) with 10 ns edges on the bit drivers. The same sample ran through with 3 ns
+and with 40 ns edges. The bit drivers now have 40 ns edges, still well inside the 0.6 us a code.
