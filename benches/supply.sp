@@ -24,12 +24,9 @@ Vshort_w short_w_src 0 0
 Vshort_r short_r_src 0 0
 
 * ELECTRODE LOAD
-* discharged at the start: the operating point leaves floating electrodes at whatever their
-* leakage sets, and 2 us of shorting against a 500 us time constant would not clear it
 Vload elec_w load_w 0
 Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
-.ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
 .control
 tran 20n 140u 0 50n

@@ -1,4 +1,4 @@
-Gorvane transfer bench: whole channel, codes 0 to 63 at 1.0 V headroom, 0.6 us a code in a transient
+Gorvane transfer bench: whole channel, codes 0 to 63 at 1.0 V headroom, by operating points
 .include $ROOT/benches/channel_fixture.sp
 Vddl vddl 0 {vddl}
 
@@ -15,26 +15,34 @@ Vshort_w short_w_src 0 0
 Vshort_r short_r_src 0 0
 
 * CODE
-* a binary count, 0.6 us a code after 20 us of bias settling; bit n toggles every 2^n codes
-.param settle = 20u
-.param dwell = 0.6u
-.param edge = 40n
-Vcode0 code0_src 0 PULSE(0 {vddl} {settle + dwell} {edge} {edge} {dwell - edge} {2 * dwell})
-Vcode1 code1_src 0 PULSE(0 {vddl} {settle + 2 * dwell} {edge} {edge} {2 * dwell - edge} {4 * dwell})
-Vcode2 code2_src 0 PULSE(0 {vddl} {settle + 4 * dwell} {edge} {edge} {4 * dwell - edge} {8 * dwell})
-Vcode3 code3_src 0 PULSE(0 {vddl} {settle + 8 * dwell} {edge} {edge} {8 * dwell - edge} {16 * dwell})
-Vcode4 code4_src 0 PULSE(0 {vddl} {settle + 16 * dwell} {edge} {edge} {16 * dwell - edge} {32 * dwell})
-Vcode5 code5_src 0 PULSE(0 {vddl} {settle + 32 * dwell} {edge} {edge} {32 * dwell - edge} {64 * dwell})
+* one swept source sets the six bit drivers, so each code starts from the last solution
+Vcodeset codeset 0 0
+Bcode0 code0_src 0 V = {vddl} * (floor(v(codeset) / 1 + 0.01) - 2 * floor(v(codeset) / 2 + 0.01))
+Bcode1 code1_src 0 V = {vddl} * (floor(v(codeset) / 2 + 0.01) - 2 * floor(v(codeset) / 4 + 0.01))
+Bcode2 code2_src 0 V = {vddl} * (floor(v(codeset) / 4 + 0.01) - 2 * floor(v(codeset) / 8 + 0.01))
+Bcode3 code3_src 0 V = {vddl} * (floor(v(codeset) / 8 + 0.01) - 2 * floor(v(codeset) / 16 + 0.01))
+Bcode4 code4_src 0 V = {vddl} * (floor(v(codeset) / 16 + 0.01) - 2 * floor(v(codeset) / 32 + 0.01))
+Bcode5 code5_src 0 V = {vddl} * (floor(v(codeset) / 32 + 0.01) - 2 * floor(v(codeset) / 64 + 0.01))
 
 * ELECTRODE AT 1.0 V HEADROOM
 Vload elec_r elec_w {vdd - 1.0}
 
-.csparam stop = {settle + 64 * dwell - edge}
+.csparam supply_a = {vdd}
 
 .control
-save i(vload) v(vdda) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-save v(xchannel.xdac.on0) v(xchannel.xdac.on1) v(xchannel.xdac.on2) v(xchannel.xdac.on3) v(xchannel.xdac.on4) v(xchannel.xdac.on5)
-tran 20n $&stop 0 100n
-write transfer.raw
+dc vcodeset 0 63 1
+let code = v(codeset)
+let iout = abs(i(vload))
+
+* a bit shifter off its rails marks a failed operating point
+let off_rail = 0 * code
+let bit = 0
+while bit < 6
+  let shifted = v(xchannel.xdac.on$&bit)
+  let off_rail = off_rail + ((shifted gt 0.1 * supply_a) and (shifted lt 0.9 * supply_a))
+  let bit = bit + 1
+end
+set wr_singlescale
+wrdata transfer.txt code iout off_rail
 .endc
 .end

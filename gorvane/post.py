@@ -56,37 +56,13 @@ def pulse(folder):
 
 
 # TRANSFER
-SAMPLE = (0.15e-6, 0.02e-6)  # averaging window, before each code's end
-
-
 def transfer(folder):
-    bits = [f"v(code{bit})" for bit in range(6)]
-    shifted = [f"v(xchannel.xdac.on{bit})" for bit in range(6)]
-    traces = raw.load(folder / "transfer.raw", ["i(vload)", "v(vdda)", *bits, *shifted])
-    time = traces["axis"]
-
-    # each code ends where the lowest bit toggles, the last at the end of the run
-    ends = sorted(edges(time, traces["v(code0)"]) + edges(time, traces["v(code0)"], rising=False))
-    ends.append(float(time[-1]))
-    if len(ends) != 64:
-        raise measure.MeasureError(f"{len(ends)} code steps in the run, not 64")
-
-    currents = []
-    for code, end in enumerate(ends):
-        probe = np.linspace(end - SAMPLE[0], end - SAMPLE[1], 5)
-        levels = [np.interp(probe, time, traces[name]).mean() for name in bits]
-        decoded = sum(1 << bit for bit, level in enumerate(levels) if level > THRESHOLD * np.max(traces["v(code0)"]))
-        if decoded != code:
-            raise measure.MeasureError(f"step {code} carries code {decoded}")
-        supply = np.interp(probe, time, traces["v(vdda)"]).mean()
-        for name in shifted:
-            level = np.interp(probe, time, traces[name])
-            if np.any((level > 0.1 * supply) & (level < 0.9 * supply)):
-                raise measure.MeasureError(f"code {code}: {name} is off its rails")
-        currents.append(abs(measure.charge(time, traces["i(vload)"], end - SAMPLE[0], end - SAMPLE[1]))
-                        / (SAMPLE[0] - SAMPLE[1]))
-
-    currents = np.array(currents) * 1e6
+    table = np.loadtxt(folder / "transfer.txt", ndmin=2)[:, -3:]
+    if table.shape != (64, 3) or not np.array_equal(table[:, 0], np.arange(64)):
+        raise measure.MeasureError(f"transfer.txt holds {table.shape[0]} codes, not 0 to 63 in order")
+    if np.any(table[:, 2] != 0):
+        raise measure.MeasureError(f"bit shifters off their rails at codes {np.nonzero(table[:, 2])[0]}")
+    currents = np.abs(table[:, 1]) * 1e6
     return {
         "full_scale_ua": [currents[63]],
         "zero_code_ua": [currents[0]],
