@@ -29,13 +29,16 @@ With the XSPICE adc_bridge given separate low and high thresholds, each clock ed
 x, and Icarus took 0 to x and x to 1 as two rising edges, so the 32 BIAS cycles lasted 16 us. The
 bridge now has a single threshold at half of vddl.
 
-## Transfer sweep by operating points
+## Transfer sweep
 
-The first transfer bench stepped the code through 64 operating points. Each point needed gmin
-stepping (about 5 s each), and the point at code 32 failed outright. The bench now counts through
-the codes in one transient, 0.6 us a code. Each code settles within 0.001 LSB after 0.7 us and
-within 0.0006 LSB after 1 us (transfer bench with 2 us a code, tt, schematic), and every bit
-shifter is checked at its rails in each sampling window.
+The first transfer bench stepped the code through 64 separate operating points. Each needed gmin
+stepping and the point at code 32 failed outright. A transient that counted through the codes
+(0.6 to 2 us a code) then ran at some corners, but stopped with "timestep too small" at a code
+edge in most mismatch samples at tt, whatever the edge time (3, 10 or 40 ns), the maximum step
+(10 to 100 ns) or the bench reference. The bench is now one DC sweep of a code source that sets
+the six bit drivers, with the level shifters and the shunts of every node in place. Every code
+converges (after dynamic gmin stepping), code 32 included, and each point's bit shifters are
+checked at their rails. A run takes about 5 minutes.
 
 ## Bench reference
 
@@ -88,10 +91,4 @@ in 5 s without gmin stepping. The shunts add at most a few pA a node to the supp
 With the shunts in place, the standby operating point left the floating electrodes at different
 voltages, so the 100 nF double layer started the pulse bench charged to 0.78 V. The 2 us of
 shorting in IDLE cannot clear it (500 us time constant), and the cathodic phase at tt came out
-2.2% short of the anodic one. The pulse and supply benches now start the load discharged.
-
-## Code edges in the transfer bench
-
-Sample 5 of the mismatch run at tt stopped with "timestep too small" exactly at a code edge
-(23.6 us, code 5 to 6) with 10 ns edges on the bit drivers. The same sample ran through with 3 ns
-and with 40 ns edges. The bit drivers now have 40 ns edges, still well inside the 0.6 us a code.
+2.2% short of the anodic one. The pulse bench now starts the load discharged.
