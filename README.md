@@ -104,7 +104,7 @@ spicelib and pytest. ngspice raw files are read with spicelib's `RawRead`.
 | bias_splitter | cascoded NMOS input diode for the 1 uA reference, cascoded sinks of 1, 2 and 2 uA | input opened, gate lines at their off rails |
 | dac_unit | 0.5 uA PMOS source (1/10 um) with its cascode | |
 | current_dac | 63 units in binary groups plus 7 edge dummies, each group steered to node A or to a dump load | gate line at vdda |
-| output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink at 1.7 uA | gate node, M4 gate, nodes A and B and the output low |
+| output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink about 15% below Ib | gate node, M4 gate, nodes A and B and the output low |
 | boost_amp | folded cascode with a 60/1.6 um PMOS pair, 1.5 pF MIM to ground at its output | tail and folding currents cut, output low |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing |
 | vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | |
