@@ -6,11 +6,7 @@
 * SUPPLIES
 Vdda vdda 0 {vdd}
 
-* BENCH REFERENCE
-* 1 uA that fades smoothly to zero as the pin reaches vdda, so an open splitter input carries
-* nothing; 5 pF of output capacitance keeps the pin's edges within the solver's reach
-Bref vdda iref I = 1u * tanh((v(vdda) - v(iref)) / 0.2)
-Cref iref 0 5p
+.include $ROOT/benches/bench_reference.sp
 
 * CONTROL BUFFERS ON VDDL
 Xbuf_bias bias_en bias_en_src vddl 0 sg13g2_buf_2

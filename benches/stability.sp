@@ -5,11 +5,7 @@ Gorvane stability bench: boost loop and mirror input loop broken, codes 1 to 63,
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-* BENCH REFERENCE
-* 1 uA that fades smoothly to zero as the pin reaches vdda, so an open splitter input carries
-* nothing; 5 pF of output capacitance keeps the pin's edges within the solver's reach
-Bref vdda iref I = 1u * tanh((v(vdda) - v(iref)) / 0.2)
-Cref iref 0 5p
+.include $ROOT/benches/bench_reference.sp
 
 * CONTROLS
 Von on_src 0 {vddl}

@@ -76,10 +76,11 @@ def core(folder):
     traces = raw.load(folder / "core.raw", ["headroom", "i(vload)"])
     headroom, current = traces["headroom"], np.abs(traces["i(vload)"])
     small_signal = np.loadtxt(folder / "core_ac.txt", ndmin=2)[:, -2:]
+    order = np.argsort(headroom)
     return {
         "compliance_v": [measure.compliance(headroom, current)],
         "rout_mohm": [measure.rout(small_signal[:, 0], small_signal[:, 1]) / 1e6],
-        "current_at_1v_ua": [float(np.interp(1.0, np.sort(headroom), current[np.argsort(headroom)])) * 1e6],
+        "current_at_1v_ua": [float(np.interp(1.0, headroom[order], current[order])) * 1e6],
     }
 
 
