@@ -43,6 +43,16 @@ layout-plot: layout
 	$(PYTHON_EXE) -m gorvane.layout_plot $(BUILD)/gds/stim_core.gds doc/stim_core_layout.png \
 		"drawn layout from layout/stim_core.tcl"
 
+# DATASHEET PLOTS
+# --samples 0 keeps the transfer bench to its one tt run, since its mismatch rows would add 30 samples.
+.PHONY: datasheet-plots
+datasheet-plots: rtl layout
+	signoff sim $(CONFIG) transfer --corner tt --samples 0 --out $(BUILD)/datasheet/transfer
+	signoff sim $(CONFIG) core --corner tt,slow_hot -j 2 --out $(BUILD)/datasheet/core
+	python3 -m gorvane.datasheet_plots transfer $(BUILD)/datasheet/transfer/spec/transfer/tt/transfer.raw doc/transfer_tt.png
+	python3 -m gorvane.datasheet_plots headroom doc/headroom_tt_slow_hot.png \
+		tt=$(BUILD)/datasheet/core/spec/core/tt/core.raw slow_hot=$(BUILD)/datasheet/core/spec/core/slow_hot/core.raw
+
 clean:
 	rm -rf $(BUILD)
 

@@ -1,0 +1,227 @@
+# Gorvane datasheet
+
+Gorvane is one channel of a biphasic constant-current neural stimulator on IHP SG13G2. It sinks
+up to 252 uA in 64 steps of 4 uA, steers that current through the electrode pair in either
+direction with an H-bridge, and shorts the electrodes after each pulse.
+
+A 6-bit binary-weighted PMOS current DAC delivers one eighth of the output (0.5 uA a unit) into
+node A of a 1:8 NMOS output mirror. The mirror pair runs in triode, so the sink needs little
+headroom. A folded-cascode boost amplifier holds the drain of the output device at the voltage
+of node A by driving the gate of the output cascode, which keeps the 1:8 ratio at low headroom
+and raises the output resistance. A cascoded bias splitter fed by a 1 uA reference biases every
+block. Every control enters at 1.2 V logic levels and is level-shifted to the 3.3 V analog
+supply, and a monitor forces every level shifter off while the logic supply is missing. A
+SystemVerilog sequencer clocked at 1 MHz times the phases and wakes the DAC and mirror before
+each one.
+
+The output mirror, the boost amplifier and the H-bridge are drawn (stim_core). The bias splitter,
+the DAC and the vddl monitor are schematics with junction areas and estimated wire loads.
+
+## Pins
+
+| stim_channel pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddl | supply | 1.08 to 1.32 V | logic supply, level shifter inputs |
+| iref | in | | 1 uA into the pin from a source of finite compliance, since the pin carries nothing while the bias splitter is disabled |
+| bias_en | in | vddl | enables the bias splitter and the DAC's reference and gate line |
+| mirror_en | in | vddl | enables the output mirror and the boost amplifier |
+| bridge_en | in | vddl | enables the H-bridge drivers |
+| code0 to code5 | in | vddl | DAC bits with code0 the least significant, code 63 giving 252 uA |
+| top_w, top_r, bot_w, bot_r | in | vddl | bridge switches, active high |
+| short_w, short_r | in | vddl | electrode shorting switches to vss, active high |
+| elec_w, elec_r | inout | | working and return electrodes |
+
+| stim_sequencer port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low, turns every output off |
+| chan_en | in | 1 | low holds STANDBY, high allows IDLE |
+| trigger | in | 1 | starts one biphasic pulse from IDLE |
+| code | in | 6 | amplitude |
+| cath_cycles, gap_cycles, anod_cycles, short_cycles | in | 10 each | phase widths in clock cycles |
+| bias_en, mirror_en, bridge_en | out | 1 each | block enables, to the channel pins of the same name |
+| top_w, top_r, bot_w, bot_r, short_w, short_r | out | 1 each | bridge and shorting switches |
+| dac_code | out | 6 | the code captured at the trigger during the wakes and phases, zero otherwise |
+| busy | out | 1 | high from the trigger until the sequencer is back in IDLE |
+
+Cathodic current is drawn out of elec_w.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Analog supply vdda | 3.0 | 3.3 | 3.6 | V |
+| Logic supply vddl | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Reference current into iref | | 1 | | uA |
+| Sequencer clock | | 1 | | MHz |
+
+The load is the bench model of an electrode, 5 kOhm of access resistance in series with a 100 nF
+double layer. At full scale it drops 1.26 V across the resistor and charges the double layer by
+0.126 V in a 50 us phase.
+
+The figures below were simulated at four corners.
+
+| Corner | MOS | Resistors, capacitors, HBT | vdda | vddl | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 1.2 V | 27 C |
+| slow_cold | ss | wcs | 3.0 V | 1.08 V | 0 C |
+| slow_hot | ss | wcs | 3.0 V | 1.08 V | 85 C |
+| fast_hot | ff | bcs | 3.6 V | 1.32 V | 85 C |
+
+## Electrical characteristics
+
+Every figure in this table is from the clean-clone CI run of 2026-12-23. Minimum and maximum are
+taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
+mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
+mismatch.
+
+| Netlist | Meaning |
+|---|---|
+| extracted core, rest schematic | stim_core from its own extraction (capacitance only), with the bias splitter, DAC and vddl monitor as schematics |
+| extracted leaves, rest schematic | the bench wires the three drawn leaves from their extractions, and loads the wires between them with capacitors from stim_core's extraction (`benches/core_wires.sp`) |
+| schematic | the block's schematic alone |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Full-scale current | code 63, 1.0 V headroom | 253.03 | 253.18 | 253.35 | uA | 244.44 to 259.56 | transfer | extracted core, rest schematic | 4 corners |
+| Full-scale current | as above | 248.77 | 253.18 | 257.17 | uA | 244.44 to 259.56 | transfer | extracted core, rest schematic | 30 samples |
+| LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted core, rest schematic | 4 corners |
+| Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted core, rest schematic | 4 corners |
+| Output at code 0 | as above | 0.706 | 0.940 | 1.203 | uA | 0.5 to 1.5 | transfer | extracted core, rest schematic | 30 samples |
+| Endpoint INL | magnitude, worst code | 0.036 | 0.036 | 0.055 | LSB | | transfer | extracted core, rest schematic | 4 corners |
+| Endpoint INL | as above | 0.035 | 0.036 | 0.220 | LSB | at most 0.6 | transfer | extracted core, rest schematic | 30 samples |
+| DNL | magnitude, worst step | 0.036 | 0.036 | 0.054 | LSB | | transfer | extracted core, rest schematic | 4 corners |
+| DNL | as above | 0.027 | 0.036 | 0.082 | LSB | | transfer | extracted core, rest schematic | 30 samples |
+| Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted core, rest schematic | 4 corners |
+| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.5 | MOhm | at least 10 (stretch 50) | core | extracted core, rest schematic | 4 corners |
+| Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.658 | 12.668 | nC | 12.222 to 12.978 | pulse | extracted core, rest schematic | 4 corners |
+| Residual charge before shorting | as above, share of 12.6 nC | 0.0064 | 0.0067 | 0.0090 | % | at most 1 | pulse | extracted core, rest schematic | 4 corners |
+| Overhead current | code 63, vdda current less the load current | 54.40 | 54.44 | 54.50 | uA | at most 80 (tt) | supply | extracted core, rest schematic | 4 corners |
+| Analog standby current | STANDBY, vddl present | 6.5 | 9.5 | 19.9 | nA | at most 200 | supply | extracted core, rest schematic | 4 corners |
+| Analog standby current | STANDBY, vddl at 0 V | 4.9 | 5.4 | 10.3 | nA | at most 200 | supply | extracted core, rest schematic | 4 corners |
+| Logic standby current | STANDBY, with the bench's 15 control buffers | 0.25 | 2.9 | 174 | nA | reported | supply | extracted core, rest schematic | 4 corners |
+| Phase margin | least over the boost and input loops, codes 1, 8, 32 and 63, headroom 0.6 and 1.5 V | 67.0 | 67.8 | | deg | at least 45 | stability | extracted leaves, rest schematic | 4 corners |
+| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.44 | 2.44 | 2.61 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
+| Bias start-up to 1% | bias_en to the DAC gate line settled | 5.88 | 6.17 | 7.12 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
+| Charge through the load at power-up | either supply first, controls held in reset | 0.0062 | 0.0070 | 0.0072 | pC | at most 12.6 | powerup | extracted core, rest schematic | 4 corners |
+| Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
+
+The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
+on the power-up charge and on the level shifter margin are the project's own, and the others are
+the specification's. The INL, DNL and code-0 rows at the corners and the LSB row are figures that
+the transfer bench prints beside its judged rows, and the LSB is worked from the full-scale and
+code-0 currents. The supply bench runs at every corner, although its overhead row binds only at
+tt. The phase margins of all 64 cases lie between 67.0 and 90.4 deg.
+
+Each drawn cell also has a row of its own, run in the cell's configuration on its extraction
+with bench stand-ins for the blocks around it, in the same CI run.
+
+| Cell | Parameter | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| output_mirror | node A, 31.5 uA in | 0.146 | 0.150 | 0.168 | V | at least 0.12 |
+| boost_amp | supply current | 12.93 | 12.95 | 12.96 | uA | at most 16 |
+| h_bridge | top plus bottom switch drop at 252 uA | 37.2 | 39.1 | 57.6 | mV | at most 76 |
+
+![Transfer bench at tt](transfer_tt.png)
+
+Transfer bench at 1.0 V headroom, tt, extracted core, rest schematic, from `make datasheet-plots`.
+
+![Output current against headroom at tt and slow_hot](headroom_tt_slow_hot.png)
+
+Core bench at code 63, tt and slow_hot, extracted core, rest schematic, from
+`make datasheet-plots`, with the 1% compliance point marked.
+
+The transfer curve was not simulated over mismatch at corners other than tt, and compliance and
+output resistance were simulated at full scale only.
+
+## Pulse timing
+
+A trigger in IDLE captures the code and the four widths and starts the sequence below. Widths
+are in cycles of the 1 MHz clock.
+
+| State | Cycles | Switches closed | Sink (DAC bits, mirror, amplifier) | Bias and DAC gate line |
+|---|---|---|---|---|
+| STANDBY | while chan_en is low | none, electrodes float | off | off |
+| IDLE | until a trigger | short_w, short_r | off | off |
+| BIAS | 32 | none | off | on |
+| WAKE_C | 5 | top_w, bot_w (bypass) | on | on |
+| CATHODIC | cath_cycles | top_r, bot_w | on | on |
+| GAP | gap_cycles less 5 | none | off | on |
+| WAKE_A | 5 | top_r, bot_r (bypass) | on | on |
+| ANODIC | anod_cycles | top_w, bot_r | on | on |
+| DEAD | 1 | none | off | off |
+| SHORT | short_cycles | short_w, short_r | off | off |
+
+After SHORT the sequencer returns to IDLE, which keeps the electrodes shorted until the next
+trigger. bridge_en is high in every state but STANDBY, and busy is high in every state but
+STANDBY and IDLE. Outputs are registered, so every control changes on a clock edge.
+
+In a wake the sink current flows from vdda through the top and bottom switch of the electrode
+that the coming phase sinks from, so no charge passes through the load while the mirror settles.
+The phase then starts by moving only the top switch. The 32 BIAS cycles separate shorting from
+the first top switch, and the DEAD cycle separates the last phase from shorting. No top switch is
+ever closed with the shorting switch of the same electrode.
+
+Special cases:
+- A gap of fewer than 5 cycles is spent wholly in WAKE_A, with the sink awake and the bypass
+  closed, because the sink must never be awake with the bridge open.
+- A width of zero skips its state.
+- Code 0 runs the timing with the bridge switches open and the sink asleep.
+- A trigger while busy is ignored.
+- Reset puts the sequencer in STANDBY at once.
+
+![Pulse bench at tt](pulse_tt.png)
+
+Pulse bench at code 63, 50/10/50 us, tt, extracted core, rest schematic, from `make pulse`. The
+whole channel runs with the sequencer RTL in co-simulation.
+
+## Phase limits
+
+Two limits bound the width of a phase at a given current. The recorded runs quoted here used the
+circuits and layout of commit a14f58e.
+
+Compliance bounds the charge at full scale. The electrode reaches I x R plus the double-layer
+voltage, and the headroom must stay above the compliance. At vdda of 3.0 V, with 0.40 V of
+compliance and 1.26 V across the access resistance, the double layer can take 1.34 V, so a
+full-scale phase may carry at most 134 nC (532 us at 252 uA). This uses the specification's
+limit for the compliance. The worst compliance simulated, 0.257 V at slow_hot, would allow
+148 nC. The recorded long-pulse run (`make long-pulse`, code 63, 470/10/470 us, slow_hot,
+extracted core, rest schematic) carried 118.9 nC in each phase and left 0.0047% of the phase
+charge before shorting.
+
+At middle codes a second limit binds first. When ANODIC ties elec_w to vdda, elec_r starts at
+vdda plus I x (t/C - R), where I is the phase current, t the cathodic width, C the double layer
+and R the access resistance. Above vdda the off top switch of elec_r conducts into vdda, and the
+charge that it passes is left on the double layer. A phase must therefore keep
+
+    I x (t/C - R) <= 0.23 V
+
+The figure comes from the recorded runs of `make long-phase`. The h_bridge block testbench at
+fast_hot (schematic bridge) passed 1.28 uA, 1% of the code-32 current, in reverse through the
+off top switch at 0.237 V above vdda, and 7.7 uA at 0.3 V. A code-32 pulse of 685/10/685 us
+at fast_hot (extracted core, rest schematic), which puts I x (t/C - R) at 0.237 V, then left
+0.044% of the phase charge before shorting. At the crossings the bridge bench gave the same
+0.237 V at ff_hot_low and wcs_on_ff, and needed more excess at the cold ones (0.345 V at
+sf_cold_high, 0.406 V at ss_cold_high and bcs_on_ss).
+
+| Code | Current | Longest cathodic width | Set by |
+|---|---|---|---|
+| 8 | 32 uA | 1023 us | 10-bit width counter |
+| 16 | 64 uA | 859 us | I x (t/C - R) |
+| 32 | 128 uA | 680 us | I x (t/C - R) |
+| 48 | 192 uA | 620 us | I x (t/C - R) |
+| 63 | 252 uA | 532 us | compliance |
+
+The widths are worked from the two limits with the full-scale compliance limit taken at every
+code. The counter alone limits codes 11 and below, and compliance limits codes 60 and above.
+
+## Loss of the logic supply
+
+The vddl monitor opens every switch when the logic supply falls. In the recorded run of
+`make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted core, rest schematic), vddl fell to
+0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with it. The load
+passed 105.9 pC after the fall began, 0.84% of the full-scale phase charge, and the load current
+was below 1% of full scale 0.42 us after the fall began. Almost all of that charge flows while
+vddl ramps down to the monitor's trip point of about 0.6 V.
