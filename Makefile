@@ -43,6 +43,13 @@ layout-plot: layout
 	$(PYTHON_EXE) -m gorvane.layout_plot $(BUILD)/gds/stim_core.gds doc/stim_core_layout.png \
 		"drawn layout from layout/stim_core.tcl"
 
+# LONG TRAIN
+# parameters from the model bench at tt, then 10,000 pulses at codes 63 and 32
+.PHONY: long-train
+long-train: rtl layout
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/long_train
+	python3 -m gorvane.model train $(BUILD)/long_train/spec/model/tt/model_parameters.json doc/long_train_tt.png
+
 # DATASHEET PLOTS
 # --samples 0 keeps the transfer bench to its one tt run, since its mismatch rows would add 30 samples.
 .PHONY: datasheet-plots

@@ -1,0 +1,59 @@
+Gorvane model DAC bench: splitter and DAC into node A held at 150 mV, each bit group alone and code 0
+.include $HEADER
+.include $NETLIST
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+.include $ROOT/benches/bench_reference.sp
+
+* CONTROL BUFFERS
+* the channel benches' buffers in their order, so that a mismatch sample draws the same values for
+* the blocks here as in the channel runs (agauss draws in netlist order)
+$BUFFERS
+Vbias bias_en_src 0 {vddl}
+* the controls of the blocks left out, held low
+Vmirror mirror_en_src 0 0
+Vbridge bridge_en_src 0 0
+Vtop_w top_w_src 0 0
+Vtop_r top_r_src 0 0
+Vbot_w bot_w_src 0 0
+Vbot_r bot_r_src 0 0
+Vshort_w short_w_src 0 0
+Vshort_r short_r_src 0 0
+
+* BIAS AND DAC
+Xmonitor ok okb vddl vdda 0 vddl_monitor
+Xbias iref ib_dac ib_mirror ib_amp bias_en ok okb vdda vddl 0 bias_splitter
+Xdac out code0 code1 code2 code3 code4 code5 ib_dac bias_en ok okb vdda vddl 0 current_dac
+* stand-ins for the mirror's and the amplifier's PMOS inputs
+Xmirror_load ib_mirror ib_mirror vdda vdda sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xamp_load ib_amp ib_amp vdda vdda sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CODE LINES
+Vcode0 code0_src 0 0
+Vcode1 code1_src 0 0
+Vcode2 code2_src 0 0
+Vcode3 code3_src 0 0
+Vcode4 code4_src 0 0
+Vcode5 code5_src 0 0
+
+* NODE A
+Vnode out 0 0.15
+.csparam logic_high = {vddl}
+
+.control
+set num_threads=1
+op
+let dac_zero = i(vnode)
+print dac_zero
+foreach bit 0 1 2 3 4 5
+  alter vcode$bit dc = $&logic_high
+  op
+  let dac_bit$bit = i(vnode)
+  print dac_bit$bit
+  alter vcode$bit dc = 0
+end
+.endc
+.end

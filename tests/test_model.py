@@ -1,0 +1,241 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from gorvane import model, model_bench
+from gorvane.model import ParameterError
+
+UNIT = 0.5e-6
+R = model.LOAD_RESISTANCE
+C = model.DOUBLE_LAYER
+
+
+def parameters(**changes):
+    """Ideal channel: binary groups of 0.5 uA, gain 8 and no offset, so code 63 sinks 252 uA."""
+    values = dict(
+        corner="test", vdda=3.3, dac_groups=tuple(UNIT * 2**bit for bit in range(6)), dac_zero=0.0,
+        mirror_gain=8.0, mirror_offset=0.0, headroom=np.array([0.0, 3.6]), shape=np.array([1.0, 1.0]),
+        shorting_resistance=200.0, noise_frequency=np.array([1.0, 1e6]), noise_density=np.array([1e-12, 1e-12]))
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+# RC LOAD
+def test_phase_into_the_load_has_its_closed_form():
+    channel = model.Channel(parameters())
+    phase = channel.phase(63, 50e-6, model.CATHODIC, 0.0)
+    assert phase.charge == pytest.approx(-252e-6 * 50e-6, rel=1e-12)
+    assert phase.voltage == pytest.approx(-252e-6 * 50e-6 / C, rel=1e-12)
+    assert phase.excess == pytest.approx(-252e-6 * R, rel=1e-12)
+    assert not phase.compliance_limited and not phase.beyond_long_phase_limit
+
+    anodic = channel.phase(63, 50e-6, model.ANODIC, phase.voltage)
+    assert anodic.charge == pytest.approx(252e-6 * 50e-6, rel=1e-12)
+    assert anodic.voltage == pytest.approx(0.0, abs=1e-15)
+
+
+def test_shorting_decays_through_both_resistances():
+    channel = model.Channel(parameters())
+    assert channel.shorted(0.1, 500e-6) == pytest.approx(0.1 * math.exp(-500e-6 / ((R + 200.0) * C)), rel=1e-12)
+
+
+def test_unbalanced_train_drifts_to_its_steady_state():
+    """50 us cathodic and 40 us anodic leave 2.52 nC a pulse, which the shorting only partly clears."""
+    channel = model.Channel(parameters())
+    pulse = model.Pulse(63, cathodic=50, gap=10, anodic=40, period=1000)
+    train = model.run_train(channel, pulse, 200, noise_seed=None)
+
+    net = 252e-6 * (40e-6 - 50e-6)
+    shorting = (1000 - (32 + 5 + 50 + 5 + 5 + 40 + 1)) * 1e-6
+    decay = math.exp(-shorting / ((R + 200.0) * C))
+    expected = [0.0]
+    for _ in range(199):
+        expected.append(decay * (expected[-1] + net / C))
+    assert train.start_voltage == pytest.approx(np.array(expected), rel=1e-9, abs=1e-15)
+    assert train.start_voltage[-1] == pytest.approx(decay * net / (C * (1 - decay)), rel=1e-9)
+    assert train.residual_voltage[-1] == pytest.approx(train.start_voltage[-1] + net / C, rel=1e-9)
+    assert np.all(train.cathodic == pytest.approx(-252e-6 * 50e-6, rel=1e-12))
+    assert np.all(train.anodic == pytest.approx(252e-6 * 40e-6, rel=1e-12))
+
+
+def test_sequencer_states_fill_the_period():
+    states = model.Pulse(63, 50, 10, 50, 1000).states()
+    names = [name for name, _, _ in states]
+    assert names == ["BIAS", "WAKE_C", "CATHODIC", "GAP", "WAKE_A", "ANODIC", "DEAD", "SHORT"]
+    assert dict((name, cycles) for name, cycles, _ in states)["GAP"] == 5
+    assert sum(cycles for _, cycles, _ in states) == 1000
+
+    short_gap = dict((name, cycles) for name, cycles, _ in model.Pulse(63, 50, 3, 50, 1000).states())
+    assert "GAP" not in short_gap and short_gap["WAKE_A"] == 3
+
+    with pytest.raises(ValueError):
+        model.Pulse(63, 500, 10, 500, 1000).states()
+
+
+# MIRROR GAIN
+def test_gain_one_percent_high_moves_the_charge_one_percent():
+    base = model.Channel(parameters()).phase(63, 50e-6, model.CATHODIC, 0.0).charge
+    high = model.Channel(parameters(mirror_gain=8.08)).phase(63, 50e-6, model.CATHODIC, 0.0).charge
+    assert high / base == pytest.approx(1.01, rel=1e-9)
+
+
+def test_set_current_follows_the_bits_gain_and_offset():
+    groups = (0.51e-6, 0.99e-6, 2.02e-6, 3.98e-6, 8.03e-6, 15.97e-6)
+    channel_parameters = parameters(dac_groups=groups, dac_zero=1e-9, mirror_gain=8.02, mirror_offset=0.9e-6)
+    assert channel_parameters.set_current(0) == pytest.approx(8.02 * 1e-9 + 0.9e-6)
+    assert channel_parameters.set_current(37) == pytest.approx(8.02 * (1e-9 + 0.51e-6 + 2.02e-6 + 15.97e-6) + 0.9e-6)
+    assert channel_parameters.gain_error == pytest.approx(0.0025)
+
+
+def test_output_slope_scales_with_headroom():
+    """A 1 MOhm slope at full scale: the current follows the headroom that it sets itself."""
+    slope = 1 / (1e6 * 252e-6)
+    headroom = np.array([0.0, 3.6])
+    shape = 1 + slope * (headroom - 1.0)
+    channel = model.Channel(parameters(headroom=headroom, shape=shape))
+    current = channel.current(252e-6, model.CATHODIC, 0.0)
+    # I = I0 (1 + (3.3 - I R - 1) / (I0 x 1 MOhm)), solved for I
+    expected = 252e-6 * (1 + (3.3 - 1.0) * slope) / (1 + R * 252e-6 * slope)
+    assert current == pytest.approx(expected, rel=1e-9)
+
+
+# COMPLIANCE
+KNEE = dict(vdda=3.0, headroom=np.array([0.0, 0.3, 0.5, 3.6]), shape=np.array([0.0, 0.0, 1.0, 1.0]))
+
+
+def _knee_charge(width):
+    """Closed form: full current until the headroom reaches 0.5 V, then a linear fall to zero at 0.3 V."""
+    current = 252e-6
+    knee = 3.0 - current * R - 0.5
+    knee_time = knee * C / current
+    if width <= knee_time:
+        return current * width
+    rate = current / (0.2 + current * R) / C
+    final = 2.7 - (2.7 - knee) * math.exp(-rate * (width - knee_time))
+    return final * C
+
+
+@pytest.mark.parametrize("width", [400e-6, 1000e-6, 2000e-6])
+def test_knee_limits_a_long_phase_where_it_should(width):
+    phase = model.Channel(parameters(**KNEE)).phase(63, width, model.CATHODIC, 0.0)
+    assert -phase.charge == pytest.approx(_knee_charge(width), rel=2e-5)
+
+
+def test_compliance_flag_starts_at_the_knee():
+    channel = model.Channel(parameters(**KNEE))
+    # the knee is reached 492 us into a full-scale phase
+    assert not channel.phase(63, 480e-6, model.CATHODIC, 0.0).compliance_limited
+    assert channel.phase(63, 520e-6, model.CATHODIC, 0.0).compliance_limited
+    assert -channel.phase(63, 1000e-6, model.CATHODIC, 0.0).charge < 0.9 * 252e-6 * 1000e-6
+
+
+def test_long_phase_limit_flags_the_anodic_start():
+    """After a cathodic phase of width t, elec_r starts the anodic phase at I (t/C - R) above vdda."""
+    channel = model.Channel(parameters())
+    for width, flagged in ((685, True), (600, False)):
+        train = model.run_train(channel, model.Pulse(32, width, 10, width, 3000), 1, noise_seed=None)
+        assert train.excess[0] == pytest.approx(128e-6 * (width * 1e-6 / C - R), rel=1e-9)
+        assert train.beyond_long_phase_limit == int(flagged)
+
+
+# NOISE
+def test_white_noise_charge_over_one_phase():
+    """For white noise of density d the window integral gives d^2 T / 2."""
+    white = parameters(noise_frequency=np.array([0.1, 1e8]), noise_density=np.array([1e-9, 1e-9]))
+    assert model.charge_noise(white, 50e-6, points=200000) == pytest.approx(1e-9 * math.sqrt(50e-6 / 2), rel=0.01)
+
+
+def test_seeded_noise_repeats():
+    channel = model.Channel(parameters(noise_density=np.array([1e-9, 1e-9])))
+    pulse = model.Pulse(63, 50, 10, 50, 1000)
+    first = model.run_train(channel, pulse, 20, noise_seed=7)
+    second = model.run_train(channel, pulse, 20, noise_seed=7)
+    assert np.array_equal(first.start_voltage, second.start_voltage)
+    assert np.std(first.cathodic + first.anodic) > 0
+
+
+# PARAMETER FILES
+def _saved(tmp_path, **changes):
+    data = parameters().to_dict()
+    data.update(changes)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save_parameters(parameters(mirror_gain=8.01), path, {"note": 1})
+    loaded = model.load_parameters(path)
+    assert loaded.mirror_gain == 8.01
+    assert loaded.dac_groups == parameters().dac_groups
+
+
+@pytest.mark.parametrize("change", [
+    {"mirror_gain": None},
+    {"mirror_gain": "8"},
+    {"dac_groups_a": [0.5e-6] * 5},
+    {"dac_groups_a": [0.5e-6] * 5 + [-1e-6]},
+    {"shorting_ohm": 0},
+    {"shape": [1.0, 1.1]},
+    {"headroom_v": [3.6, 0.0]},
+    {"noise_density_a_rthz": [1e-12]},
+    {"noise_is_estimate": False},
+])
+def test_garbled_parameters_fail(tmp_path, change):
+    with pytest.raises(ParameterError):
+        model.load_parameters(_saved(tmp_path, **change))
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = _saved(tmp_path)
+    data = json.loads(path.read_text())
+    del data["mirror_offset_a"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match="mirror_offset_a"):
+        model.load_parameters(path)
+
+
+def test_non_finite_and_truncated_files_fail(tmp_path):
+    path = _saved(tmp_path)
+    path.write_text(path.read_text().replace('"vdda_v": 3.3', '"vdda_v": NaN'))
+    with pytest.raises(ParameterError, match="vdda_v"):
+        model.load_parameters(path)
+    path.write_text(json.dumps(parameters().to_dict())[:200])
+    with pytest.raises(ParameterError):
+        model.load_parameters(path)
+    with pytest.raises(ParameterError):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+# COMMAND BENCH
+def test_bench_reads_only_what_ngspice_printed():
+    text = "dac_zero = 1.0e-13\ndac_bit0 = 5.003e-07\nNote: op done\n"
+    assert model_bench.printed(text, ["dac_zero", "dac_bit0"], "dac.sp") == {"dac_zero": 1e-13, "dac_bit0": 5.003e-7}
+    with pytest.raises(model_bench.BenchError, match="dac_bit1"):
+        model_bench.printed(text, ["dac_bit1"], "dac.sp")
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 6.25e-20: trouble with node "x"',
+    "op simulation(s) aborted",
+    "Error: no such vector onoise_spectrum",
+    "Unknown model type psp103va - ignored",
+])
+def test_bench_sees_a_failed_run(line):
+    assert model_bench.FAILURE.search(line)
+
+
+def test_bench_passes_a_redefined_subcircuit():
+    assert not model_bench.FAILURE.search("Warning: redefinition of .subckt level_shifter, ignored")
+
+
+def test_bench_rejects_a_truncated_table(tmp_path):
+    path = tmp_path / "output.txt"
+    path.write_text(" 0.0 3.3 0.0 2.5e-4\n 0.02 3.28 0.02\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(path, 4)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path / "absent.txt", 4)

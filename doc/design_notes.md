@@ -296,3 +296,33 @@ The same deck ran through with a 10 ns maximum step (in 126 s against 39 s) and 
 integration. The bench now uses damped trapezoidal integration (xmu=0.3). Its figures agree with the
 first cut's gear runs (overhead 54.4 uA at tt, standby 19.9 nA at fast_hot against 20.0 nA).
 
+## Model bench
+
+The model bench's phase deck (whole channel, code 32, tt, extracted core) first stopped with
+"timestep too small" on the inner node of the bias_en control buffer, 0.25 us after the wake edge,
+both with gear and with trapezoidal integration damped by xmu=0.2, at a 50 ns maximum step. Both
+ran through with a 20 ns step, in 38 and 40 s against 21 s. The deck now integrates with the plain
+trapezoidal rule at 50 ns. That leaves about 22 nA of ringing on the phase current, and the code-32
+charge moved by 2 fC against the gear run with 20 ns steps.
+
+The trapezoidal deck then stopped the same way at fast_hot (code 32, on the mirror_en buffer, 0.26 us
+after the wake edge) and at tt with the splitter's DAC copy too short (code 8, on the bias_en
+buffer). Both stops came just after the 1 ns edges of the deck's sources at the buffer inputs.
+With 10 ns source edges both cases ran through, with gear and with trapezoidal integration alike.
+The load charge over the code-32 run at fast_hot was 6.45676 nC, against 6.45675 nC with 1 ns
+edges and a 10 ns maximum step (by hand, outside signoff). The deck now has 10 ns source edges and
+the configuration's gear integration, and the four corners and the faulty splitter each ran
+through at the three codes. The buffers still give the channel's pins their own edges.
+
+A .noise run placed after three operating points of the sink deck stopped with "Too many
+iterations without convergence" in its own operating point (tt, extracted core). The same run first
+in the deck converged, so the sink deck now starts with .noise.
+
+The kit draws each device's mismatch with agauss in netlist order, so two decks whose devices come
+in a different order draw different samples from one seed. With the fifteen control buffers ahead
+of the channel in the phase deck alone, code 8 sank 33.12 uA in the phase run and 32.63 uA in the
+sink deck (tt, kit mismatch sections, seed 5, run by hand outside signoff), and the model missed
+the phase charge by 0.18% of 12.6 nC. The DAC and sink decks now place the same buffers, taken from
+benches/channel_drive.sp, ahead of the blocks. Both runs then gave 33.121 uA, and the error fell to
+0.054%, which is the straight-line mirror fit at code 8 in that sample. The model_agreement row
+itself runs at the corners only.
