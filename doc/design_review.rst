@@ -64,13 +64,16 @@ shows it.
      - A gap shorter than the wake left the sink awake with the bridge open
      - minor
      - such a gap is spent wholly in WAKE_A with its bypass closed
-     - sequencer; logic testbench not yet built
+     - logic testbench, case short_gaps (gaps of 0 to 6 cycles, and 0, 3 and 5 with one phase
+       missing), with the check on every cycle that mirror_en is never high with the bridge open
    * - m4
      - Reset in mid-phase left charge on floating electrodes
      - minor
      - IDLE shorts the electrodes, STANDBY floats them, 32 BIAS cycles separate shorting from the
        first top switch
-     - sequencer; logic testbench not yet built
+     - logic testbench, cases reset_mid_pulse and chan_en_dropped (each of the eight pulse
+       states), with the checks that every output is off 1 ns after rst_n falls and that 32 cycles
+       separate the last shorting from the first top switch
    * - m5
      - 200 Ohm switches gave 306 mV of compliance, over the stretch goal
      - minor

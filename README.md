@@ -55,6 +55,12 @@ over the 30 mismatch samples at tt where a sample count is given.
 | Bias start-up to 1% | wake | extracted leaves | at most 30 us | 7.12 us | slow_hot | 5.88 to 7.12 |
 | Charge through the load at power-up | powerup | extracted core | at most 12.6 pC | 0.0072 pC | fast_hot | 0.0062 to 0.0072 |
 | Level shifter flip margin, ss 0 C, 3.6 V and 1.08 V | shifter | schematic | at least 0.2 V | 0.344 V | slow_cold at 3.6 V | |
+| Model against transistors, codes 8, 32 and 63 | model | model, extracted core | at most 0.5% of 12.6 nC | 0.017% | slow_hot, code 63 | 0.0018 to 0.017 |
+| Failed checks of the sequencer testbench | logic | RTL | 0 | 0 | | 246,886 checks |
+| Unknown outputs after reset | logic | RTL | 0 | 0 | | |
+| Routing violations of the sequencer | flow | routed | 0 | 0 | | |
+| Worst slack, slow corner, 5% derate | flow | routed | at least 0 ns | 0.475 ns (hold) | slow | setup 798.0 |
+| Worst slack, fast corner, 5% derate | flow | routed | at least 0 ns | 0.200 ns (hold) | fast | setup 799.2 |
 
 The rows from the code-0 current down are the project's own: code 0 stays between 0.5 and 1.5 uA
 in every sample, so the return sink never starves M1 and code 1 is within 0.4 LSB; full scale
@@ -77,9 +83,22 @@ ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match.
 | stim_core | | Rout, 0.6 to 1.5 V | at least 10 MOhm (stretch 50) | 77.5 MOhm | slow_hot | 77.5 to 248.6 |
 | stim_core | | wake to 1% | at most 5 us | 1.75 us | slow_hot | 1.56 to 1.75 |
 
-Two planted faults are caught in that run: the boost amplifier's inputs swapped in stim_core (schematic
-and layout script together) fail pulse_typical, and the A and B sense wires swapped in the layout
-script fail stim_core's LVS.
+Four planted faults are caught in that run: the boost amplifier's inputs swapped in stim_core
+(schematic and layout script together) fail pulse_typical, the A and B sense wires swapped in the
+layout script fail stim_core's LVS, the bias splitter's DAC copy drawn 18 um long instead of 20 um
+fails pulse_typical (the model reads the raised DAC unit from the same splitter and still agrees,
+so the agreement row cannot catch it), and a gap one cycle short in the sequencer fails the logic
+testbench.
+
+The model's phase charges are compared with the whole channel on transistors at each corner. Its
+parameters come from the model bench's own block runs at that corner (DAC groups, mirror gain and
+offset from three codes, the full-scale output curve, the shorting path and a .noise run whose
+figures are labelled estimates). `make long-train` runs 10,000 pulses at codes 63 and 32 from the
+tt parameters. The sequencer's figures come from `flow/run.sh`, which runs the kit's stock
+OpenROAD flow to detailed routing at the slow and fast corners with a 5% derate (676 cells,
+9,952 um2 of cells on a 17,908 um2 core). The datasheet, `doc/datasheet.md`, gives every figure
+with its source and run, with plots of the transfer curve and INL, the output current against
+headroom, the pulse, the long-train drift and the core layout.
 
 ![Pulse bench at tt](doc/pulse_tt.png)
 
@@ -119,7 +138,9 @@ make test
 ```
 
 Other targets: `make layout` draws the core into `build/gds`, `make layout-plot` renders
-`doc/stim_core_layout.png`, and `make recorded` runs the long recorded runs (`make crossings`,
+`doc/stim_core_layout.png`, `make datasheet-plots` renders `doc/transfer_tt.png` and
+`doc/headroom_tt_slow_hot.png`, `make long-train` runs the model's long train and renders
+`doc/long_train_tt.png`, and `make recorded` runs the long recorded runs (`make crossings`,
 `vddl-loss`, `long-pulse`, `short-gap`, `long-phase`).
 
 ## Tools
@@ -130,9 +151,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 failed is listed in `signoff/pending`.
 
 It also needs ngspice 45 with d_cosim and Icarus Verilog 13 (the pulse bench runs the sequencer
-RTL inside ngspice), Magic with the kit's device generators, Netgen and KLayout (for DRC, LVS and
-the layout plot), the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy,
-spicelib, matplotlib and pytest. ngspice raw files are read with spicelib's `RawRead`.
+RTL inside ngspice, and the logic bench runs its testbench in Icarus), Magic with the kit's device
+generators, Netgen and KLayout (for DRC, LVS and the layout plot), OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (the flow bench), the IHP SG13G2 kit under `$PDK_ROOT`, and
+Python 3.11 with numpy, scipy, spicelib, matplotlib, pytest and cocotb. ngspice raw files are read
+with spicelib's `RawRead`. The flow's own `make lvs` fails as installed, so `flow/run.sh` stops
+after routing.
 
 ## Blocks
 
@@ -171,12 +195,13 @@ of the ranges.
 | circuits | one subcircuit a block, and the two levels above (stim_core, stim_channel) |
 | layout | the Magic Tcl script of the drawn core |
 | rtl | stim_sequencer.sv |
-| benches | sign-off decks, benches/cells with the drawn cells' own decks, benches/blocks with each block's testbench, benches/runs with the generator of the recorded pulse runs |
-| gorvane | measurement code run after the benches, and the layout plot (Python) |
+| flow | the stock OpenROAD flow's configuration, constraints and timing script for the sequencer |
+| benches | sign-off decks, benches/model with the model bench's decks, benches/logic with the sequencer's cocotb testbench and reset test, benches/cells with the drawn cells' own decks, benches/blocks with each block's testbench, benches/runs with the generator of the recorded pulse runs |
+| gorvane | measurement code run after the benches, the model and its bench, and the plots (Python) |
 | signoff | configurations, locked limits, open items; signoff/common holds the corners, ngspice options and channel blocks (with the drawn cells' layouts) that several configurations share |
 | runs | the configuration of the recorded runs, kept out of `signoff/` so that CI does not run it |
 | tests | pytest tests; tests/cases holds inputs written by the project, tests/faults the planted faults |
-| doc | design review record, design notes, layout notes |
+| doc | datasheet, design review record, design notes, layout notes |
 
 ## Run times
 

@@ -170,12 +170,103 @@ Special cases:
 - A width of zero skips its state.
 - Code 0 runs the timing with the bridge switches open and the sink asleep.
 - A trigger while busy is ignored.
+- A gap of zero leaves out WAKE_A as well, so the anodic phase follows the cathodic on the next
+  clock edge with the sink awake, and the top and bottom switches move together on that edge.
 - Reset puts the sequencer in STANDBY at once.
 
 ![Pulse bench at tt](pulse_tt.png)
 
 Pulse bench at code 63, 50/10/50 us, tt, extracted core, rest schematic, from `make pulse`. The
 whole channel runs with the sequencer RTL in co-simulation.
+
+## Sequencer
+
+The sequencer (`rtl/stim_sequencer.sv`) was taken through the kit's stock OpenROAD flow on the
+ihp-sg13g2 platform by `flow/run.sh`, to detailed routing, with the slow and fast stdcell corners
+(1.08 V at 125 C and 1.32 V at -40 C), a 5% derate and the 1 MHz clock. Sign-off timing loads one
+corner's Liberty at a time, with the routed wires extracted by OpenRCX. The figures are from the
+flow bench of the clean-clone CI run of 2026-12-23.
+
+| Parameter | Slow | Fast | Unit | Limit |
+|---|---|---|---|---|
+| Setup slack | 797.998 | 799.182 | ns | at least 0 |
+| Hold slack | 0.475 | 0.200 | ns | at least 0 |
+| Routing violations | 0 | | | 0 |
+
+| Parameter | Value |
+|---|---|
+| Cells after routing, fill excluded | 676 |
+| Flip-flops | 81 |
+| Cell area | 9,952 um2 |
+| Core area | 17,908 um2 |
+| Die area | 29,140 um2 |
+
+The input and output budgets are a fifth of the period each, so setup never binds at 1 MHz and
+hold is the figure to watch. The fast and slow figures share one set of wire parasitics, because
+the platform's extraction rules have a single corner.
+
+The sequencer's cocotb testbench (`benches/logic`, Icarus) checks the outputs against the state
+table above on every cycle. In the same CI run it ran 10 cases with 341 pulses, 60,453 clock
+cycles and 246,886 checks, and none failed. The cases are nominal pulses, each width at zero,
+code 0, gaps of 0 to 6 cycles, widths of 1023, a trigger while busy, chan_en dropped and reset
+asserted in each of the eight pulse states, and 300 random pulses from a fixed seed. The reset
+test found no unknown output bit in reset before the first clock edge, nor in the 80 clocks after
+reset is released.
+
+## Model
+
+The Python model (`gorvane/model.py`) predicts the charge of each phase and the drift of the
+double layer over long trains. It takes its parameters from block runs of the model bench at the
+same corner, on the same netlists as the channel benches (extracted core, rest schematic):
+- the current of each DAC bit group, from operating points of the splitter and DAC into node A
+  held at 0.15 V;
+- the mirror gain and offset, from a straight line through the channel's output against its DAC
+  current at codes 0, 8 and 63, at 1.0 V headroom;
+- the full-scale output current against headroom, normalised at 1.0 V and applied to every code;
+- the resistance of the shorting path with both shorting switches closed;
+- the output current noise density at full scale, from a .noise run. ngspice's devices are
+  silent in transient and it has no periodic noise analysis, so every noise figure is an estimate.
+
+It integrates each phase into the 5 kOhm and 100 nF load, solving the current against the
+headroom that the growing double-layer voltage leaves, floats the electrodes through the wakes,
+the gap and the dead cycle, and discharges the double layer through the shorting path in SHORT
+and IDLE. It flags a phase whose headroom falls below compliance, or whose I x (t/C - R) passes
+0.23 V. It does not model the charge that the switch edges inject.
+
+The model bench compares the model with the whole channel on transistors, run from the bias
+already up through one wake and one 50 us cathodic phase. The figures are from the model bench
+at each corner.
+
+| Code | Transistors, tt | Model, tt | Error, tt | Worst error over the four corners | Limit |
+|---|---|---|---|---|---|
+| 8 | 1.6480 nC | 1.6484 nC | 0.0032% | 0.0052% (slow_hot) | 0.5% of 12.6 nC |
+| 32 | 6.4524 nC | 6.4533 nC | 0.0070% | 0.0094% (slow_hot) | 0.5% of 12.6 nC |
+| 63 | 12.658 nC | 12.660 nC | 0.013% | 0.017% (slow_hot) | 0.5% of 12.6 nC |
+
+| Model parameter | tt | slow_cold | slow_hot | fast_hot | Unit |
+|---|---|---|---|---|---|
+| DAC unit (group of 1) | 0.5003 | 0.5001 | 0.5002 | 0.5006 | uA |
+| Mirror gain | 8.0027 | 8.0011 | 8.0016 | 8.0054 | |
+| Output at code 0 (offset) | 0.934 | 0.974 | 0.890 | 0.876 | uA |
+| Full scale at 1.0 V headroom | 253.19 | 253.08 | 253.04 | 253.36 | uA |
+| Shorting path | 178 | 180 | 242 | 191 | Ohm |
+| Output noise at 1 kHz, estimate | 292 | 289 | 303 | 297 | pA/rtHz |
+| Charge noise of a 50 us phase, estimate | 1.80 | 1.78 | 1.87 | 1.83 | pC rms |
+
+The long train (`make long-train`) takes the parameters of the model bench at tt and runs
+10,000 pulses of 50/10/50 us every 1 ms, shorted for the rest of each period. At code 63 each
+phase delivers 12.660 nC and a pulse leaves 0.049 pC (0.0004% of 12.6 nC) on the double layer.
+Shorting holds the drift at the trigger to 0.12 uV, reached within five pulses. At code 32 the
+figures are 6.453 nC, 0.002 pC and 0.005 uV. With the noise estimate drawn for each phase from a
+fixed seed, the drift at the trigger is 4.9 uV rms and at most 20 uV over the 10,000 pulses, at
+either code. No phase came near compliance or the long-phase limit. The pulse bench's residual at
+tt (0.0067% of 12.6 nC) is about 17 times the model's, because the model leaves out the charge of
+the switch edges.
+
+![Long-train drift from the model at tt](long_train_tt.png)
+
+Model, 10,000 pulses at codes 63 and 32, parameters from the model bench at tt, from
+`make long-train`.
 
 ## Phase limits
 
