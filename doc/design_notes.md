@@ -326,3 +326,15 @@ the phase charge by 0.18% of 12.6 nC. The DAC and sink decks now place the same 
 benches/channel_drive.sp, ahead of the blocks. Both runs then gave 33.121 uA, and the error fell to
 0.054%, which is the straight-line mirror fit at code 8 in that sample. The model_agreement row
 itself runs at the corners only.
+
+## Supply bench stalled when the fixture's order changed
+
+Once the control buffers and the channel instance moved into benches/channel_drive.sp, included
+ahead of the supplies and the bench reference, the supply bench stopped at tt with "timestep too
+small" on the bias_en buffer, 0.36 us after the edge that starts its phase (clean-clone CI run).
+Nothing else in its deck had changed, and the three CI runs before had passed it at every corner,
+so the stop follows the order of the elements in the matrix rather than the circuit. The fixture
+now includes channel_drive.sp after the supplies and the reference, which restores the earlier
+order, and the supply bench at tt ran through again with the earlier figures (overhead 54.441 uA,
+standby 9.53 and 5.40 nA). The model bench's phase deck keeps its own order, in which the four
+corners ran through.
