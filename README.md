@@ -205,21 +205,25 @@ of the ranges.
 
 ## Run times
 
-The CI run above took 1,118 s from `make test` to its end (1,122 s for the whole of `.ci/run`) on
-8 cores, and 7,420 s of CPU time. The channel's sign-off took 933 s for its benches and 131 s for
-its planted fault; the four drawn cells' configurations took under a minute each. The time of each
-bench in the channel's sign-off, from the same run, one thread a run, with eight runs at a time:
+The CI run above took 1,141 s from `make test` to its end on 8 cores. The channel's sign-off
+took 935 s for its benches and 150 s for its three planted faults, and the four drawn cells'
+configurations took under a minute each. The time of each bench in the channel's sign-off, from
+the same run (from each run folder's first and last file), one thread a run except the flow's
+two, with eight runs at a time:
 
 | Bench | Runs | Median | Longest | Total |
 |---|---|---|---|---|
-| pulse | 4 | 157 s | 165 s | 632 s |
-| transfer | 34 (4 corners, 30 samples) | 142 s | 187 s | 4858 s |
-| core | 4 | 53 s | 58 s | 207 s |
-| supply | 4 | 54 s | 61 s | 212 s |
-| stability | 4 | 151 s | 171 s | 590 s |
-| wake | 4 | 56 s | 57 s | 211 s |
-| powerup | 4 | 106 s | 108 s | 414 s |
-| shifter | 1 | 11 s | 11 s | 11 s |
+| pulse | 4 | 142 s | 153 s | 551 s |
+| transfer | 34 (4 corners, 30 samples) | 131 s | 143 s | 4443 s |
+| core | 4 | 52 s | 60 s | 210 s |
+| supply | 4 | 44 s | 49 s | 179 s |
+| stability | 4 | 111 s | 125 s | 427 s |
+| wake | 4 | 35 s | 38 s | 142 s |
+| powerup | 4 | 104 s | 112 s | 422 s |
+| shifter | 1 | 9 s | 9 s | 9 s |
+| model | 4 | 111 s | 115 s | 442 s |
+| logic | 1 | 10 s | 10 s | 10 s |
+| flow | 1 | 169 s | 169 s | 169 s |
 
 The transfer bench still dominates. It was a DC sweep whose 64 operating points each needed gmin
 stepping (6,978 s for the 34 runs in the first cut's CI run); it is now one transient through the

@@ -136,6 +136,28 @@ Core bench at code 63, tt and slow_hot, extracted core, rest schematic, from
 The transfer curve was not simulated over mismatch at corners other than tt, and compliance and
 output resistance were simulated at full scale only.
 
+## Layout
+
+stim_core is drawn by `layout/stim_core.tcl` with the kit's device generators. output_mirror,
+boost_amp, h_bridge and stim_core each pass the kit's DRC deck with zero errors and match their
+schematics in LVS (their own configurations in the same CI run). The level shifter has no
+configuration of its own and is checked inside the cells that place it. M1 and the eight M2 units form a 3 x 3 common-centroid array
+inside a ring of dummies, the amplifier's input pair is an ABBA row with end dummies, and node B
+is sensed at the M2 drains by a wire of its own. `doc/layout_notes.md` gives the resistance of
+the shared and sensing wires.
+
+| Cell | Size | Area |
+|---|---|---|
+| level_shifter | 16.8 x 11.0 um | 185 um2 |
+| h_bridge | 124.0 x 58.4 um | 7,243 um2 |
+| output_mirror | 125.0 x 67.2 um | 8,400 um2 |
+| boost_amp | 130.0 x 62.5 um | 8,125 um2 |
+| stim_core | 268.0 x 133.6 um | 35,805 um2 |
+
+![stim_core layout](stim_core_layout.png)
+
+The drawn layout of stim_core from `layout/stim_core.tcl`, rendered by `make layout-plot`.
+
 ## Pulse timing
 
 A trigger in IDLE captures the code and the four widths and starts the sequence below. Widths
@@ -235,7 +257,7 @@ and IDLE. It flags a phase whose headroom falls below compliance, or whose I x (
 
 The model bench compares the model with the whole channel on transistors, run from the bias
 already up through one wake and one 50 us cathodic phase. The figures are from the model bench
-at each corner.
+of the clean-clone CI run of 2026-12-23, at each corner.
 
 | Code | Transistors, tt | Model, tt | Error, tt | Worst error over the four corners | Limit |
 |---|---|---|---|---|---|
