@@ -50,7 +50,7 @@ over the 30 mismatch samples at tt where a sample count is given.
 | Overhead at full scale | supply | extracted core | at most 80 uA | 54.4 uA | tt | |
 | Analog standby, vddl present and at 0 V | supply | extracted core | at most 200 nA | 19.9 nA | fast_hot | 4.9 to 19.9 |
 | Logic standby, reported | supply | extracted core | none | 174 nA | fast_hot | 0.25 to 174 |
-| Phase margin, both loops, codes 1 to 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 67.0 deg | fast_hot | 67.0 to 90.4 |
+| Phase margin, both loops, codes 1, 8, 32 and 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 67.0 deg | fast_hot | 67.0 to 90.4 |
 | Wake to 1%, bias up | wake | extracted leaves | at most 5 us | 2.61 us | slow_hot | 2.44 to 2.61 |
 | Bias start-up to 1% | wake | extracted leaves | at most 30 us | 7.12 us | slow_hot | 5.88 to 7.12 |
 | Charge through the load at power-up | powerup | extracted core | at most 12.6 pC | 0.0072 pC | fast_hot | 0.0062 to 0.0072 |
@@ -114,7 +114,7 @@ The recorded runs outside CI (crossings, loss of vddl, a long pulse, a short gap
 long-phase limit) are make targets on `runs/recorded.toml`; their figures are in
 `doc/design_notes.md`. A phase must keep I x (t/C - R) at or below 0.23 V, where I is the phase
 current, t the cathodic width, C the double layer and R the access resistance, besides the limit
-of about 130 nC a phase that compliance sets at full scale.
+of 134 nC a phase (532 us at 252 uA) that the 0.40 V compliance limit sets at full scale and 3.0 V.
 
 ## Running
 

@@ -286,7 +286,8 @@ charge before shorting. elec_r started the anodic phase 0.233 V above vdda (736.
 For the datasheet, I x (t/C - R) must stay at or below 0.23 V, where I is the phase current, t the
 cathodic width, C the double layer and R the access resistance. The 0.3 V first assumed sits at the
 knee of the clamp, where the off top switch at fast_hot already passes 6% of the code-32 current.
-The full-scale limit from compliance, about 130 nC a phase, stands apart from this one.
+The full-scale limit from compliance, 134 nC a phase at 3.0 V (datasheet, phase limits), stands
+apart from this one.
 
 ## Supply bench stalled with the extracted core
 
