@@ -38,6 +38,11 @@ PHASE_SWITCHES = {phase: frozenset(table.STATES[phase][2]) for phase in WAKES}
 WAKE_SWITCHES = {phase: frozenset(table.STATES[wake][2]) for phase, wake in WAKES.items()}
 
 
+def trigger_inputs(pulse):
+    return {"trigger": 1, "code": pulse.code, "cath_cycles": pulse.cath, "gap_cycles": pulse.gap,
+            "anod_cycles": pulse.anod, "short_cycles": pulse.short}
+
+
 def phase_of(outputs):
     on = switches_on(outputs)
     for phase, switches in PHASE_SWITCHES.items():
@@ -63,6 +68,7 @@ class Bench:
         # SCOREBOARD
         self.mode = "reset"
         self.pulse = None
+        self.expected = []
         self.record = []
 
         # EVERY-CYCLE CHECKS
@@ -125,6 +131,14 @@ class Bench:
         await self.step(cycles)
         await self.step(rst_n=1)
 
+    async def drop_chan_en(self, cycles):
+        await self.step(cycles, chan_en=0)
+        await self.step(2, chan_en=1)
+
+    async def restart(self, cycles):
+        await self.reset(cycles)
+        await self.step(2)
+
     def observe(self, edge, outputs):
         self.cycle += 1
         if not self.check(outputs is not None, "output unknown"):
@@ -149,6 +163,7 @@ class Bench:
             if edge["trigger"]:
                 self.pulse = Pulse(edge["code"], edge["cath_cycles"], edge["gap_cycles"],
                                    edge["anod_cycles"], edge["short_cycles"])
+                self.expected = table.cycles(self.pulse)
                 self.record = [outputs]
                 self.mode = "pulse"
             else:
@@ -159,7 +174,7 @@ class Bench:
                 self.mode = "idle"
             else:
                 self.record.append(outputs)
-                if len(self.record) > len(table.cycles(self.pulse)) + 8:
+                if len(self.record) > len(self.expected) + 8:
                     self.check(False, f"pulse {self.pulse} did not end")
                     self.mode = "lost"
         elif self.mode == "lost":
@@ -187,8 +202,7 @@ class Bench:
         if self.mode != "pulse":
             return
         self.interrupted += 1
-        expected = table.cycles(self.pulse)
-        self.check(self.record == expected[:len(self.record)],
+        self.check(self.record == self.expected[:len(self.record)],
                    f"pulse {self.pulse}: outputs before the interruption differ from the state table")
         self.record = []
 
@@ -252,8 +266,7 @@ class Bench:
         With noise (a random generator), trigger and the widths change during the pulse, which
         must ignore them.
         """
-        await self.step(trigger=1, code=pulse.code, cath_cycles=pulse.cath, gap_cycles=pulse.gap,
-                        anod_cycles=pulse.anod, short_cycles=pulse.short)
+        await self.step(**trigger_inputs(pulse))
         total = len(table.cycles(pulse))
         for index in range(1, total + idle):
             if noise and index < total - 1:
@@ -266,8 +279,7 @@ class Bench:
         """Triggers a pulse and stops with the outputs showing its state, depth cycles in."""
         lengths = table.lengths(pulse)
         offset = sum(lengths[name] for name in table.PULSE_STATES[:table.PULSE_STATES.index(state)])
-        await self.step(trigger=1, code=pulse.code, cath_cycles=pulse.cath, gap_cycles=pulse.gap,
-                        anod_cycles=pulse.anod, short_cycles=pulse.short)
+        await self.step(**trigger_inputs(pulse))
         await self.step(offset + depth, trigger=0)
         self.check(self.previous == table.pattern(state, pulse.code),
                    f"pulse {pulse}: expected {state} {depth} cycles in")
@@ -385,8 +397,7 @@ async def trigger_while_busy(dut):
 
     # Trigger pulsed through the pulse
     pulse = SMALL
-    await bench.step(trigger=1, code=pulse.code, cath_cycles=pulse.cath, gap_cycles=pulse.gap,
-                     anod_cycles=pulse.anod, short_cycles=pulse.short)
+    await bench.step(**trigger_inputs(pulse))
     total = len(table.cycles(pulse))
     for index in range(1, total - 1):
         await bench.step(trigger=int(index % 3 == 0))
@@ -399,42 +410,36 @@ async def trigger_while_busy(dut):
     bench.check(bench.pulses == 4, f"{bench.pulses} pulses finished, expected 4")
 
     # Widths and code changed right after the trigger
-    await bench.step(trigger=1, code=pulse.code, cath_cycles=pulse.cath, gap_cycles=pulse.gap,
-                     anod_cycles=pulse.anod, short_cycles=pulse.short)
+    await bench.step(**trigger_inputs(pulse))
     await bench.step(trigger=0, code=5, cath_cycles=1, gap_cycles=0, anod_cycles=900, short_cycles=0)
     await bench.step(total + 2)
     bench.check(bench.pulses == 5, f"{bench.pulses} pulses finished, expected 5")
     bench.close()
 
 
-@case
-async def chan_en_dropped(dut):
-    bench = Bench(dut, "chan_en_dropped")
+async def interrupt_each_state(bench, interrupt):
+    """One pulse interrupted in each of its states, each followed by a whole pulse."""
     await bench.start()
     for index, state in enumerate(table.PULSE_STATES):
         depth = min(index % 3, table.lengths(SMALL)[state] - 1)
         await bench.advance_into(SMALL, state, depth)
-        await bench.step(1 + index % 3, chan_en=0)
-        await bench.step(2, chan_en=1)
+        await interrupt(1 + index % 3)
         await bench.run(SMALL)
     bench.check(bench.interrupted == len(table.PULSE_STATES),
                 f"{bench.interrupted} pulses interrupted, expected {len(table.PULSE_STATES)}")
     bench.close()
+
+
+@case
+async def chan_en_dropped(dut):
+    bench = Bench(dut, "chan_en_dropped")
+    await interrupt_each_state(bench, bench.drop_chan_en)
 
 
 @case
 async def reset_mid_pulse(dut):
     bench = Bench(dut, "reset_mid_pulse")
-    await bench.start()
-    for index, state in enumerate(table.PULSE_STATES):
-        depth = min(index % 3, table.lengths(SMALL)[state] - 1)
-        await bench.advance_into(SMALL, state, depth)
-        await bench.reset(1 + index % 3)
-        await bench.step(2)
-        await bench.run(SMALL)
-    bench.check(bench.interrupted == len(table.PULSE_STATES),
-                f"{bench.interrupted} pulses interrupted, expected {len(table.PULSE_STATES)}")
-    bench.close()
+    await interrupt_each_state(bench, bench.restart)
 
 
 @case
@@ -448,15 +453,12 @@ async def random_pulses(dut):
         draw = rng.random()
         if draw < 0.04:
             total = len(table.cycles(pulse))
-            await bench.step(trigger=1, code=pulse.code, cath_cycles=pulse.cath, gap_cycles=pulse.gap,
-                             anod_cycles=pulse.anod, short_cycles=pulse.short)
+            await bench.step(**trigger_inputs(pulse))
             await bench.step(rng.randint(0, total - 1), trigger=0)
             if draw < 0.02:
-                await bench.step(rng.randint(1, 3), chan_en=0)
-                await bench.step(2, chan_en=1)
+                await bench.drop_chan_en(rng.randint(1, 3))
             else:
-                await bench.reset(rng.randint(1, 3))
-                await bench.step(2)
+                await bench.restart(rng.randint(1, 3))
         else:
             await bench.run(pulse, noise=rng)
     bench.close()
