@@ -29,13 +29,15 @@ pulse: rtl layout
 	python3 -m gorvane.plot $(BUILD)/signoff/gorvane.sim.pulse/spec/pulse/tt/pulse.raw doc/pulse_tt.png
 
 # LAYOUT
+# one script a cell under layout/, drawn in the order of layout/build.tcl
+LAYOUT_CELLS := level_shifter h_bridge boost_amp output_mirror stim_core
 # Magic must start from an empty folder: a stale .mag that names a generated device breaks the next read.
 layout:
 	rm -rf $(BUILD)/gds
 	mkdir -p $(BUILD)/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/stim_core.tcl < /dev/null > $(BUILD)/gds/magic.log
-	for cell in level_shifter h_bridge output_mirror boost_amp stim_core; do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
+		layout/build.tcl < /dev/null > $(BUILD)/gds/magic.log
+	for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
 
 # PYTHON_EXE is the Python that has the klayout module.
 .PHONY: layout-plot
