@@ -30,7 +30,7 @@ pulse: rtl layout
 
 # LAYOUT
 # one script a cell under layout/, drawn in the order of layout/build.tcl
-LAYOUT_CELLS := level_shifter h_bridge boost_amp output_mirror stim_core
+LAYOUT_CELLS := level_shifter h_bridge boost_amp output_mirror stim_core bias_splitter vddl_monitor
 # Magic must start from an empty folder: a stale .mag that names a generated device breaks the next read.
 layout:
 	rm -rf $(BUILD)/gds

@@ -4,8 +4,9 @@
 xshift en ok okb enable disable vdda vddl vss level_shifter
 
 * INPUT
-* series switch: open, it lets the pin rise to vdda so the reference stops
-xinput iref enable gate vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* series switch: open, it lets the pin rise to vdda so the reference stops. At the rated
+* 0.6 um it is widened to keep its on-resistance.
+xinput iref enable gate vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * 80 um2 gate: each copy sets a block bias, and the DAC copy sets full scale
 xdiode tail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * short and wide: low gate drive, so the sinks keep about 0.35 V under them
@@ -33,8 +34,9 @@ xampcascode1 ib_amp cascode amptail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=
 xampcascode2 ib_amp cascode amptail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * OFF STATE
-xgateoff gate disable vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcascodeoff cascode disable vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rated 0.6 um, widened to keep the discharge of each line
+xgateoff gate disable vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xcascodeoff cascode disable vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpgateoff pgate enable vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias_splitter

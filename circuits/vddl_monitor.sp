@@ -2,7 +2,7 @@
 
 * DETECTOR
 * wide enough to hold sense against the reservoir down to a vddl of about 0.7 V
-xsense sense vddl vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsense sense vddl vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * PULL-UP, 2 TO 10 NA
 * Gates on the reservoir, so the chain conducts while vddl holds the reservoir low and
@@ -31,12 +31,12 @@ xhold sense okraw vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p p
 
 * BUFFERS
 * low threshold for an early trip
-xinv1n okraw sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xinv2n okb okraw vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv2p okb okraw vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinv1n okraw sense vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv2n okb okraw vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xinv2p okb okraw vdda vdda sg13_hv_pmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ok gates one series NMOS in every level shifter of the channel
-xinv3n ok okb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinv3p ok okb vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinv3n ok okb vss vss sg13_hv_nmos w=2.7u l=0.6u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xinv3p ok okb vdda vdda sg13_hv_pmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 .ends vddl_monitor
