@@ -13,6 +13,8 @@ variable `LAYOUT_GDS` names another folder). Nothing drawn is committed.
 | output_mirror | 125.0 x 67.2 |
 | boost_amp | 130.0 x 62.5 |
 | stim_core | 268.0 x 133.6 |
+| bias_splitter | 41.7 x 106.0 |
+| vddl_monitor | 108.0 x 73.9 |
 
 ![stim_core as drawn](stim_core_layout.png)
 
@@ -72,6 +74,68 @@ The compensation capacitor and the level shifter are on the right.
 - xtop_p and xtop_n are drawn as two fingers each, A B B A on one gate.
 - The 32 x 32 um cap_cmim has its top plate on out, brought out through TopVia1, and its
   bottom plate on vss.
+
+## Bias splitter
+
+The six 4/20 um sinks are drawn as twelve halves of 2/20 um, one a row, in a single column.
+Each row also holds half of that sink's cascode (2/1 um) beside the sink, so the sink's drain
+and the cascode's source share a short M3 link. LVS merges the halves of each device.
+
+- The input diode (D) and the DAC copy (C), which together set full scale, sit at the centre
+  as D C C D. The mirror (M) and amplifier (A) copies surround them as M A M A and A M A M, so
+  all four share one centroid.
+- A dummy sink with its gate, drain and source on vss closes each end of the column. It drops
+  out of LVS.
+- Every sink source runs left on its own M3 stub to a vss trunk on M4. The gates are taken
+  from the bottom contact bars and run right, under the cascodes, to the gate trunk. The four
+  tail nodes, the three outputs and the cascode line have M4 trunks of their own on the right.
+- The cascode bias (xcopy, xlevel, xpdiode, xpsource), the off-state pull-downs and the input
+  switch are stacked above the column, with the PMOS in one well ringed by vdda ties.
+- The enable's level_shifter is placed as a subcell at the top left. Its outputs drop out of
+  its bottom edge to the enable and disable buses.
+- ib_dac, ib_mirror and ib_amp leave on M4 at the bottom edge. iref, en, ok and okb are on M3
+  and vddl on M2 at the left edge.
+
+The DAC copy's length is a variable at the top of the script (`dac_copy_length`), so the
+planted length fault patches it beside the schematic.
+
+Every sink carries 0.5 uA a half, so only the shared vss return can move one copy against
+another. Each half reaches the trunk through the same path (two Via2 cuts, 2.6 um of 0.4 um
+M3 and one Via3 cut, about 14 Ohm), which drops 7 uV, equal for every row. The trunk between
+the outer D rows (12 um of 0.4 um M4) is about 2.6 Ohm and carries at most about 5 uA, so it
+drops about 13 uV along its length. D and C have the same centroid on it, so the first-order
+drop cancels, and even uncancelled it would be under 0.05% of the copy current.
+
+## vddl monitor
+
+The detector and the three inverters form a column at the left, NMOS under PMOS, with M4 buses
+for sense, okraw, okb, ok, vddl and reservoir beside it. Above them, in one vdda well, are the
+store capacitor (3/3 um), the hold device (0.3/20 um) and the eight 0.3/100 um pull-up
+devices. The chain is drawn as eight rows joined alternately at the right and left ends, with
+all gates tied by one M4 trunk to reservoir.
+
+- Devices under 1 um wide have no bottom contact bar. Their strips are taken on M1 and M2 tabs
+  below the device, because a via beside the gate bar breaks the M2 spacing.
+- The release device (0.3/2 um) has its body on reservoir, so it sits in a well of its own,
+  ringed by ties wired to reservoir.
+- A tie bar crosses the vdda well between the hold device and the chain, because the kit's
+  latch-up rule (LU.a) allows no PMOS more than 20 um from a well tie.
+- ok, okb and vddl leave on M4 at the bottom edge. Nothing in the monitor carries more than a
+  few nA in standby, so no wire resistance matters.
+
+## Failures met drawing the splitter and the monitor
+
+- One mirror half of the splitter first came out with a floating gate. The gate trunk began at
+  the first active row's centre, above that row's gate line. It now starts 1.5 um lower.
+- Vias on the gate tabs of the 0.6 um devices, 0.5 um off the contact bar, broke the M2
+  spacing against the strips. They sit 1 um off the bar.
+- In the monitor, the top gate tab of xinv2p overlapped the bottom tab of xinv3p and shorted
+  okraw to okb in LVS. xinv3p moved up by 1 um.
+- Vias beside the gate bars of the 0.3 and 0.4 um wide devices broke the M2 spacing, and their
+  strips broke the M1 minimum area. Such strips now leave on tabs below the device, and xinv1p
+  is 0.5 um wide.
+- The first monitor layout had the hold device and the chain's first row over 20 um from any
+  well tie (LU.a), hence the tie bar across the well.
 
 ## Core
 
@@ -157,6 +221,8 @@ extraction (capacitance only) and judges rows on that cell alone:
 | signoff/boost_amp.toml | boost_amp | supply |
 | signoff/h_bridge.toml | h_bridge, level_shifter | switch_drop |
 | signoff/stim_core.toml | stim_core, extracted flat | compliance, rout, wake, and the stretch rows |
+| signoff/bias_splitter.toml | bias_splitter, level_shifter placed inside | ib_dac |
+| signoff/vddl_monitor.toml | vddl_monitor | trip |
 
 - stim_core's LVS and extraction cover the wires between the leaves as well (the fb to gate
   join, the A and B sense wires, the M4 gate and the sink wire). Its benches drive the core
