@@ -1,7 +1,8 @@
 .subckt vddl_monitor ok okb vddl vdda vss
 
 * DETECTOR
-* wide enough to hold sense against the reservoir down to a vddl of about 0.7 V
+* wide enough to hold sense against the reservoir; at the rated 0.6 um it is widened to keep
+* its strength
 xsense sense vddl vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * PULL-UP, 2 TO 10 NA
@@ -30,6 +31,7 @@ xstore vdda reservoir vdda vdda sg13_hv_pmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps
 xhold sense okraw vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BUFFERS
+* rated lengths, 0.6 um for both types, with the widths scaled to keep each inverter's ratio
 * low threshold for an early trip
 xinv1n okraw sense vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
