@@ -86,7 +86,7 @@ xunit62 group5 gate ib vdda dac_unit
 xunit63 group5 gate ib vdda dac_unit
 
 * EDGE DUMMIES
-* drains at vdda, so they carry nothing
+* the ring of 40 units around the 13 x 5 array; drains at vdda, so they carry nothing
 xdummy1 vdda gate ib vdda dac_unit
 xdummy2 vdda gate ib vdda dac_unit
 xdummy3 vdda gate ib vdda dac_unit
@@ -94,6 +94,39 @@ xdummy4 vdda gate ib vdda dac_unit
 xdummy5 vdda gate ib vdda dac_unit
 xdummy6 vdda gate ib vdda dac_unit
 xdummy7 vdda gate ib vdda dac_unit
+xdummy8 vdda gate ib vdda dac_unit
+xdummy9 vdda gate ib vdda dac_unit
+xdummy10 vdda gate ib vdda dac_unit
+xdummy11 vdda gate ib vdda dac_unit
+xdummy12 vdda gate ib vdda dac_unit
+xdummy13 vdda gate ib vdda dac_unit
+xdummy14 vdda gate ib vdda dac_unit
+xdummy15 vdda gate ib vdda dac_unit
+xdummy16 vdda gate ib vdda dac_unit
+xdummy17 vdda gate ib vdda dac_unit
+xdummy18 vdda gate ib vdda dac_unit
+xdummy19 vdda gate ib vdda dac_unit
+xdummy20 vdda gate ib vdda dac_unit
+xdummy21 vdda gate ib vdda dac_unit
+xdummy22 vdda gate ib vdda dac_unit
+xdummy23 vdda gate ib vdda dac_unit
+xdummy24 vdda gate ib vdda dac_unit
+xdummy25 vdda gate ib vdda dac_unit
+xdummy26 vdda gate ib vdda dac_unit
+xdummy27 vdda gate ib vdda dac_unit
+xdummy28 vdda gate ib vdda dac_unit
+xdummy29 vdda gate ib vdda dac_unit
+xdummy30 vdda gate ib vdda dac_unit
+xdummy31 vdda gate ib vdda dac_unit
+xdummy32 vdda gate ib vdda dac_unit
+xdummy33 vdda gate ib vdda dac_unit
+xdummy34 vdda gate ib vdda dac_unit
+xdummy35 vdda gate ib vdda dac_unit
+xdummy36 vdda gate ib vdda dac_unit
+xdummy37 vdda gate ib vdda dac_unit
+xdummy38 vdda gate ib vdda dac_unit
+xdummy39 vdda gate ib vdda dac_unit
+xdummy40 vdda gate ib vdda dac_unit
 
 * BIT SHIFTERS
 xshift0 code0 ok okb on0 off0 vdda vddl vss level_shifter
@@ -108,18 +141,18 @@ xshift5 code5 ok okb on5 off5 vdda vddl vss level_shifter
 * The dump load holds the idle drains near the 150 mV of node A, which keeps the drain step small.
 * 4.8 kOhm: 150 mV with every bit dumped
 xdumpload dump vss vss rppd w=1u l=18u b=0
-* small switches: little charge into the group drains
-xsteer0 group0 on0 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump0 group0 off0 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer1 group1 on1 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump1 group1 off1 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer2 group2 on2 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump2 group2 off2 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer3 group3 on3 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump3 group3 off3 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer4 group4 on4 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump4 group4 off4 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer5 group5 on5 out vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdump5 group5 off5 dump vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/0.6 um: the kit rates the hv NMOS at 0.6 um, and 16 uA through the widest group still drops only millivolts
+xsteer0 group0 on0 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump0 group0 off0 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer1 group1 on1 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump1 group1 off1 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer2 group2 on2 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump2 group2 off2 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer3 group3 on3 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump3 group3 off3 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer4 group4 on4 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump4 group4 off4 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer5 group5 on5 out vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdump5 group5 off5 dump vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends current_dac

@@ -4,7 +4,7 @@
 # A cell comes after the cells that it places. The bridge is drawn straight after the level
 # shifter, because its pin look-ups need the box left where the level shifter leaves it.
 
-set cells {level_shifter h_bridge boost_amp output_mirror stim_core}
+set cells {level_shifter h_bridge current_dac boost_amp output_mirror stim_core}
 set layout_dir [file dirname [file normalize [info script]]]
 
 proc draw_all {folder} {
