@@ -13,6 +13,7 @@ variable `LAYOUT_GDS` names another folder). Nothing drawn is committed.
 | output_mirror | 125.0 x 67.2 |
 | boost_amp | 130.0 x 62.5 |
 | stim_core | 268.0 x 133.6 |
+| current_dac | 125.3 x 138.4 |
 
 ![stim_core as drawn](stim_core_layout.png)
 
@@ -88,6 +89,75 @@ they are drawn.
 - The left margin holds M4 buses for ok, okb, vddl, mirror_en, vss and vdda. The amplifier's
   pins on its top edge reach them on M5 tracks over the top.
 
+## Current DAC
+
+The 63 units and the two reference units form one block of 13 rows by 5 columns, inside a ring
+of 40 dummy units (15 x 7 in all). Every unit is the same subcell, a 1/10 um source and a 1/1 um
+cascode on one diffusion, so all 105 have the same orientation. Units are 13.5 um apart across
+and 7.0 um apart up, and the active block spans 54 um by 84 um between unit centres.
+
+Bit 0 is the centre unit, with the reference pair on either side of it and bit 1 above and
+below it. The other 60 units are taken as 30 pairs of points mirrored about the centre and dealt
+out in raster order by the ruler sequence (bit 5 on odd counts, bit 4 on counts of 2 mod 4, and
+so on). Every group's centroid is therefore the centre unit, and each group is spread over the
+whole block:
+
+```
+5 3 5 4 5
+4 5 2 5 4
+5 4 5 3 5
+3 5 4 5 5
+5 2 5 4 5
+5 3 1 5 4
+4 r 0 r 4
+4 5 1 3 5
+5 4 5 2 5
+5 5 4 5 3
+5 3 5 4 5
+4 5 2 5 4
+5 4 5 3 5
+```
+
+- Every row has an M3 gate line over the sources and an M3 cascode line under them. M4 columns,
+  one for each line in every unit column, join the rows into a grid. The gate columns meet an
+  M3 bus over the array, with the gate-off switch and the top of rhigh. The cascode columns meet
+  the ib bus under the array, with the bottom of rhigh and the ib pin.
+- Under each row a band holds one M3 track for each group that the row feeds, and an N tap
+  with the vdda track over it. Each unit's drain drops on M4 to its track, and each source to
+  the vdda track.
+- The group tracks leave the array on the right to six M4 collectors. From there M5 takes each
+  group to its steering switch, so the group drains never run along the gate grid.
+- The dummies have their gates on the grid and their drains on the vdda track.
+- The steering and dump switch of a bit share their group strip, in a column inside a P tie
+  ring. The 4.8 kOhm dump load (rppd) is under them.
+- The enable and the six bit shifters are the drawn level_shifter, abutted in a row along the
+  top. Their inputs, ok, okb, vddl, vdda, vss and ib are pins on the left edge.
+- The output leaves on M4 at the bottom edge, straight under the steering switches and away
+  from the shifters, so the channel can take it down to node A.
+
+A linear gradient of 1% per 100 um in unit current shows what the placement buys. The
+reference pair sits at the centre, so every unit's error is 1e-4 times its offset in um from
+the centre, and a group's error is the sum over its units. With the common centroid each
+group's offsets cancel in pairs, so every group error, the gain error and the mid-scale step
+error are zero to first order, along either axis.
+
+For comparison, take the same block filled in raster order from the bottom row (bit 0, then
+bit 1 and so on), with the reference pair still at the centre. Along the 84 um height:
+
+| Group | Units | Mean offset | Group error | Error in LSB |
+|---|---|---|---|---|
+| bit 0 | 1 | -42.0 um | -0.42% | -0.004 |
+| bit 1 | 2 | -42.0 um | -0.42% | -0.008 |
+| bit 2 | 4 | -38.5 um | -0.39% | -0.015 |
+| bit 3 | 8 | -30.6 um | -0.31% | -0.025 |
+| bit 4 | 16 | -13.1 um | -0.13% | -0.021 |
+| bit 5 | 32 | +23.0 um | +0.23% | +0.074 |
+
+Bits 0 to 4 together are 0.074 LSB low and bit 5 is 0.074 LSB high, so the step from code 31
+to 32 is 1.147 LSB, an error of 0.15 LSB, and codes 31 and 32 sit about 0.07 LSB either side of
+the endpoint line. That is 15% of the 0.5 LSB INL budget from the gradient alone, which the
+common centroid removes.
+
 ## Wire resistance
 
 Extraction is capacitance only, so wire resistance is worked by hand here from the drawn
@@ -157,12 +227,15 @@ extraction (capacitance only) and judges rows on that cell alone:
 | signoff/boost_amp.toml | boost_amp | supply |
 | signoff/h_bridge.toml | h_bridge, level_shifter | switch_drop |
 | signoff/stim_core.toml | stim_core, extracted flat | compliance, rout, wake, and the stretch rows |
+| signoff/current_dac.toml | current_dac, level_shifter | midscale_step, 30 samples |
 
 - stim_core's LVS and extraction cover the wires between the leaves as well (the fb to gate
   join, the A and B sense wires, the M4 gate and the sink wire). Its benches drive the core
   alone, with stand-ins for the splitter, the DAC and the vddl monitor.
 - The planted layout fault, `tests/faults/sense_wires_swapped.patch`, swaps the A and B sense
   wires at the amplifier's inputs. stim_core's LVS must fail on it.
+- `tests/faults/dac_unit_wrong_group.patch` wires the bit-1 unit above the centre to the bit-2
+  drain track in the DAC's script. current_dac's LVS must fail on it.
 - signoff/gorvane.toml gives stim_core its layout key, so every channel bench that includes
   the core simulates its extracted netlist, with the rest of the channel in schematic. The
   stability and wake benches wire the leaves themselves, because stability breaks the loops
@@ -197,3 +270,12 @@ LVS match.
   0.86 um minimum (TGO.f); the ties here use 0.2 um contact bars.
 - The kit's cap_cmim generator stops at 30 um a side unless `wmax` and `lmax` are raised; the
   deck allows up to 5625 um2 a device.
+- Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0), so LVS
+  finds no resistor. `make layout` adds both to current_dac's GDS afterwards
+  (`gorvane/resistor_marks.py`), over the resistor's heads (5/0) and body (128/0) grown by
+  0.18 um. The body is on 128/0, not on 5/0, and markers over the heads alone leave a sliver
+  of rhigh that fails Rhi.a and Rhi.f.
+- The kit's resistor generators already bring each end up to M2 through Via1. A second Via1
+  drawn over it fails V1.a and V1.b.
+- Two hv devices whose thick oxide lies closer than 0.86 um fail TGO.e, so the DAC unit's
+  source and cascode share one diffusion strip, and units sit 0.9 um apart in thick oxide.
