@@ -61,15 +61,36 @@ def buffers():
     return "\n".join(lines)
 
 
+def level_resistor(netlist):
+    """Instance name of the DAC's rhigh, which extraction renames, in the netlist's current_dac."""
+    inside = False
+    names = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "current_dac"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and "rhigh" in words[1:]:
+            names.append(words[0].lower())
+    if len(names) != 1:
+        raise BenchError(f"current_dac holds {len(names)} rhigh resistors, not 1")
+    return names[0]
+
+
 def write_deck(template, folder, environment, code=None):
     text = (DECKS / template).read_text()
     tokens = {"$HEADER": environment["SIGNOFF_HEADER"], "$NETLIST": environment["SIGNOFF_NETLIST"], "$ROOT": str(ROOT),
               "$BUFFERS": buffers()}
+    if "$RHIGH" in text:
+        tokens["$RHIGH"] = level_resistor(Path(environment["SIGNOFF_NETLIST"]).read_text())
     if code is not None:
         tokens["$CODE"] = str(code)
     for token, value in tokens.items():
         text = text.replace(token, value)
-    left = re.search(r"\$(HEADER|NETLIST|ROOT|CODE|BUFFERS)\b", text)
+    left = re.search(r"\$(HEADER|NETLIST|ROOT|CODE|BUFFERS|RHIGH)\b", text)
     if left:
         raise BenchError(f"{template}: {left[0]} has no value")
     folder.mkdir(parents=True, exist_ok=True)

@@ -239,3 +239,18 @@ def test_bench_rejects_a_truncated_table(tmp_path):
         model_bench.table(path, 4)
     with pytest.raises(model_bench.BenchError):
         model_bench.table(tmp_path / "absent.txt", 4)
+
+
+def test_level_resistor_found_in_schematic_and_extraction():
+    schematic = ".subckt current_dac out ib vss\nxlevel gate ib vss rhigh w=0.5u l=135u b=0\n.ends current_dac\n"
+    extracted = (".subckt other a b\nX1 a b 0 rhigh l=1u w=0.5u\n.ends\n"
+                 ".subckt current_dac out ib vss\nX23 gate ib vss rhigh l=0.135m w=0.5u\nX24 dump vss vss rppd\n.ends\n")
+    assert model_bench.level_resistor(schematic) == "xlevel"
+    assert model_bench.level_resistor(extracted) == "x23"
+
+
+def test_level_resistor_missing_or_doubled_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.level_resistor(".subckt current_dac out\nX1 a b rppd\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.level_resistor(".subckt current_dac out\nX1 a b 0 rhigh\nX2 c d 0 rhigh\n.ends\n")

@@ -55,7 +55,7 @@ set num_threads=1
 * first, because after the operating points below the noise run's own one did not converge
 noise v(sense) vdda dec 10 0.1 10meg 1
 setplot noise1
-let rhigh = "onoise_n.xdac.xlevel.nr1"
+let rhigh = "onoise_n.xdac.$RHIGH.nr1"
 wrdata noise.txt onoise_spectrum rhigh
 
 * MIRROR GAIN AT CODES 63, 8 AND 0
