@@ -30,16 +30,17 @@ pulse: rtl layout
 
 # LAYOUT
 # one script a cell under layout/, drawn in the order of layout/build.tcl
-LAYOUT_CELLS := level_shifter h_bridge current_dac boost_amp output_mirror stim_core bias_splitter vddl_monitor
+LAYOUT_CELLS := level_shifter h_bridge current_dac boost_amp output_mirror stim_core bias_splitter vddl_monitor stim_channel
 # Magic must start from an empty folder: a stale .mag that names a generated device breaks the next read.
 # Magic leaves the resistor markers out of its GDS, so they are added afterwards.
 layout:
-	rm -rf $(BUILD)/gds
+	rm -rf $(BUILD)/gds $(BUILD)/lef
 	mkdir -p $(BUILD)/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/build.tcl < /dev/null > $(BUILD)/gds/magic.log
 	for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
-	python3 -m gorvane.resistor_marks $(BUILD)/gds/current_dac.gds
+	test -s $(BUILD)/lef/stim_channel.lef
+	python3 -m gorvane.resistor_marks $(BUILD)/gds/current_dac.gds $(BUILD)/gds/stim_channel.gds
 
 # PYTHON_EXE is the Python that has the klayout module.
 .PHONY: layout-plot

@@ -12,9 +12,4 @@ Xdac a code0 code1 code2 code3 code4 code5 ib_dac bias_en ok okb vdda vddl vss c
 Xcore elec_w elec_r a ib_mirror ib_amp mirror_en bridge_en top_w top_r bot_w bot_r short_w short_r
 + ok okb vdda vddl vss stim_core
 
-* ESTIMATED WIRE LOADS
-Cwire_a a vss 50f
-Cwire_ib_dac ib_dac vss 30f
-Cwire_ib_mirror ib_mirror vss 30f
-Cwire_ib_amp ib_amp vss 30f
 .ends stim_channel

@@ -7,10 +7,24 @@ POLY = (5, 0)
 POLY_RESISTOR = (128, 0)
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
+PSD = (14, 0)
 GROW_UM = 0.18
 # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD as well. Both are
 # drawn over the resistor's poly, heads (5/0) and body (128/0), grown by 0.18 um, as in Magic's own output rules.
 MARKS = {"rppd_": [EXTBLOCK], "rhigh_": [EXTBLOCK, NSD]}
+
+
+def close_implant(layout, cell):
+    """Fills any hole in a resistor's pSD. Magic writes the implant as a ring round the body
+    when it writes a generated resistor into a second GDS file in one session."""
+    index = layout.find_layer(*PSD)
+    if index is None:
+        return
+    shapes = cell.shapes(index)
+    hulls = [db.Polygon(list(polygon.each_point_hull())) for polygon in db.Region(shapes).merged().each()]
+    shapes.clear()
+    for hull in hulls:
+        shapes.insert(hull)
 
 
 def add_marks(path_in, path_out=None):
@@ -36,6 +50,7 @@ def add_marks(path_in, path_out=None):
         body = body.merged().sized(grow)
         for layer in layers:
             cell.shapes(layout.layer(*layer)).insert(body)
+        close_implant(layout, cell)
         marked += 1
     layout.write(str(path_out or path_in))
     return marked

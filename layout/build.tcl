@@ -4,7 +4,7 @@
 # A cell comes after the cells that it places. The bridge is drawn straight after the level
 # shifter, because its pin look-ups need the box left where the level shifter leaves it.
 
-set cells {level_shifter h_bridge current_dac boost_amp output_mirror stim_core bias_splitter vddl_monitor}
+set cells {level_shifter h_bridge current_dac boost_amp output_mirror stim_core bias_splitter vddl_monitor stim_channel}
 set layout_dir [file dirname [file normalize [info script]]]
 
 proc draw_all {folder} {
@@ -20,6 +20,13 @@ proc draw_all {folder} {
         load $cell
         gds write [file join $folder $cell.gds]
     }
+
+    # ABSTRACT
+    # pins as drawn at the boundary, every other shape an obstruction
+    set lef_folder [file join [file dirname $folder] lef]
+    file mkdir $lef_folder
+    load stim_channel
+    lef write [file join $lef_folder stim_channel.lef] -pinonly
 }
 
 if {[catch {draw_all [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds"}]} message]} {

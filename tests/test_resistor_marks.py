@@ -52,3 +52,17 @@ def test_resistor_without_poly_fails(tmp_path):
     layout.write(str(path))
     with pytest.raises(ValueError):
         add_marks(path)
+
+
+def test_ring_of_implant_is_closed(tmp_path):
+    path = tmp_path / "ring.gds"
+    write_cells(path, ["rppd_D"])
+    layout = db.Layout()
+    layout.read(str(path))
+    implant = layout.cell("rppd_D").shapes(layout.layer(14, 0))
+    for box in (db.Box(-300, -300, 800, 0), db.Box(-300, 20000, 800, 20300),
+                db.Box(-300, 0, 0, 20000), db.Box(500, 0, 800, 20000)):
+        implant.insert(box)
+    layout.write(str(path))
+    add_marks(path)
+    assert boxes(path, "rppd_D", (14, 0)) == ["(-300,-300;800,20300)"]
