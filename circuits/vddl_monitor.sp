@@ -1,10 +1,9 @@
 .subckt vddl_monitor ok okb vddl vdda vss
 
 * DETECTOR
-* two 0.3/60 um in series, weak enough that the pull-up wins near 0.85 V of vddl, where the
-* detector runs in moderate inversion and its corner spread is smallest
-xsense1 sense vddl detector vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsense2 detector vddl vss vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* wide enough to hold sense against the reservoir; at the rated 0.6 um it is widened to keep
+* its strength
+xsense sense vddl vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * PULL-UP, 2 TO 10 NA
 * Gates on the reservoir, so the chain conducts while vddl holds the reservoir low and
@@ -27,12 +26,15 @@ xrelease sense vddl reservoir reservoir sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p 
 * tied to vdda, so a vdda ramp without vddl lifts sense too
 xstore vdda reservoir vdda vdda sg13_hv_pmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
+* HOLD
+* latches sense at vdda once vddl is gone; weak, so vddl still wins below 0.8 V
+xhold sense okraw vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * BUFFERS
-* No latch holds sense at vdda once vddl is gone, since the weak detector could not overturn one
-* when vddl returns. After a loss, sense creeps up on the chain for tens of microseconds, and the
-* long xinv1p keeps the first inverter's current to tens of nA meanwhile.
+* rated lengths, 0.6 um for both types, with the widths scaled to keep each inverter's ratio
+* low threshold for an early trip
 xinv1n okraw sense vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv2n okb okraw vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xinv2p okb okraw vdda vdda sg13_hv_pmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ok gates one series NMOS in every level shifter of the channel

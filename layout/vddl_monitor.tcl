@@ -1,8 +1,7 @@
 # VDDL MONITOR
-# The three inverters are stacked at the left, NMOS under PMOS, with their nets on M4 buses
-# beside them. The two 60 um detector devices lie in a substrate ring of their own at the
-# bottom right. The 100 um pull-up chain runs in eight rows above, joined end to end in a
-# meander, and the release device sits in a well of its own, tied to reservoir.
+# The detector and the three inverters are stacked at the left, NMOS under PMOS, with their
+# nets on M4 buses beside them. The 100 um pull-up chain runs in eight rows above, joined end
+# to end in a meander, and the release device sits in a well of its own, tied to reservoir.
 
 # A strip of a device under 1 um wide is too short for a via beside its gate bar: it is
 # taken on an M1 and M2 tab to (x, y1), where the via to M3 sits.
@@ -22,12 +21,14 @@ proc draw_vddl_monitor {} {
     set right 108.0
     set cell_top 73.6
 
-    # INVERTERS
+    # DETECTOR AND INVERTERS
     # name, type, w, l, y, right strip net, gate net
     set column {
+        sense sg13_hv_nmos 1.2 0.6 5.0 sense vddl
         inv1n sg13_hv_nmos 1.4 0.6 9.0 okraw sense
         inv2n sg13_hv_nmos 1.4 0.6 13.0 okb okraw
         inv3n sg13_hv_nmos 2.7 0.6 17.5 ok okb
+        inv1p sg13_hv_pmos 0.5 0.6 27.0 okraw sense
         inv2p sg13_hv_pmos 3 0.6 31.0 okb okraw
         inv3p sg13_hv_pmos 6 0.6 38.5 ok okb
     }
@@ -72,9 +73,9 @@ proc draw_vddl_monitor {} {
     via 3 [dict get $buses reservoir] [gate $store top]
     dict lappend spans reservoir [gate $store top]
 
-    # FIRST INVERTER'S PMOS AND RELEASE
+    # HOLD AND RELEASE
     # 0.3 um wide, with every net leaving to the left on its own track
-    foreach {name x y l source_net drain_net gate_net} {inv1p 30.0 50.5 20 vdda okraw sense
+    foreach {name x y l source_net drain_net gate_net} {hold 30.0 50.5 20 vdda sense okraw
             release 30.0 9.5 2 reservoir sense vddl} {
         set device [mos $name sg13_hv_pmos $x $y 0.3 $l 1 botc 0]
         set source_y [expr {$y - 0.8}]
@@ -101,39 +102,6 @@ proc draw_vddl_monitor {} {
     # the release device's own well, on reservoir
     ring ntap 26.0 7.0 34.0 13.6
     stack 26.0 8.7 1 3
-
-    # DETECTOR
-    # xsense1 over xsense2, 0.3/60 um each, joined by their right strips; vss leaves the lower
-    # left strip on M4, over the upper one's sense track
-    set detector_x 70.0
-    set detector_low 0
-    foreach {name y left_net} {sense2 16.0 vss sense1 5.0 sense} {
-        set device [mos $name sg13_hv_nmos $detector_x $y 0.3 60 1 botc 0]
-        set low [expr {$y - 0.8}]
-        foreach side {0 1} {
-            strip_tab [strip $device $side] $y $low
-        }
-        set gate_y [expr {[gate $device top] + 0.9}]
-        gate_tab $device 0 top $gate_y
-        hwire m3 $gate_y [dict get $buses vddl] $detector_x
-        via 3 [dict get $buses vddl] $gate_y
-        dict lappend spans vddl $gate_y
-        if {$left_net eq "sense"} {
-            hwire m3 $low [dict get $buses sense] [strip $device 0]
-            via 3 [dict get $buses sense] $low
-            dict lappend spans sense $low
-        } else {
-            via 3 [strip $device 0] $low
-            vwire m4 [strip $device 0] 1.0 $low
-            via 3 [strip $device 0] 1.0
-        }
-        lappend detector_low $low
-    }
-    vwire m3 [strip $device 1] {*}[lrange $detector_low 1 2]
-    ring ptap 37.0 1.0 106.5 21.5
-    foreach x {45.0 70.0 95.0} {
-        stack $x 1.0 1 3
-    }
 
     # PULL-UP CHAIN
     # xpull1 to xpull8, 0.3/100 um, in rows joined alternately at the right and left ends;
