@@ -23,6 +23,40 @@ was lost, about 100 pC at full scale, and the chain's channel charge refilled fr
 dumps its charge onto the detector when vddl falls, so ok falls within 25 ns, and a weak PMOS
 latches the detector high while vddl is missing.
 
+## vddl monitor trip point
+
+The monitor's detector (1.2/0.6 um, gate on vddl) runs in weak inversion against a few nA, so ok
+falls at 0.35 to 0.55 V of vddl, below the 0.70 to 0.98 V that the trip row asks for. We tried a
+detector of two 0.3/60 um devices in series. At 5 to 10 nA it sits in moderate inversion near
+0.8 V, and the chain's current rises at fast_hot, where the detector's threshold falls, so the
+two corner shifts partly cancel. The weak detector cannot overturn the 0.3/20 um hold PMOS when
+vddl returns, so the hold was removed, and the first inverter's PMOS became 0.3/20 um to bound
+its current while sense is between the rails.
+
+| Run | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Trip, monitor bench, extracted | 0.856 V | 0.831 V | 0.781 V | 0.849 V |
+| Monitor current with vddl present, same run | 4.7 nA | 2.2 nA | 2.8 nA | 7.9 nA |
+
+These come from `signoff run signoff/vddl_monitor.toml`, which also gave zero DRC errors and an
+LVS match. The attempt was reverted because of two channel runs, both with the monitor from its
+extraction:
+
+- Standby with vddl at 0 V reached 275 nA at fast_hot (supply bench), against 200 nA, while
+  standby with vddl present stayed at 19.7 nA. Without the latch, sense rises on the chain
+  alone. The chain's gates sit on the reservoir, so its current fades as sense approaches vdda,
+  and 25 to 35 us after the loss sense is still far enough below vdda to turn on the first
+  inverter's PMOS.
+- The vddl-loss run (`make vddl-loss`, slow_cold) passed 125.6 pC, or 0.997% of the phase
+  charge, against 0.84% with the latched monitor. The load current fell below 1% of full scale
+  0.50 us after the fall began.
+
+A transient of the monitor's schematic alone (vdda first, then vddl, at the four corners) also
+showed that ok rises 14 to 38 us after vddl arrives, because the detector must discharge the
+reservoir, whose node carries the gates of the whole chain. Keeping the high trip point needs a
+latch whose current is limited to about that of the chain, so that the detector can still
+overturn it at 0.98 V of vddl.
+
 ## Clock edges counted twice in co-simulation
 
 With the XSPICE adc_bridge given separate low and high thresholds, each clock edge passed through
