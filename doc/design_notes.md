@@ -26,8 +26,18 @@ latches the detector high while vddl is missing.
 ## vddl monitor trip point
 
 The monitor's detector (1.2/0.6 um, gate on vddl) runs in weak inversion against a few nA, so ok
-falls at 0.35 to 0.55 V of vddl, below the 0.70 to 0.98 V that the trip row asks for. We tried a
-detector of two 0.3/60 um devices in series. At 5 to 10 nA it sits in moderate inversion near
+falls at 0.35 to 0.55 V of vddl, below the 0.70 to 0.98 V that the trip row asks for. Three
+attempts were made, all on the monitor bench:
+
+1. A single narrow, long detector (0.3/10 um, then 0.3/60 um). ok stuck low: the weak detector
+   could no longer overturn the hold PMOS when vddl returned, so the hold would need a matching
+   cut. The figures of these runs were not kept.
+2. Two threshold drops in series (a diode-connected device under the detector). The trip rose,
+   but its spread across corners doubled and passed 1.08 V at slow_cold. The figures of these
+   runs were not kept.
+3. Two 0.3/60 um detectors in series with the hold removed, described below.
+
+In the third attempt the pair runs at 5 to 10 nA in moderate inversion, with its trip near
 0.8 V, and the chain's current rises at fast_hot, where the detector's threshold falls, so the
 two corner shifts partly cancel. The weak detector cannot overturn the 0.3/20 um hold PMOS when
 vddl returns, so the hold was removed, and the first inverter's PMOS became 0.3/20 um to bound
