@@ -9,8 +9,11 @@ Cwire_m4g m4g 0 4.5f
 Cwire_sink sink 0 28.6f
 Cwire_core_ib_mirror ib_mirror 0 1.2f
 Cwire_core_ib_amp ib_amp 0 1.9f
-* stim_channel's estimates for the wires outside the core, which are not drawn
-Cwire_channel_a a 0 50f
-Cwire_ib_dac ib_dac 0 30f
-Cwire_ib_mirror ib_mirror 0 30f
-Cwire_ib_amp ib_amp 0 30f
+* Between the core and the other leaves, from stim_channel's extraction (signoff extract
+* signoff/stim_channel.toml), less what stim_core's and the leaves' extractions put on each net
+Cwire_channel_a a 0 1.9f
+Cwire_ib_dac ib_dac 0 34.9f
+Cwire_ib_mirror ib_mirror 0 29.2f
+Cwire_ib_amp ib_amp 0 5.0f
+Cwire_ok ok 0 107.6f
+Cwire_okb okb 0 96.3f
