@@ -47,6 +47,8 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) -m gorvane.layout_plot $(BUILD)/gds/stim_core.gds doc/stim_core_layout.png \
 		"drawn layout from layout/stim_core.tcl"
+	$(PYTHON_EXE) -m gorvane.layout_plot $(BUILD)/gds/stim_channel.gds doc/stim_channel_layout.png \
+		"drawn layout from layout/stim_channel.tcl"
 
 # LONG TRAIN
 # parameters from the model bench at tt, then 10,000 pulses at codes 63 and 32

@@ -14,8 +14,8 @@ supply, and a monitor forces every level shifter off while the logic supply is m
 SystemVerilog sequencer clocked at 1 MHz times the phases and wakes the DAC and mirror before
 each one.
 
-The output mirror, the boost amplifier and the H-bridge are drawn (stim_core). The bias splitter,
-the DAC and the vddl monitor are schematics with junction areas and estimated wire loads.
+Every block is drawn, and the channel (stim_channel) is delivered as a macro with a LEF
+abstract.
 
 ## Pins
 
@@ -138,25 +138,57 @@ output resistance were simulated at full scale only.
 
 ## Layout
 
-stim_core is drawn by `layout/stim_core.tcl` with the kit's device generators. output_mirror,
-boost_amp, h_bridge and stim_core each pass the kit's DRC deck with zero errors and match their
-schematics in LVS (their own configurations in the same CI run). The level shifter has no
-configuration of its own and is checked inside the cells that place it. M1 and the eight M2 units form a 3 x 3 common-centroid array
-inside a ring of dummies, the amplifier's input pair is an ABBA row with end dummies, and node B
-is sensed at the M2 drains by a wire of its own. `doc/layout_notes.md` gives the resistance of
-the shared and sensing wires.
+The whole channel is drawn with the kit's device generators, one Magic Tcl script a cell under
+`layout/`, and is delivered as a macro with a LEF abstract. Every drawn cell passes the kit's DRC
+deck with zero errors and matches its schematic in LVS, each in its own configuration, and the
+channel's abstract passes signoff's lef check. The level shifter has no configuration of its own
+and is checked inside the cells that place it.
 
-| Cell | Size | Area |
-|---|---|---|
-| level_shifter | 16.8 x 11.0 um | 185 um2 |
-| h_bridge | 124.0 x 58.4 um | 7,243 um2 |
-| output_mirror | 125.0 x 67.2 um | 8,400 um2 |
-| boost_amp | 130.0 x 62.5 um | 8,125 um2 |
-| stim_core | 268.0 x 133.6 um | 35,805 um2 |
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| level_shifter | 16.8 x 11.0 um | 185 um2 | |
+| h_bridge | 124.0 x 58.4 um | 7,243 um2 | each switch in its own guard ring |
+| output_mirror | 125.0 x 67.2 um | 8,400 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
+| boost_amp | 130.0 x 62.5 um | 8,125 um2 | input pair in an ABBA row with end dummies |
+| stim_core | 268.0 x 133.6 um | 35,805 um2 | A and B sense wires, one vss star point |
+| current_dac | 125.3 x 138.4 um | 17,337 um2 | 65 units in a common centroid, reference pair at the centre, ring of 40 dummies |
+| bias_splitter | 41.7 x 106.0 um | 4,420 um2 | diode and DAC copy interdigitated, D C C D, with the other copies around them |
+| vddl_monitor | 108.0 x 73.9 um | 7,976 um2 | |
+| stim_channel | 338.9 x 306.3 um | 103,810 um2 | |
 
-![stim_core layout](stim_core_layout.png)
+stim_channel places stim_core along the bottom and the DAC above it, with the DAC output
+straight over node A. That wire is 13 um of M4 between two vss shields and carries no other
+net, so no bridge control runs beside it. The bias splitter and the vddl monitor sit to the right
+of the DAC. vss and vdda are two 4 um rings of M5 around the channel, vss outside. Every pin is
+a Metal4 rectangle on the bottom edge, so the signals pass under both rings. `doc/layout_notes.md`
+describes each cell's placement and gives the resistance of the shared and sensing wires.
 
-The drawn layout of stim_core from `layout/stim_core.tcl`, rendered by `make layout-plot`.
+| Pin | Metal | Centre from the left edge | Width | Note |
+|---|---|---|---|---|
+| elec_w | Metal4 | 11.8 um | 1.2 um | 252 uA |
+| elec_r | Metal4 | 13.9 um | 1.2 um | 252 uA |
+| short_r | Metal4 | 15.7 um | 0.4 um | |
+| bot_r | Metal4 | 16.7 um | 0.4 um | |
+| top_r | Metal4 | 17.7 um | 0.4 um | |
+| short_w | Metal4 | 18.7 um | 0.4 um | |
+| bot_w | Metal4 | 19.7 um | 0.4 um | |
+| top_w | Metal4 | 20.7 um | 0.4 um | |
+| bridge_en | Metal4 | 21.7 um | 0.4 um | |
+| mirror_en | Metal4 | 22.7 um | 0.4 um | |
+| vddl | Metal4 | 23.7 um | 0.4 um | |
+| iref | Metal4 | 28.7 um | 0.4 um | |
+| bias_en | Metal4 | 29.7 um | 0.4 um | |
+| code5 to code0 | Metal4 | 30.7 to 35.7 um, 1 um apart | 0.4 um | |
+| vss | Metal4 | 69.8 um | 3.0 um | joins the outer M5 ring |
+| vdda | Metal4 | 74.8 um | 3.0 um | joins the inner M5 ring |
+
+Each pin runs from the bottom edge 0.6 um into the cell (vss 4 um and vdda 9 um, under their
+rings). The abstract is written by `make layout` into `build/lef/stim_channel.lef`, with every
+pin as drawn and every other shape an obstruction.
+
+![stim_channel layout](stim_channel_layout.png)
+
+The drawn channel from `layout/stim_channel.tcl`, rendered by `make layout-plot`.
 
 ## Pulse timing
 
