@@ -52,6 +52,13 @@ long-train: rtl layout
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/long_train
 	python3 -m gorvane.model train $(BUILD)/long_train/spec/model/tt/model_parameters.json doc/long_train_tt.png
 
+# MODEL OVER MISMATCH
+# the model's spread over the mismatch samples beside the transfer bench's, from a sign-off run
+VALUES ?= $(BUILD)/signoff/gorvane/spec/values.csv
+.PHONY: model-spread
+model-spread:
+	python3 -m gorvane.spread $(VALUES)
+
 # DATASHEET PLOTS
 # --samples 0 keeps the transfer bench to its one tt run, since its mismatch rows would add 30 samples.
 .PHONY: datasheet-plots
@@ -72,7 +79,7 @@ CROSSINGS := ss_cold_high,sf_cold_high,ff_hot_low,wcs_on_ff,bcs_on_ss
 BLOCK_BENCHES := bias_splitter current_dac output_mirror boost_amp h_bridge level_shifter
 RUN_CORES ?= 2
 
-.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase recorded
+.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase transfer-reference stress recorded
 
 run-decks: rtl
 	test -s $(BUILD)/gds/stim_core.gds || $(MAKE) layout
@@ -95,4 +102,21 @@ long-phase: run-decks
 	python3 -m benches.runs.variants long-phase $(BUILD)/runs/decks $(BUILD)/runs/long_phase_bridge/spec/values.csv
 	signoff sim $(RECORDED) long_phase --corner fast_hot --out $(BUILD)/runs/long_phase
 
-recorded: crossings vddl-loss long-pulse short-gap long-phase
+# the transfer bench beside its reference at 3 us a code, both at tt without mismatch
+transfer-reference: rtl layout
+	signoff sim $(CONFIG) transfer --corner tt --samples 0 --out $(BUILD)/runs/transfer_bench
+	signoff sim $(RECORDED) transfer_reference --corner tt --out $(BUILD)/runs/transfer_reference
+	python3 -m benches.runs.transfer_slots compare $(BUILD)/runs/transfer_bench/spec/transfer/tt \
+		$(BUILD)/runs/transfer_reference/spec/transfer_reference/tt
+
+# device voltages at fast_hot, and the pulse at slow_cold with vdda at 3.6 V
+STRESS := $(BUILD)/runs/stress
+stress: run-decks
+	signoff sim $(RECORDED) stress_listing --corner fast_hot --out $(STRESS)/listing
+	python3 -m benches.runs.stress decks $(BUILD)/runs/decks $(STRESS)/listing/spec/stress_listing/fast_hot/listing.txt
+	signoff sim $(RECORDED) stress_pulse stress_powerup stress_vddl_loss --corner fast_hot -j $(RUN_CORES) \
+		--out $(STRESS)/fast_hot
+	signoff sim $(RECORDED) stress_pulse --corner slow_cold --at vdd=3.6 --out $(STRESS)/slow_cold_high
+	python3 -m benches.runs.stress table $(STRESS)/fast_hot/spec/stress_*/fast_hot $(STRESS)/slow_cold_high/spec/stress_pulse/*
+
+recorded: crossings vddl-loss long-pulse short-gap long-phase transfer-reference stress

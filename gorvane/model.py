@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
 from .measure import FULL_SCALE_CHARGE
 
 # LOAD AND SEQUENCER
@@ -167,6 +168,68 @@ def save_parameters(parameters, path, records=None):
     """Write the parameters, with the bench figures they came from under records, which loading ignores."""
     data = parameters.to_dict() | {"records": records or {}}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+# TRANSFER OVER MISMATCH
+@dataclass(frozen=True)
+class Transfer:
+    """Static output of one mismatch sample at every code, at the reference headroom.
+
+    The DAC gives I_dac(c) = I_z + sum over set bits b of I_b, with node A held. The sink is read as
+    its output O_k against its input D_k at points k (the first at code 0), and its ratio there is
+    G_k = (O_k - O_0) / (D_k - D_0). Then I_out(c) = O_0 + G(I_dac(c)) x (I_dac(c) - I_z), with G
+    interpolated linearly in the input current and held beyond the points. M1 leaves triode at low
+    codes, so G moves with the code, and one ratio for every code would hide that bow as a gain
+    error that the endpoint line removes.
+    """
+    dac_zero: float
+    dac_groups: tuple  # bit 0 first, A
+    sink_input: np.ndarray  # D_k, A
+    sink_output: np.ndarray  # O_k, A
+
+    @classmethod
+    def from_runs(cls, dac_zero, dac_groups, sink_input, sink_output):
+        groups = np.asarray(dac_groups, dtype=float)
+        if groups.shape != (6,) or not np.all(np.isfinite(groups)) or np.any(groups <= 0):
+            raise ParameterError(f"DAC group currents {list(dac_groups)} are not six positive numbers")
+        if not math.isfinite(dac_zero):
+            raise ParameterError(f"DAC current at code 0 is not finite: {dac_zero!r}")
+        inputs, outputs = np.asarray(sink_input, dtype=float), np.asarray(sink_output, dtype=float)
+        if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 2:
+            raise ParameterError("the sink needs an output for each of at least two inputs")
+        if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)):
+            raise ParameterError("a sink point is not finite")
+        if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+            raise ParameterError("the sink's output does not rise with its input")
+        full_scale = dac_zero + groups.sum()
+        if inputs[-1] < full_scale:
+            raise ParameterError(f"the sink points end at {inputs[-1]:.4g} A, below the DAC's {full_scale:.4g} A")
+        return cls(float(dac_zero), tuple(groups), inputs, outputs)
+
+    def dac_current(self, code):
+        if not 0 <= code <= 63:
+            raise ValueError(f"code {code} is outside 0 to 63")
+        return self.dac_zero + sum(group for bit, group in enumerate(self.dac_groups) if code >> bit & 1)
+
+    @property
+    def ratios(self):
+        """G_k at each sink point after the first."""
+        return (self.sink_output[1:] - self.sink_output[0]) / (self.sink_input[1:] - self.sink_input[0])
+
+    def ratio(self, current):
+        return float(np.interp(current, self.sink_input[1:], self.ratios))
+
+    def output(self, code):
+        current = self.dac_current(code)
+        return self.sink_output[0] + self.ratio(current) * (current - self.dac_zero)
+
+    def curve(self):
+        return np.array([self.output(code) for code in range(64)])
+
+    def figures(self):
+        curve = self.curve()
+        return {"full_scale_ua": curve[63] * 1e6, "zero_code_ua": curve[0] * 1e6,
+                "inl_lsb": measure.inl_lsb(curve), "dnl_lsb": measure.dnl_lsb(curve)}
 
 
 # ELECTRODE AND SINK

@@ -239,3 +239,91 @@ def test_bench_rejects_a_truncated_table(tmp_path):
         model_bench.table(path, 4)
     with pytest.raises(model_bench.BenchError):
         model_bench.table(tmp_path / "absent.txt", 4)
+
+
+# TRANSFER OVER MISMATCH
+GROUPS = tuple(UNIT * 2**bit for bit in range(6))
+SWEEP = np.linspace(0.0, 33e-6, 133)
+
+
+def straight_sink(ratio=8.0, offset=0.94e-6, inputs=SWEEP):
+    return inputs, offset + ratio * inputs
+
+
+def test_ideal_sample_gives_full_scale_and_offset():
+    figures = model.Transfer.from_runs(0.0, GROUPS, *straight_sink()).figures()
+    assert figures["full_scale_ua"] == pytest.approx(252.94, rel=1e-12)
+    assert figures["zero_code_ua"] == pytest.approx(0.94, rel=1e-12)
+    assert figures["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_top_group_one_percent_high_gives_its_inl():
+    """Bit 5 at 16.16 uA: codes 31 and 32 sit 0.0787 uA of DAC current off the endpoint line."""
+    groups = GROUPS[:5] + (1.01 * GROUPS[5],)
+    transfer = model.Transfer.from_runs(0.0, groups, *straight_sink(offset=0.0))
+    assert transfer.output(32) == pytest.approx(8 * 16.16e-6, rel=1e-12)
+    assert transfer.figures()["inl_lsb"] == pytest.approx(0.15666, rel=1e-3)
+
+
+def test_ratio_follows_the_input_current():
+    """A sink 1% short at 4 uA and exact at 31.5 uA: the ratio is held below and blended between."""
+    inputs = np.array([0.0, 4e-6, 31.5e-6, 33e-6])
+    outputs = 1e-6 + np.array([0.0, 7.92, 8.0, 8.0]) * inputs
+    transfer = model.Transfer.from_runs(0.0, GROUPS, inputs, outputs)
+    assert transfer.ratios == pytest.approx([7.92, 8.0, 8.0], rel=1e-12)
+    assert transfer.output(4) == pytest.approx(1e-6 + 7.92 * 2e-6, rel=1e-12)
+    middle = 7.92 + 0.08 * (16e-6 - 4e-6) / (31.5e-6 - 4e-6)
+    assert transfer.output(32) == pytest.approx(1e-6 + middle * 16e-6, rel=1e-12)
+
+    # one ratio for all codes would leave a straight line, and no INL
+    curve = transfer.curve()
+    line = curve[0] + np.arange(64) * (curve[63] - curve[0]) / 63
+    assert transfer.figures()["inl_lsb"] == pytest.approx(np.max(np.abs(curve - line)) / ((curve[63] - curve[0]) / 63))
+    assert transfer.figures()["inl_lsb"] > 0.05
+
+
+def test_dac_zero_shifts_every_code_but_not_code_0():
+    base = model.Transfer.from_runs(0.0, GROUPS, *straight_sink()).curve()
+    leaky = model.Transfer.from_runs(1e-9, GROUPS, *straight_sink()).curve()
+    assert leaky[0] == pytest.approx(base[0], rel=1e-12)
+    assert leaky[1:] - base[1:] == pytest.approx(np.zeros(63), abs=1e-15)
+
+
+@pytest.mark.parametrize("groups, sink", [
+    (GROUPS[:5], straight_sink()),
+    (GROUPS[:5] + (-GROUPS[5],), straight_sink()),
+    (GROUPS[:5] + (float("nan"),), straight_sink()),
+    (GROUPS, straight_sink(inputs=np.array([0.0]))),
+    (GROUPS, straight_sink(inputs=np.linspace(0, 20e-6, 81))),
+    (GROUPS, straight_sink(ratio=-8.0)),
+    (GROUPS, straight_sink(inputs=SWEEP[::-1])),
+    (GROUPS, (SWEEP, np.where(SWEEP > 8e-6, np.inf, 8 * SWEEP))),
+    (GROUPS, (SWEEP, 8 * SWEEP[:-1])),
+])
+def test_garbled_sample_fails(groups, sink):
+    with pytest.raises(ParameterError):
+        model.Transfer.from_runs(0.0, groups, *sink)
+
+
+def test_code_outside_the_dac_fails():
+    with pytest.raises(ValueError):
+        model.Transfer.from_runs(0.0, GROUPS, *straight_sink()).output(64)
+
+
+def test_sweep_adds_the_source_and_the_dac(tmp_path, monkeypatch):
+    from gorvane import model_mismatch
+
+    deck = tmp_path / "ratio" / "ratio.sp"
+    deck.parent.mkdir()
+    source = np.array([0.0, 1e-6, 2e-6])
+    np.savetxt(deck.parent / "ratio.txt", np.column_stack([source, np.full(3, -1e-13), source, 8 * source + 1e-6]))
+    monkeypatch.setattr(model_mismatch, "write_deck", lambda *arguments: deck)
+    monkeypatch.setattr(model_mismatch, "run_deck", lambda path: "")
+    inputs, outputs = model_mismatch.sink_sweep(tmp_path, {})
+    assert inputs == pytest.approx(source - 1e-13, abs=1e-20)
+    assert outputs == pytest.approx(8 * source + 1e-6, rel=1e-12)
+
+    (deck.parent / "ratio.txt").write_text("0 0 0\n1e-6 0 1e-6\n")
+    with pytest.raises(model_bench.BenchError):
+        model_mismatch.sink_sweep(tmp_path, {})

@@ -1,0 +1,84 @@
+"""Spread of the model over the mismatch samples beside the transfer bench's, from a signoff values.csv.
+
+python3 -m gorvane.spread VALUES_CSV
+"""
+
+import csv
+import re
+import sys
+
+import numpy as np
+
+# figure, centre that the worst sample lies farthest from, unit, transfer row, model row
+FIGURES = [
+    ("Full-scale current", 252.0, "uA", "full_scale_samples", "model_full_scale_samples"),
+    ("Output at code 0", 1.0, "uA", "zero_code", "model_zero_code_samples"),
+    ("Endpoint INL", 0.0, "LSB", "inl", "model_inl_samples"),
+]
+SAMPLE = re.compile(r"sample (\d+)")
+
+
+class SpreadError(ValueError):
+    """A values file without the samples of a row."""
+
+
+def samples(rows, name):
+    """Value of each mismatch sample of a row, by sample number."""
+    found = {}
+    for row in rows:
+        match = SAMPLE.search(row["where"])
+        if row["row"] != name or not match:
+            continue
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise SpreadError(f"row {name}, {row['where']}: {row['value']!r} is not a number") from None
+        if not np.isfinite(value) or match[1] in found:
+            raise SpreadError(f"row {name}, {row['where']}: not finite or given twice")
+        found[match[1]] = value
+    if len(found) < 2:
+        raise SpreadError(f"row {name} has {len(found)} mismatch samples")
+    return found
+
+
+def statistics(values, centre):
+    """Mean, standard deviation, and the sample farthest from the centre with its value."""
+    names = list(values)
+    data = np.array([values[name] for name in names])
+    worst = int(np.argmax(np.abs(data - centre)))
+    return float(np.mean(data)), float(np.std(data, ddof=1)), names[worst], float(data[worst])
+
+
+def table(rows):
+    lines = ["| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Largest model error |",
+             "|---|---|---|---|---|---|---|---|"]
+    for title, centre, unit, transfer_row, model_row in FIGURES:
+        transfer, predicted = samples(rows, transfer_row), samples(rows, model_row)
+        shared = sorted(set(transfer) & set(predicted), key=int)
+        error = max(abs(predicted[name] - transfer[name]) for name in shared) if shared else None
+        for source, values in (("transfer bench", transfer), ("model", predicted)):
+            mean, sigma, sample, worst = statistics(values, centre)
+            note = f"{error:.4g} {unit} over {len(shared)}" if source == "model" and error is not None else ""
+            lines.append(f"| {title} ({unit}) | {source} | {len(values)} | {mean:.4g} | {sigma:.3g} | "
+                         f"{worst:.4g} | {sample} | {note} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m gorvane.spread VALUES_CSV", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1], newline="") as stream:
+            rows = list(csv.DictReader(stream))
+        if rows and not {"row", "where", "value"} <= set(rows[0]):
+            raise SpreadError(f"{argv[1]}: no row, where and value columns")
+        print(table(rows))
+    except (OSError, SpreadError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

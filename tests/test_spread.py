@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from gorvane import spread
+from gorvane.spread import SpreadError
+
+
+def rows(name, values, first=1):
+    return [{"row": name, "where": f"tt, sample {first + index}", "value": str(value)}
+            for index, value in enumerate(values)]
+
+
+def test_statistics_of_known_samples():
+    values = spread.samples(rows("inl", [0.1, 0.2, 0.3]) + [{"row": "inl", "where": "tt", "value": "9"}], "inl")
+    mean, sigma, sample, worst = spread.statistics(values, 0.0)
+    assert mean == pytest.approx(0.2, rel=1e-12)
+    assert sigma == pytest.approx(0.1, rel=1e-12)
+    assert (sample, worst) == ("3", 0.3)
+
+
+@pytest.mark.parametrize("values", [[253.0, 248.0], [248.0, 253.0]])
+def test_worst_is_farthest_from_the_centre_in_either_order(values):
+    _, _, _, worst = spread.statistics(spread.samples(rows("full_scale_samples", values), "full_scale_samples"), 252.0)
+    assert worst == 248.0
+
+
+def test_table_gives_the_largest_model_error_over_shared_samples():
+    data = (rows("full_scale_samples", [250.5, 254.0, 252.0]) + rows("model_full_scale_samples", [250.6, 253.7, 252.0])
+            + rows("zero_code", [0.9, 1.1]) + rows("model_zero_code_samples", [0.9, 1.1])
+            + rows("inl", [0.1, 0.2]) + rows("model_inl_samples", [0.1, 0.25]))
+    lines = spread.table(data).splitlines()
+    model_line = [line for line in lines if line.startswith("| Full-scale current (uA) | model")][0]
+    assert "| 0.3 uA over 3 |" in model_line
+    assert "| 254 | 2 |" in [line for line in lines if "Full-scale" in line and "transfer" in line][0]
+
+
+@pytest.mark.parametrize("data", [
+    rows("inl", [0.1]),
+    rows("inl", [0.1, "nan"]),
+    rows("inl", [0.1, "n/a"]),
+    rows("inl", [0.1, 0.2]) + rows("inl", [0.3], first=2),
+])
+def test_garbled_samples_fail(data):
+    with pytest.raises(SpreadError):
+        spread.samples(data, "inl")
+
+
+def test_missing_file_fails(tmp_path):
+    assert spread.main(["spread", str(tmp_path / "absent.csv")]) == 1
+    (tmp_path / "values.csv").write_text("row,where,value\ninl,tt,0.1\n")
+    assert spread.main(["spread", str(tmp_path / "values.csv")]) == 1
