@@ -79,14 +79,17 @@ def gray(index):
     return index ^ (index >> 1)
 
 
-def slot_means(time, signal, slot, count, start=0.8, end=0.98):
-    """Mean of the signal over [start, end] of each of count equal slots from time zero."""
+def slot_means(time, signal, bounds, start=0.8, end=0.98):
+    """Mean of the signal over [start, end] of each slot between successive bounds."""
     time, signal = _checked(time, signal)
-    if time[-1] < (count - 1 + end) * slot:
-        raise MeasureError(f"run ends at {time[-1]:.4g} s, before slot {count - 1}")
-    width = (end - start) * slot
-    return np.array([charge(time, signal, (index + start) * slot, (index + end) * slot) / width
-                     for index in range(count)])
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or len(bounds) < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("slot bounds do not rise")
+    if bounds[-1] > time[-1]:
+        raise MeasureError(f"run ends at {time[-1]:.4g} s, before the last slot ends at {bounds[-1]:.4g} s")
+    length = np.diff(bounds)
+    return np.array([charge(time, signal, first + start * width, first + end * width) / ((end - start) * width)
+                     for first, width in zip(bounds[:-1], length)])
 
 
 # OUTPUT CHARACTERISTIC

@@ -12,12 +12,11 @@ import numpy as np
 from . import measure, raw
 
 THRESHOLD = 0.5  # share of vddl for a control edge
-CODE_SLOT = 1e-6  # transfer bench, one code a slot in Gray order
 
 
-def edges(time, signal, rising=True):
-    """Times at which a control crosses half its swing, in the given direction."""
-    level = THRESHOLD * np.max(signal)
+def edges(time, signal, rising=True, swing=None):
+    """Times at which a control crosses half its swing (by default its own peak), in the given direction."""
+    level = THRESHOLD * (np.max(signal) if swing is None else swing)
     above = signal > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     index = index[above[index + 1] == rising]
@@ -87,24 +86,44 @@ def pulse(folder):
 
 
 # TRANSFER
-def code_currents(time, current, shifters, slot=CODE_SLOT):
-    """Current of each code from the transfer run, whose codes follow a Gray count one slot each.
+# A glitch on a bit shifter would show as two edges this close.
+LEAST_SLOT = 100e-9
 
-    shifters holds the six bit shifters' outputs, least significant first; each must sit at its
-    rail as the code asks, or the slot's current is not that code's.
+
+def code_slots(time, shifters):
+    """Slot bounds from the run's start through every bit edge to its end, and the code of each slot.
+
+    The slots are the deck's own, read from the edges of the six bit shifters' outputs (least
+    significant first), so the bench may make any slot longer. Each shifter must sit at its rail
+    near each slot's end, and every code must come exactly once.
     """
-    codes = np.array([measure.gray(index) for index in range(64)])
-    levels = np.array([measure.slot_means(time, level, slot, 64) for level in shifters])
-    rail = np.max(levels)
+    time = np.asarray(time, dtype=float)
+    rail = max(float(np.max(level)) for level in shifters)
     if rail <= 0:
         raise measure.MeasureError("no bit shifter ever rises")
-    expected = (codes[None, :] >> np.arange(len(shifters))[:, None]) & 1 == 1
-    wrong = (expected & (levels < 0.9 * rail)) | (~expected & (levels > 0.1 * rail))
-    if np.any(wrong):
-        raise measure.MeasureError(f"bit shifters off their rails at codes {sorted(set(codes[np.nonzero(wrong)[1]]))}")
+    moments = sorted(moment for level in shifters for rising in (True, False)
+                     for moment in edges(time, np.asarray(level, dtype=float), rising, rail))
+    if len(moments) != 63:
+        raise measure.MeasureError(f"{len(moments)} bit edges, not 63")
+    bounds = np.array([float(time[0])] + moments + [float(time[-1])])
+    if np.any(np.diff(bounds) < LEAST_SLOT):
+        raise measure.MeasureError("two bit edges closer than a slot")
 
+    levels = np.array([measure.slot_means(time, level, bounds) for level in shifters])
+    high, low = levels > 0.9 * rail, levels < 0.1 * rail
+    if np.any(~high & ~low):
+        raise measure.MeasureError(f"bit shifters off their rails in slots {sorted(set(np.nonzero(~high & ~low)[1]))}")
+    codes = np.sum(high * (1 << np.arange(len(shifters)))[:, None], axis=0)
+    if sorted(codes) != list(range(64)):
+        raise measure.MeasureError("the slots do not hold every code exactly once")
+    return bounds, codes
+
+
+def code_currents(time, current, shifters):
+    """Current of each code, from the last part of its slot in the transfer run."""
+    bounds, codes = code_slots(time, shifters)
     currents = np.empty(64)
-    currents[codes] = measure.slot_means(time, current, slot, 64)
+    currents[codes] = measure.slot_means(time, current, bounds)
     return currents
 
 

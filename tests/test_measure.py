@@ -259,16 +259,19 @@ def test_gray_count_visits_every_code_once_one_bit_at_a_time():
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
 
 
-def _staircase(stuck=None):
-    from gorvane.post import CODE_SLOT as slot, code_currents
+def _staircase(stuck=None, slots=None):
+    """A Gray-order staircase with 1 us slots, or the given slot lengths, as the transfer bench runs it."""
+    from gorvane.post import code_currents
 
-    time = np.arange(0, 64 * slot + 1e-9, 2e-9)
-    index = np.minimum((time // slot).astype(int), 63)
+    slots = np.full(64, 1e-6) if slots is None else np.asarray(slots)
+    bounds = np.concatenate(([0.0], np.cumsum(slots)))
+    time = np.arange(0, bounds[-1] + 1e-9, 2e-9)
+    index = np.minimum(np.searchsorted(bounds, time, side="right") - 1, 63)
     code = np.array([measure.gray(i) for i in range(64)])[index]
     target = 4e-6 * code + 1e-6 + 0.3e-6 * np.sin(np.pi * code / 63)
     # each step settles with a 20 ns time constant from the previous slot's value
-    since = time - index * slot
-    start = np.where(index > 0, np.interp(index * slot - 1e-9, time, target), target)
+    since = time - bounds[index]
+    start = np.where(index > 0, np.interp(bounds[index] - 1e-9, time, target), target)
     current = target + (start - target) * np.exp(-since / 20e-9)
     shifters = [3.3 * ((code >> bit) & 1) for bit in range(6)]
     if stuck is not None:
@@ -276,16 +279,40 @@ def _staircase(stuck=None):
     return code_currents, time, current, shifters
 
 
+def _expected():
+    codes = np.arange(64)
+    return 4e-6 * codes + 1e-6 + 0.3e-6 * np.sin(np.pi * codes / 63)
+
+
 def test_staircase_gives_each_code_its_current():
     code_currents, time, current, shifters = _staircase()
-    codes = np.arange(64)
-    expected = 4e-6 * codes + 1e-6 + 0.3e-6 * np.sin(np.pi * codes / 63)
-    assert code_currents(time, current, shifters) == pytest.approx(expected, rel=1e-6)
+    assert code_currents(time, current, shifters) == pytest.approx(_expected(), rel=1e-6)
+
+
+def test_slots_follow_the_edges_of_the_run():
+    """Slots of 2 and 3 us after the larger steps; a fixed 1 us grid would read the wrong codes."""
+    from gorvane.post import code_slots
+
+    steps = np.array([(index & -index).bit_length() - 1 for index in range(1, 64)])
+    slots = np.concatenate(([1e-6], np.where(steps >= 4, 3e-6, np.where(steps == 3, 2e-6, 1e-6))))
+    code_currents, time, current, shifters = _staircase(slots=slots)
+    assert code_currents(time, current, shifters) == pytest.approx(_expected(), rel=1e-6)
+    bounds, codes = code_slots(time, shifters)
+    assert np.diff(bounds) == pytest.approx(slots, abs=4e-9)
+    assert list(codes[:4]) == [0, 1, 3, 2]
 
 
 def test_stuck_bit_shifter_fails():
     code_currents, time, current, shifters = _staircase(stuck=3)
-    with pytest.raises(MeasureError, match="off their rails"):
+    with pytest.raises(MeasureError, match="bit edges"):
+        code_currents(time, current, shifters)
+
+
+def test_glitch_on_a_bit_shifter_fails():
+    code_currents, time, current, shifters = _staircase()
+    glitch = (time > 10.5e-6) & (time < 10.52e-6)
+    shifters[5] = np.where(glitch, 3.3, shifters[5])
+    with pytest.raises(MeasureError):
         code_currents(time, current, shifters)
 
 
