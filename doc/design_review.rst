@@ -4,8 +4,9 @@ Design review record
 The plan was reviewed before design work by reading it against the specification, with hand
 analysis only. A second reading added two cases (L1 and L2). A third reading covered the first cut
 (its netlists, benches, waveforms at tt, the 30 transfer samples, and pulses at codes and widths
-that its benches do not run) together with the plan for the drawn core, and added D1 to D7. Each
-row gives the failing case, how serious it is, what was changed, and the bench or run that now
+that its benches do not run) together with the plan for the drawn core, and added D1 to D7. A
+fourth reading covered the signed-off channel and the plan for the whole channel drawn, and
+added E1 to E4. Each row gives the failing case, how serious it is, what was changed, and the bench or run that now
 shows it.
 
 .. list-table::
@@ -154,3 +155,39 @@ shows it.
        the channel's stability and wake benches, which wire the extracted leaves themselves, take
        their wire loads between the leaves from stim_core's extraction
      - signoff/stim_core.toml wake row; benches/core_wires.sp
+   * - E1
+     - The model read one nominal channel at each corner, so it could not predict the spread of
+       full scale, code 0 or INL that unit mismatch causes
+     - serious
+     - a second command bench of the model (model_mismatch) runs the DAC block's group currents
+       and the sink's ratio at several input currents for each of the 30 fixed-seed samples at tt,
+       and predicts that sample's full scale, code-0 output and INL; the ratio follows the input
+       current, because M1 leaves triode at low codes and one ratio would act as a gain error
+     - rows model_full_scale_samples and model_inl_samples; the datasheet's spread beside the
+       transfer bench's 30 samples from the same CI run (make model-spread)
+   * - E2
+     - At 1 us a code the transfer bench read the channel's settling as INL and DNL (0.036 LSB
+       at tt against 0.0033 LSB at 3 us a code)
+     - minor
+     - the slots after a step of bit 3, 4 and 5 are 1.5, 2 and 4 us, the rest 1 us, and the post
+       reads each slot from the bit shifters' edges; a reference deck at 3 us a code is generated
+       from the bench
+     - make transfer-reference, recorded in doc/design_notes.md beside the bench's figures
+   * - E3
+     - One layout script drew five cells, while the circuits are one block a file, and four more
+       cells were to be drawn
+     - minor
+     - one script a cell under layout/, the drawing helpers in layout/helpers.tcl and the driver
+       in layout/build.tcl
+     - the GDS of the five cells then drawn were compared before and after the split with
+       KLayout's layout comparison and were identical, so DRC, LVS and extraction are unchanged
+   * - E4
+     - Gates of the shifters, drivers and switches swing from vss to vdda, so at 3.6 V they exceed
+       the kit's 3.3 V gate-source rating, and many of those devices are shorter than the rated
+       0.6 um (NMOS) and 0.5 um (PMOS)
+     - serious
+     - a recorded stress run gives each device's largest gate-source, drain-source and
+       gate-bulk voltage and its time above 3.3 V; every cell drawn since is at the rated
+       lengths; the datasheet's absolute maximum ratings state what remains beyond the kit's
+       figures
+     - make stress, its table in doc/design_notes.md; the datasheet's absolute maximum ratings

@@ -10,6 +10,22 @@ class RawError(RuntimeError):
     """A raw file that is missing, cut short or lacks a trace."""
 
 
+def resolve(name, available):
+    """The stored name of a trace. A net inside an extracted cell is flat, so its hierarchical
+    name (v(xchannel.xdac.on0)) is stored with the path inside that cell joined by underscores
+    (v(xchannel.xdac_on0)). The exact name is tried first, then one more underscore at a time."""
+    name = name.lower()
+    if name in available:
+        return available[name]
+    head, _, tail = name.partition("(")
+    parts = tail.rstrip(")").split(".")
+    for joined in range(2, len(parts) + 1):
+        candidate = f"{head}({'.'.join(parts[:len(parts) - joined] + ['_'.join(parts[len(parts) - joined:])])})"
+        if candidate in available:
+            return available[candidate]
+    return None
+
+
 def load(path, names):
     """Return the named traces of a raw file as float arrays, time (or the sweep) first."""
     path = Path(path)
@@ -21,9 +37,10 @@ def load(path, names):
         axis = raw.get_trace_names()[0]
         traces = {"axis": np.abs(np.real(raw.get_trace(axis).get_wave()))}
         for name in names:
-            if name.lower() not in available:
+            stored = resolve(name, available)
+            if stored is None:
                 raise RawError(f"{path}: no trace {name}")
-            traces[name] = np.real(raw.get_trace(available[name.lower()]).get_wave())
+            traces[name] = np.real(raw.get_trace(stored).get_wave())
     except RawError:
         raise
     except Exception as error:

@@ -331,3 +331,17 @@ def test_dead_sink_gives_its_phase_charges_and_no_residual():
     figures = pulse_figures(time, leak, *_controls(time, 0.0))
     assert figures["phase_charge_nc"] == pytest.approx([1e-9 * 45e-6 * 1e9, 1e-9 * 53e-6 * 1e9], rel=1e-2)
     assert "residual_charge_pct" not in figures
+
+
+# TRACE NAMES OF AN EXTRACTED CELL
+def test_trace_found_under_its_flat_name():
+    available = {name: name.upper() for name in ["time", "i(vload)", "v(xchannel.xdac_on0)", "v(xdac.gate)"]}
+    assert raw.resolve("v(xchannel.xdac.on0)", available) == "V(XCHANNEL.XDAC_ON0)"
+    assert raw.resolve("v(xdac.gate)", available) == "V(XDAC.GATE)"
+    assert raw.resolve("I(vload)", available) == "I(VLOAD)"
+
+
+def test_trace_of_another_net_is_not_taken():
+    available = {name: name for name in ["v(xchannel.xdac_on1)", "v(xchannel_xdac_on0x)"]}
+    assert raw.resolve("v(xchannel.xdac.on0)", available) is None
+    assert raw.resolve("v(xchannel.xdac.gate)", {}) is None

@@ -137,11 +137,14 @@ The tests (measurement tests, then the layout and every configuration in `signof
 make test
 ```
 
-Other targets: `make layout` draws the core into `build/gds`, `make layout-plot` renders
-`doc/stim_core_layout.png`, `make datasheet-plots` renders `doc/transfer_tt.png` and
+Other targets: `make layout` draws every cell into `build/gds` and the channel's abstract into
+`build/lef`, `make layout-plot` renders `doc/stim_core_layout.png` and
+`doc/stim_channel_layout.png`, `make datasheet-plots` renders `doc/transfer_tt.png` and
 `doc/headroom_tt_slow_hot.png`, `make long-train` runs the model's long train and renders
-`doc/long_train_tt.png`, and `make recorded` runs the long recorded runs (`make crossings`,
-`vddl-loss`, `long-pulse`, `short-gap`, `long-phase`).
+`doc/long_train_tt.png`, `make model-spread` prints the model's spread over the mismatch samples
+beside the transfer bench's from a sign-off run, and `make recorded` runs the long recorded runs
+(`make crossings`, `vddl-loss`, `long-pulse`, `short-gap`, `long-phase`, `transfer-reference`,
+`stress`).
 
 ## Tools
 
@@ -162,27 +165,29 @@ after routing.
 
 | Cell | Contents | Standby | Drawn |
 |---|---|---|---|
-| bias_splitter | cascoded NMOS input diode for the 1 uA reference, cascoded sinks of 1, 2 and 2 uA | input opened, gate lines at their off rails | no |
-| dac_unit | 0.5 uA PMOS source (1/10 um) with its cascode | | no |
-| current_dac | 63 units in binary groups plus 7 edge dummies, each group steered to node A or to a dump load | gate line at vdda | no |
+| bias_splitter | cascoded NMOS input diode for the 1 uA reference, cascoded sinks of 1, 2 and 2 uA | input opened, gate lines at their off rails | yes |
+| dac_unit | 0.5 uA PMOS source (1/10 um) with its cascode | | yes, as a subcell |
+| current_dac | 63 units in binary groups and 2 reference units in a common-centroid array inside a ring of 40 dummies, each group steered to node A or to a dump load | gate line at vdda | yes |
 | output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink of 1.89 uA from 4/10 um units | gate node, M4 gate, nodes A and B and the output low | yes |
 | boost_amp | folded cascode with a 60/1.6 um PMOS pair, 1.5 pF MIM to ground at its output | tail and folding currents cut, output low | yes |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing | yes, as a subcell |
-| vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | | no |
+| vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | | yes |
 | h_bridge | 60/0.4 um PMOS top switches, 20/0.45 um bottom and 16/0.45 um shorting NMOS switches, drivers and shifters | every switch off | yes |
 | stim_core | output_mirror, boost_amp and h_bridge; fb and gate are joined here | | yes |
-| stim_channel | vddl_monitor, bias_splitter, current_dac and stim_core | | no |
+| stim_channel | vddl_monitor, bias_splitter, current_dac and stim_core, with M5 supply rings and every pin on M4 at the bottom edge | | yes, with a LEF abstract |
 
 Every enable and switch control enters a block at vddl levels and is level-shifted inside it.
 The sequencer's state table (STANDBY, IDLE with the electrodes shorted, 32 BIAS cycles, a 5-cycle
 bypass wake before each phase, GAP, DEAD and SHORT) is in `rtl/stim_sequencer.sv`. Cathodic current
 is drawn out of elec_w.
 
-The core is drawn by one Magic Tcl script, `layout/stim_core.tcl`, with the matching that the
-mirror and amplifier need. `doc/layout_notes.md` describes it, with the hand-worked resistance of
-the star and sense wires.
+The whole channel is drawn, one Magic Tcl script a cell under `layout/` with the drawing helpers
+in `layout/helpers.tcl`, and `make layout` writes every cell's GDS into `build/gds` and the
+channel's LEF abstract into `build/lef`. `doc/layout_notes.md` describes each cell's matching,
+with the hand-worked resistance of the star and sense wires and the DAC array's gradient errors.
+The datasheet gives the channel's size and its pins.
 
-![stim_core layout](doc/stim_core_layout.png)
+![stim_channel layout](doc/stim_channel_layout.png)
 
 The block testbenches in `benches/blocks` are not part of the sign-off, except the level shifter's
 (row shifter_flip). `make crossings` runs each of them, and the wake bench, once at each crossing
@@ -193,7 +198,7 @@ of the ranges.
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a block, and the two levels above (stim_core, stim_channel) |
-| layout | the Magic Tcl script of the drawn core |
+| layout | one Magic Tcl script a drawn cell, the shared drawing helpers and the driver that writes the GDS and the channel's abstract |
 | rtl | stim_sequencer.sv |
 | flow | the stock OpenROAD flow's configuration, constraints and timing script for the sequencer |
 | benches | sign-off decks, benches/model with the model bench's decks, benches/logic with the sequencer's cocotb testbench and reset test, benches/cells with the drawn cells' own decks, benches/blocks with each block's testbench, benches/runs with the generator of the recorded pulse runs |
