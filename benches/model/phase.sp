@@ -1,7 +1,6 @@
 Gorvane model phase bench: whole channel from the bias already up through one wake and one cathodic phase
 .include $HEADER
 .include $NETLIST
-.include $ROOT/circuits/stim_channel.sp
 .include $ROOT/benches/channel_drive.sp
 
 * SUPPLIES
