@@ -87,46 +87,48 @@ xunit63 group5 gate ib vdda dac_unit
 
 * EDGE DUMMIES
 * the ring of 40 units around the 13 x 5 array; drains at vdda, so they carry nothing
-xdummy1 vdda gate ib vdda dac_unit
-xdummy2 vdda gate ib vdda dac_unit
-xdummy3 vdda gate ib vdda dac_unit
-xdummy4 vdda gate ib vdda dac_unit
-xdummy5 vdda gate ib vdda dac_unit
-xdummy6 vdda gate ib vdda dac_unit
-xdummy7 vdda gate ib vdda dac_unit
-xdummy8 vdda gate ib vdda dac_unit
-xdummy9 vdda gate ib vdda dac_unit
-xdummy10 vdda gate ib vdda dac_unit
-xdummy11 vdda gate ib vdda dac_unit
-xdummy12 vdda gate ib vdda dac_unit
-xdummy13 vdda gate ib vdda dac_unit
-xdummy14 vdda gate ib vdda dac_unit
-xdummy15 vdda gate ib vdda dac_unit
-xdummy16 vdda gate ib vdda dac_unit
-xdummy17 vdda gate ib vdda dac_unit
-xdummy18 vdda gate ib vdda dac_unit
-xdummy19 vdda gate ib vdda dac_unit
-xdummy20 vdda gate ib vdda dac_unit
-xdummy21 vdda gate ib vdda dac_unit
-xdummy22 vdda gate ib vdda dac_unit
-xdummy23 vdda gate ib vdda dac_unit
-xdummy24 vdda gate ib vdda dac_unit
-xdummy25 vdda gate ib vdda dac_unit
-xdummy26 vdda gate ib vdda dac_unit
-xdummy27 vdda gate ib vdda dac_unit
-xdummy28 vdda gate ib vdda dac_unit
-xdummy29 vdda gate ib vdda dac_unit
-xdummy30 vdda gate ib vdda dac_unit
-xdummy31 vdda gate ib vdda dac_unit
-xdummy32 vdda gate ib vdda dac_unit
-xdummy33 vdda gate ib vdda dac_unit
-xdummy34 vdda gate ib vdda dac_unit
-xdummy35 vdda gate ib vdda dac_unit
-xdummy36 vdda gate ib vdda dac_unit
-xdummy37 vdda gate ib vdda dac_unit
-xdummy38 vdda gate ib vdda dac_unit
-xdummy39 vdda gate ib vdda dac_unit
-xdummy40 vdda gate ib vdda dac_unit
+* Their gates are at vdda, because on the gate line they added 1.3 pF for the reference pair to
+* recharge after every kick.
+xdummy1 vdda vdda ib vdda dac_unit
+xdummy2 vdda vdda ib vdda dac_unit
+xdummy3 vdda vdda ib vdda dac_unit
+xdummy4 vdda vdda ib vdda dac_unit
+xdummy5 vdda vdda ib vdda dac_unit
+xdummy6 vdda vdda ib vdda dac_unit
+xdummy7 vdda vdda ib vdda dac_unit
+xdummy8 vdda vdda ib vdda dac_unit
+xdummy9 vdda vdda ib vdda dac_unit
+xdummy10 vdda vdda ib vdda dac_unit
+xdummy11 vdda vdda ib vdda dac_unit
+xdummy12 vdda vdda ib vdda dac_unit
+xdummy13 vdda vdda ib vdda dac_unit
+xdummy14 vdda vdda ib vdda dac_unit
+xdummy15 vdda vdda ib vdda dac_unit
+xdummy16 vdda vdda ib vdda dac_unit
+xdummy17 vdda vdda ib vdda dac_unit
+xdummy18 vdda vdda ib vdda dac_unit
+xdummy19 vdda vdda ib vdda dac_unit
+xdummy20 vdda vdda ib vdda dac_unit
+xdummy21 vdda vdda ib vdda dac_unit
+xdummy22 vdda vdda ib vdda dac_unit
+xdummy23 vdda vdda ib vdda dac_unit
+xdummy24 vdda vdda ib vdda dac_unit
+xdummy25 vdda vdda ib vdda dac_unit
+xdummy26 vdda vdda ib vdda dac_unit
+xdummy27 vdda vdda ib vdda dac_unit
+xdummy28 vdda vdda ib vdda dac_unit
+xdummy29 vdda vdda ib vdda dac_unit
+xdummy30 vdda vdda ib vdda dac_unit
+xdummy31 vdda vdda ib vdda dac_unit
+xdummy32 vdda vdda ib vdda dac_unit
+xdummy33 vdda vdda ib vdda dac_unit
+xdummy34 vdda vdda ib vdda dac_unit
+xdummy35 vdda vdda ib vdda dac_unit
+xdummy36 vdda vdda ib vdda dac_unit
+xdummy37 vdda vdda ib vdda dac_unit
+xdummy38 vdda vdda ib vdda dac_unit
+xdummy39 vdda vdda ib vdda dac_unit
+xdummy40 vdda vdda ib vdda dac_unit
 
 * BIT SHIFTERS
 xshift0 code0 ok okb on0 off0 vdda vddl vss level_shifter

@@ -1,11 +1,11 @@
 # CURRENT DAC
 # One array of 13 x 5 units inside a ring of dummy units, 15 x 7 in all, every unit in the same
 # orientation. Each bit group is placed point-symmetrically about the centre unit, which is bit 0,
-# with the reference pair on either side of it. Every row carries its gate line over the sources
-# and its cascode line under them, and M4 columns join the rows into a grid. Under each row a band
-# holds one M3 track for each net that the row's drains feed, over an N tap that carries vdda. The
-# group tracks leave the array on the right, away from the gate grid, to M4 collectors and the
-# steering switches. The level shifters sit in a row along the top, rhigh down the left edge.
+# with the reference pair on either side of it. Every row carries its gate line over the sources,
+# and each cascode gate goes up to an M5 spine over its column. Under each row a band holds one M3
+# track for each group that the row's drains feed, with vdda on every side of the tracks. They
+# leave the array on the right to M4 collectors and the steering switches. The level shifters
+# sit in a row along the top, rhigh down the left edge.
 
 # Bit group of each active unit (row, column) of the 13 x 5 block: bit 0 at the centre, the
 # reference and bit 1 beside it, and the other pairs of points mirrored about the centre dealt out
@@ -33,6 +33,15 @@ proc dac_groups {} {
         }
     }
     return $groups
+}
+
+# Gate line from x0 to x2, lifted between x1 and x2 clear of the drain stack of a group unit
+proc gate_jog {x0 x1 x2 y} {
+    set y_high [expr {$y + 0.45}]
+    hwire m3 $y $x0 $x1
+    vwire m3 $x1 $y $y_high
+    hwire m3 $y_high $x1 $x2
+    vwire m3 $x2 $y $y_high
 }
 
 proc draw_dac_unit {} {
@@ -67,13 +76,13 @@ proc draw_current_dac {} {
     set gate_column 1.0
     set cascode_column 2.5
 
-    # nets each row's drains feed, one band track each
+    # groups each row's drains feed, one band track each
     set most 0
     for {set r 0} {$r < 15} {incr r} {
         set nets {}
         for {set c 0} {$c < 7} {incr c} {
             set key [list [expr {$r - 1}] [expr {$c - 1}]]
-            if {[dict exists $groups $key] && [dict get $groups $key] ni $nets} {
+            if {[dict exists $groups $key] && [dict get $groups $key] ni [concat $nets gate]} {
                 lappend nets [dict get $groups $key]
             }
         }
@@ -86,9 +95,17 @@ proc draw_current_dac {} {
     set right [expr {$x_array + 6 * $pitch_x + 6.72}]
     set top_row [expr {$y_array + 14 * $pitch_y}]
 
+    # A band with tracks is drawn 0.7 um lower than an empty one, which leaves room for the shield.
+    for {set r 0} {$r < 15} {incr r} {
+        set banded [expr {[llength $tracks($r)] > 0}]
+        set tap($r) [expr {$y_array + $r * $pitch_y - 1.7 - 0.7 * $banded - 0.7 * $most}]
+    }
+
     for {set r 0} {$r < 15} {incr r} {
         set y [expr {$y_array + $r * $pitch_y}]
-        set y_tap [expr {$y - 1.7 - 0.7 * $most}]
+        set banded [expr {[llength $tracks($r)] > 0}]
+        set y_shield [expr {$y - 1.51}]
+        set y_tap $tap($r)
         for {set c 0} {$c < 7} {incr c} {
             set x [expr {$x_array + $c * $pitch_x}]
             getcell dac_unit child 0um 0um parent [snap $x]um [snap $y]um
@@ -102,22 +119,79 @@ proc draw_current_dac {} {
                 set net [dict get $groups $key]
             }
             set x_out [expr {$x + $out_drop}]
+            set x_vdda [expr {$x + $vdda_drop}]
             if {$net eq "vdda"} {
                 riser $x_out $y $y_tap
+            } elseif {$net eq "gate"} {
+                riser $x_out $y [expr {$y + 0.72}]
             } else {
-                set y_track [expr {$y - 1.6 - 0.7 * [lsearch $tracks($r) $net]}]
+                set y_track [expr {$y - 2.3 - 0.7 * [lsearch $tracks($r) $net]}]
                 riser $x_out $y $y_track
                 lappend reach($r,$net) $x_out
             }
-            riser [expr {$x + $vdda_drop}] $y $y_tap
+            riser $x_vdda $y $y_tap
+            if {$banded} {
+                via 3 $x_vdda $y_shield
+            }
+
+            # A dummy's gate is tied to its own source, which takes the ring off the gate line.
+            if {$net eq "vdda"} {
+                riser $x_vdda $y [expr {$y + 0.72}]
+            }
 
             # tap to track joints between the drops
             stack [expr {$x + 4.0}] $y_tap 1 3
+
+            # cascode gate to the column's M5 spine
+            hwire m3 [expr {$y - 0.72}] [expr {$x + $cascode_column - 0.2}] [expr {$x + 6.08}]
+            stack [expr {$x + $cascode_column}] [expr {$y - 0.72}] 3 5
+
+            # vdda cover on M4 over the group tracks, open where the drains drop through it;
+            # left of the gate spine no track passes, so a strip under the cascode spine will do
+            if {$banded} {
+                if {$c < 2} {
+                    rect m4 [expr {$x + $cascode_column - 1.0}] [expr {$y_tap - 0.2}] [expr {$x + $cascode_column + 1.0}] [expr {$y - 1.13}]
+                } else {
+                    rect m4 [expr {$x + $vdda_drop - 0.2}] [expr {$y_tap - 0.2}] [expr {$x + 5.9}] [expr {$y - 1.13}]
+                }
+                via 3 [expr {$x + $cascode_column}] $y_shield
+                via 3 [expr {$x + $cascode_column}] $y_tap
+            }
         }
 
-        # gate line over the sources, cascode line under them
-        hwire m3 [expr {$y + 0.72}] [expr {$x_array - 5.5}] [expr {$right + 0.5}]
-        hwire m3 [expr {$y - 0.72}] [expr {$x_array - 5.5}] [expr {$right + 0.5}]
+        # gate line over the sources, cut free of the dummy columns in an inner row
+        set y_gate [expr {$y + 0.72}]
+        if {$r == 0 || $r == 14} {
+            hwire m3 $y_gate [expr {$x_array - 5.5}] [expr {$right + 0.5}]
+        } else {
+            hwire m3 $y_gate [expr {$x_array - 5.5}] [expr {$x_array + 2.0}]
+            set x_from [expr {$x_array + $pitch_x - 2.0}]
+            for {set c 1} {$c < 5} {incr c} {
+                set x [expr {$x_array + $c * $pitch_x}]
+                if {[dict get $groups [list [expr {$r - 1}] [expr {$c - 1}]]] eq "gate"} {
+                    continue
+                }
+                gate_jog $x_from [expr {$x + 4.2}] [expr {$x + 7.6}] $y_gate
+                set x_from [expr {$x + 7.6}]
+
+                # vdda stub between the drain stack and the lifted gate line, tied up to the
+                # tap of the row above
+                # The stub is 0.26 um wide to keep 0.24 um from the lifted line, so its via is drawn
+                # with the stub's own edges as the M3 enclosure.
+                set y_stub [expr {$y + 0.57}]
+                hwire m3 $y_stub [expr {$x + 4.8}] [expr {$x + 7.0}] 0.26
+                rect via3 [expr {$x + 4.905}] [expr {$y_stub - 0.095}] [expr {$x + 5.095}] [expr {$y_stub + 0.095}]
+                riser [expr {$x + 5.0}] $y_stub $tap([expr {$r + 1}])
+            }
+            hwire m3 $y_gate $x_from [expr {$x_array + 5 * $pitch_x + 2.0}]
+            hwire m3 $y_gate [expr {$x_array + 6 * $pitch_x - 5.5}] [expr {$right + 0.5}]
+        }
+
+        # group tracks shielded on M3 above and below and on M2 underneath
+        if {$banded} {
+            hwire m3 $y_shield [expr {$x_array - 5.6}] [expr {$right + 0.3}] 0.76
+            rect m2 [expr {$x_array - 5.6}] [expr {$y_tap - 0.2}] [expr {$right + 0.3}] [expr {$y - 1.13}]
+        }
 
         # N tap with the vdda track over it
         ntap [expr {$x_array - 5.6}] [expr {$y_tap - 0.1}] [expr {$right + 0.3}] [expr {$y_tap + 0.1}]
@@ -127,21 +201,22 @@ proc draw_current_dac {} {
     set gate_bus [expr {$top_row + 5.0}]
     rect nwell [expr {$x_array - 7.0}] [expr {$y_array - 3.2 - 0.7 * $most}] [expr {$right + 1.3}] [expr {$top_row + 4.0}]
 
-    # GATE AND CASCODE GRID
+    # GATE AND CASCODE SPINES
+    # The gate spine runs up the first active column, left of every group track. The cascode
+    # spines are M5, one a column, over the M4 vdda strips where they cross the group tracks.
+    set x_gate [expr {$x_array + $pitch_x + $gate_column}]
+    vwire m4 $x_gate [expr {$y_array + $pitch_y + 0.72}] $gate_bus
+    via 3 $x_gate $gate_bus
+    for {set r 1} {$r < 14} {incr r} {
+        via 3 $x_gate [expr {$y_array + $r * $pitch_y + 0.72}]
+    }
     for {set c 0} {$c < 7} {incr c} {
-        set x [expr {$x_array + $c * $pitch_x}]
-        vwire m4 [expr {$x + $gate_column}] [expr {$y_array + 0.72}] $gate_bus
-        vwire m4 [expr {$x + $cascode_column}] $y_ib [expr {$top_row - 0.72}]
-        via 3 [expr {$x + $gate_column}] $gate_bus
-        via 3 [expr {$x + $cascode_column}] $y_ib
-        for {set r 0} {$r < 15} {incr r} {
-            set y [expr {$y_array + $r * $pitch_y}]
-            via 3 [expr {$x + $gate_column}] [expr {$y + 0.72}]
-            via 3 [expr {$x + $cascode_column}] [expr {$y - 0.72}]
-        }
+        set x [expr {$x_array + $c * $pitch_x + $cascode_column}]
+        vwire m5 $x $y_ib [expr {$top_row - 0.72}]
+        stack $x $y_ib 3 5
     }
     hwire m3 $gate_bus 3.6 [expr {$right - 5.0}]
-    rect m3 0.0 [expr {$y_ib - 0.2}] [expr {$right - 5.0}] [expr {$y_ib + 0.2}]
+    rect m3 0.0 [expr {$y_ib - 0.2}] [expr {$x_array + 6 * $pitch_x + $cascode_column + 0.4}] [expr {$y_ib + 0.2}]
 
     # COLLECTORS
     # one M4 column a group beside the array, fed by the row tracks
@@ -151,17 +226,8 @@ proc draw_current_dac {} {
     for {set r 1} {$r < 14} {incr r} {
         set y [expr {$y_array + $r * $pitch_y}]
         foreach net $tracks($r) {
-            set y_track [expr {$y - 1.6 - 0.7 * [lsearch $tracks($r) $net]}]
+            set y_track [expr {$y - 2.3 - 0.7 * [lsearch $tracks($r) $net]}]
             set xs $reach($r,$net)
-            if {$net eq "gate"} {
-                # the reference drains join the gate grid of their own columns
-                foreach x_out $xs {
-                    set x_grid [expr {$x_out - $out_drop + $gate_column}]
-                    hwire m3 $y_track $x_grid $x_out
-                    via 3 $x_grid $y_track
-                }
-                continue
-            }
             set bit [string index $net end]
             hwire m3 $y_track [tcl::mathfunc::min {*}$xs] $x_collector($bit)
             via 3 $x_collector($bit) $y_track

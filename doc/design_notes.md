@@ -108,6 +108,67 @@ idle groups now dump into a 4.8 kOhm rppd load that holds their drains near the 
 and the cascodes are 1 um wide. The gate line now moves 0.13 mV on a 0 to 63 toggle (current_dac
 block bench, tt).
 
+## DAC settling tail in the drawn array
+
+With the DAC drawn, the transfer bench read its settling as nonlinearity: 0.092 LSB of INL and
+0.071 LSB of DNL at tt, against 0.0042 and 0.0025 LSB with the whole channel simulated from its
+schematics. After the bit 5 step at 34 us the load current was still 0.31 uA above the value of
+its slot 1 us later, and it decayed with a time constant of about 1.9 us.
+
+A dumped group's drains sit on the dump node, which the 4.8 kOhm rppd holds at the dumped current
+times 4.8 kOhm, so a step of bit 5 moves every dumped drain by 77 mV. In the extraction the group
+drains coupled to the gate line (22 fF in all) and to the cascode line, the DAC's ib node (74 fF),
+against almost nothing through the devices. The M4 columns that joined the row lines into a grid
+crossed every group track, the cascode line ran 0.48 um from the first track of each band, and
+the reference drains ran along the bands among the group tracks. Charge put on ib returns to the
+gate line through the 400 kOhm rhigh, so both couplings kick the gate line, which recovers through
+the gm of the reference pair.
+
+We checked this on a copy of the tt deck run by hand, with the gate line and ib saved, at the
+first step of the fix below (gate spine, band shield and dummies on vdda, with 8.3 fF to the gate
+line and 11 fF to ib left). The step kicked the gate line by 2.8 mV and ib by 15 mV, and the tail
+1 us after the step was 0.097 uA. With the group couplings to the gate line deleted from the
+extracted netlist the tail was 0.062 uA, with those to ib deleted 0.051 uA, and with both deleted
+0.016 uA.
+
+The array was redrawn so that no group drain runs beside or across either line:
+- the gate lines are joined by one M4 spine in the first active column, left of every group
+  track, and the reference drains rise straight to the gate line of their row;
+- the cascode line is gone; each unit's cascode gate has a short M3 piece, taken up to an M5
+  spine over its column;
+- each band of group tracks has a vdda shield on M3 above, the vdda tap track below, an M2 vdda
+  plate underneath and M4 vdda covers over it, open only where the drains drop through;
+- over each group unit's cascode the gate line is lifted by 0.45 um, with a vdda stub between it
+  and the drain's via stack;
+- the 40 dummies have their gates on vdda in the schematic and the layout, which takes about
+  1.3 pF off the gate line and shortens its recovery.
+
+| Layout | Gate line to groups | ib to groups |
+|---|---|---|
+| grid of M4 columns, cascode line | 22.0 fF | 74.0 fF |
+| redrawn | 1.5 fF | 5.0 fF |
+
+The couplings are from `signoff extract` of current_dac. The currents below are from the transfer
+bench at tt on the extracted channel, each the mean over 0.1 us around its time, because the
+trapezoidal integration alternates by up to 0.04 uA from one 50 ns step to the next. The settled
+value is the mean over the slot's last fifth, as the post takes it.
+
+| Time after the bit 5 step | Before | Redrawn | Whole channel from schematics |
+|---|---|---|---|
+| 0.5 us | 193.981 uA | 193.610 uA | 193.772 uA |
+| 1 us | 193.530 uA | 193.164 uA | 193.303 uA |
+| 2 us | 193.354 uA | 193.137 uA | 193.181 uA |
+| 3 us | 193.251 uA | 193.128 uA | 193.148 uA |
+| 3.95 us | 193.198 uA | 193.130 uA | 193.140 uA |
+| settled | 193.215 uA | 193.127 uA | 193.142 uA |
+| INL | 0.092 LSB | 0.0054 LSB | 0.0042 LSB |
+| DNL | 0.071 LSB | 0.0050 LSB | 0.0025 LSB |
+
+The tail 1 us after the step is now 0.037 uA, and its time constant about 0.9 us, against the
+0.02 uA we aimed at. The 0.016 uA left with every group coupling deleted is the floor for this
+array. Much of the ib coupling left lies inside the unit, where the cascode's gate contact sits
+beside its drain (0.04 fF a unit in a Magic extraction of one unit alone).
+
 ## DAC reference headroom
 
 A stacked-diode reference left the ib pin at 0.44 V at slow_cold, too little for the splitter's

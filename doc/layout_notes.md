@@ -182,22 +182,44 @@ whole block:
 5 4 5 3 5
 ```
 
-- Every row has an M3 gate line over the sources and an M3 cascode line under them. M4 columns,
-  one for each line in every unit column, join the rows into a grid. The gate columns meet an
-  M3 bus over the array, with the gate-off switch and the top of rhigh. The cascode columns meet
-  the ib bus under the array, with the bottom of rhigh and the ib pin.
-- Under each row a band holds one M3 track for each group that the row feeds, and an N tap
-  with the vdda track over it. Each unit's drain drops on M4 to its track, and each source to
-  the vdda track.
+- Every row has an M3 gate line over the sources. In the inner rows the line is cut free of the
+  two dummy columns, and one M4 spine in the first active column joins the rows and meets an M3
+  bus over the array, with the gate-off switch and the top of rhigh. The spine lies left of every
+  group track, so no group drain crosses the gate line's wiring.
+- Over the cascode of each group unit the gate line is lifted by 0.45 um, and a vdda stub on M3,
+  tied up to the tap of the row above, lies between it and the drain's via stack.
+- Each unit's cascode gate has its own short M3 piece, taken up to an M5 spine over its column.
+  The seven spines meet the ib bus under the array, with the bottom of rhigh and the ib pin.
+  No cascode line runs along the row, so the drains drop past none.
+- Under each row a band holds one M3 track for each group that the row feeds. The tracks lie
+  between a vdda shield under the units and the vdda track over the N tap, over an M2 vdda plate
+  and under M4 vdda covers that are open only where the drains drop through. Each unit's drain
+  drops on M4 to its track, and each source to the vdda track.
+- The reference drains rise on M4 to the gate line of their own row.
 - The group tracks leave the array on the right to six M4 collectors. From there M5 takes each
-  group to its steering switch, so the group drains never run along the gate grid.
-- The dummies have their gates on the grid and their drains on the vdda track.
+  group to its steering switch.
+- The dummies have their gates tied to their own sources at vdda, their cascode gates on ib and
+  their drains on the vdda track.
 - The steering and dump switch of a bit share their group strip, in a column inside a P tie
   ring. The 4.8 kOhm dump load (rppd) is under them.
 - The enable and the six bit shifters are the drawn level_shifter, abutted in a row along the
   top. Their inputs, ok, okb, vddl, vdda, vss and ib are pins on the left edge.
 - The output leaves on M4 at the bottom edge, straight under the steering switches and away
   from the shifters, so the channel can take it down to node A.
+
+No group drain runs beside or across the gate line or ib, because a step of bit 5 moves every
+dumped drain by 77 mV and any charge that it couples into either line settles out through the
+reference pair over microseconds (Design notes, DAC settling tail in the drawn array). The
+coupling that is left, from `signoff extract` of current_dac:
+
+| Group | Units | To the gate line | To ib |
+|---|---|---|---|
+| bit 0 | 1 | 0.02 fF | 0.11 fF |
+| bit 1 | 2 | 0.05 fF | 0.18 fF |
+| bit 2 | 4 | 0.09 fF | 0.35 fF |
+| bit 3 | 8 | 0.20 fF | 0.64 fF |
+| bit 4 | 16 | 0.38 fF | 1.27 fF |
+| bit 5 | 32 | 0.77 fF | 2.47 fF |
 
 A linear gradient of 1% per 100 um in unit current shows what the placement buys. The
 reference pair sits at the centre, so every unit's error is 1e-4 times its offset in um from
