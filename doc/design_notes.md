@@ -110,8 +110,8 @@ block bench, tt).
 
 ## DAC settling tail in the drawn array
 
-With the DAC drawn, the transfer bench read its settling as nonlinearity: 0.092 LSB of INL and
-0.071 LSB of DNL at tt, against 0.0042 and 0.0025 LSB with the whole channel simulated from its
+With the DAC drawn (layout of c734288), the transfer bench read its settling as nonlinearity,
+with 0.092 LSB of INL and 0.071 LSB of DNL at tt on the extracted channel, against 0.0042 and 0.0025 LSB with the whole channel simulated from its
 schematics. After the bit 5 step at 34 us the load current was still 0.31 uA above the value of
 its slot 1 us later, and it decayed with a time constant of about 1.9 us.
 
@@ -132,15 +132,15 @@ extracted netlist the tail was 0.062 uA, with those to ib deleted 0.051 uA, and 
 0.016 uA.
 
 The array was redrawn so that no group drain runs beside or across either line:
-- the gate lines are joined by one M4 spine in the first active column, left of every group
-  track, and the reference drains rise straight to the gate line of their row;
-- the cascode line is gone; each unit's cascode gate has a short M3 piece, taken up to an M5
-  spine over its column;
-- each band of group tracks has a vdda shield on M3 above, the vdda tap track below, an M2 vdda
-  plate underneath and M4 vdda covers over it, open only where the drains drop through;
-- over each group unit's cascode the gate line is lifted by 0.45 um, with a vdda stub between it
-  and the drain's via stack;
-- the 40 dummies have their gates on vdda in the schematic and the layout, which takes about
+- The gate lines are joined by one M4 spine in the first active column, left of every group
+  track, and the reference drains rise straight to the gate line of their row.
+- The cascode line is gone. Each unit's cascode gate has a short M3 piece, taken up to an M5
+  spine over its column.
+- Each band of group tracks has a vdda shield on M3 above, the vdda tap track below, an M2 vdda
+  plate underneath and M4 vdda covers over it, open only where the drains drop through.
+- Over each group unit's cascode the gate line is lifted by 0.45 um, with a vdda stub between it
+  and the drain's via stack.
+- The 40 dummies have their gates on vdda in the schematic and the layout, which takes about
   1.3 pF off the gate line and shortens its recovery.
 
 | Layout | Gate line to groups | ib to groups |
@@ -163,6 +163,10 @@ value is the mean over the slot's last fifth, as the post takes it.
 | settled | 193.215 uA | 193.127 uA | 193.142 uA |
 | INL | 0.092 LSB | 0.0054 LSB | 0.0042 LSB |
 | DNL | 0.071 LSB | 0.0050 LSB | 0.0025 LSB |
+
+The wake bench at slow_hot (extracted leaves) gave 2.70 us of wake settling, against 3.49 us
+before, and 8.02 us of bias start-up, against 9.06 us. The mid-scale step of current_dac alone
+stayed within 0.107 LSB over 30 samples at tt (limit 0.5 LSB).
 
 The tail 1 us after the step is now 0.037 uA, and its time constant about 0.9 us, against the
 0.02 uA we aimed at. The 0.016 uA left with every group coupling deleted is the floor for this
