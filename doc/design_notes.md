@@ -273,6 +273,25 @@ Three things were needed on the way:
   points and 29,399 iterations, nearly all at the 63 code edges; 10 or 20 ns edges and 100 or
   250 ns maximum steps took as long or longer.
 
+## Transfer settling on the drawn channel
+
+At 1 us a code the transfer bench read the channel's settling as linearity (0.036 LSB of INL and
+DNL at tt, against 0.0033 and 0.0034 LSB at 3 us a code). The slots after a step of bit 3, 4 and
+5 are now 1.5, 2 and 4 us, the others 1 us, and the post finds every slot from the bit shifters'
+edges, so the deck alone sets the timing (`benches/runs/transfer_slots.py` writes the sources).
+`make transfer-reference` runs the bench and a deck generated from it with every slot at 3 us,
+both at tt without mismatch on the extracted channel:
+
+| Figure | Bench | 3 us a code | Difference |
+|---|---|---|---|
+| Full scale | 253.19 uA | 253.19 uA | +0.0037 uA |
+| Code 0 | 0.94031 uA | 0.94031 uA | 0 |
+| INL | 0.0054 LSB | 0.0040 LSB | +0.0015 LSB |
+| DNL | 0.0050 LSB | 0.0026 LSB | +0.0024 LSB |
+
+The run is from the circuits of 163dd40. The 72 us of the new deck cost about the same CPU time as
+the old 64 us (130 s at tt), because nearly all of a run is spent at the code edges.
+
 ## Bias start-up reading
 
 The bias_startup row times the DAC's gate line from bias_en until the source-gate voltage (vdda
