@@ -367,6 +367,23 @@ four corners and these five crossings run through; plain trapezoidal left a 1.9 
 ammeter, and xmu=0.3 stopped at fast_hot. The h_bridge block testbench stopped the same way at
 fast_hot once its bridge was extracted, and uses the same integration.
 
+The splitter and DAC benches were run again at the five crossings once both blocks were drawn
+at the rated lengths, with the DAC's shielded array of 163dd40, each block from its own
+extraction (`signoff sim runs/recorded.toml bias_splitter current_dac`, all five crossings):
+
+| Bench | Figure | ss_cold_high | sf_cold_high | ff_hot_low | wcs_on_ff | bcs_on_ss | Budget |
+|---|---|---|---|---|---|---|---|
+| bias_splitter | ib_dac_ua | 1.0003 | 1.0004 | 1.0004 | 1.0003 | 1.0001 | 1 |
+| bias_splitter | startup_us | 11.05 | 10.71 | 11.66 | 11.90 | 10.81 | 20 |
+| bias_splitter | standby_na | 0.16 | 0.16 | 0.31 | 0.31 | 0.14 | 20 |
+| current_dac | full_scale_ua | 31.52 | 31.52 | 31.52 | 31.52 | 31.51 | 31.5 |
+| current_dac | dac_inl_lsb | 0.0006 | 0.0007 | 0.0008 | 0.0005 | 0.0008 | |
+| current_dac | standby_na | 4.8 | 4.9 | 5.3 | 5.3 | 4.0 | 30 |
+
+The splitter's start-up is 2.5 us longer than with its schematic, from the drawn wiring, and
+stays within its budget. The vddl monitor has no block testbench; its trip point is its own
+configuration's row.
+
 ### Logic supply lost in the cathodic phase
 
 `make vddl-loss` runs code 63, 50/10/50 us, at slow_cold, with vddl falling to 0 V in 1 us from
