@@ -16,7 +16,9 @@ def load(path, names):
     if not path.is_file() or path.stat().st_size == 0:
         raise RawError(f"{path}: no raw file")
     try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        # every trace in one pass: left to read each trace on demand, spicelib reads the whole
+        # file again for each one, which took 65 MB and 60 ms a trace from the stress runs
+        raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
         available = {name.lower(): name for name in raw.get_trace_names()}
         axis = raw.get_trace_names()[0]
         traces = {"axis": np.abs(np.real(raw.get_trace(axis).get_wave()))}

@@ -1,6 +1,6 @@
 """Spread of the model over the mismatch samples beside the transfer bench's, from a signoff values.csv.
 
-python3 -m gorvane.spread VALUES_CSV
+python3 -m gorvane.spread VALUES_CSV [VALUES_CSV ...]
 """
 
 import csv
@@ -65,14 +65,17 @@ def table(rows):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m gorvane.spread VALUES_CSV", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m gorvane.spread VALUES_CSV [VALUES_CSV ...]", file=sys.stderr)
         return 2
     try:
-        with open(argv[1], newline="") as stream:
-            rows = list(csv.DictReader(stream))
-        if rows and not {"row", "where", "value"} <= set(rows[0]):
-            raise SpreadError(f"{argv[1]}: no row, where and value columns")
+        rows = []
+        for path in argv[1:]:
+            with open(path, newline="") as stream:
+                found = list(csv.DictReader(stream))
+            if found and not {"row", "where", "value"} <= set(found[0]):
+                raise SpreadError(f"{path}: no row, where and value columns")
+            rows += found
         print(table(rows))
     except (OSError, SpreadError) as error:
         print(f"spread: {error}", file=sys.stderr)

@@ -1,0 +1,399 @@
+"""Voltages across every MOS device of the channel in the stress runs, and how long they last.
+
+python3 -m benches.runs.stress decks FOLDER LISTING     stress decks that save the devices of LISTING
+python3 -m benches.runs.stress post                     figures of the run in $SIGNOFF_DIR
+python3 -m benches.runs.stress count                    devices in the listing of the run in $SIGNOFF_DIR
+python3 -m benches.runs.stress table RUN_FOLDER...      tables of the design notes from the runs' devices.csv
+"""
+
+import csv
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches.runs import variants
+from gorvane import post, raw
+
+ROOT = Path(__file__).resolve().parents[2]
+POWERUP_BENCH = ROOT / "benches" / "powerup.sp"
+
+# RATINGS
+# the kit's process specification for the hv devices, gate-source at 27 C and least gate length
+GATE_RATING = 3.3
+RATED_LENGTH = {"hv_nmos": 0.6e-6, "hv_pmos": 0.5e-6}
+STEADY_CURRENT = 1e-6
+STEADY_TIME = 10e-6
+STEADY_DRAIN = 1.5
+
+# A voltage counts where it holds for the runs' longest time step. At fast_hot the bias enable edge
+# threw the splitter's tail node to 9.9 V for about 10 ns in steps of 0.1 ns, with nothing in the
+# channel above vdda to drive it there, so the bare peaks are kept apart as solver peaks.
+HOLD = 50e-9
+
+CELLS = {"xmonitor": "vddl_monitor", "xbias": "bias_splitter", "xdac": "current_dac", "xcore": "stim_core"}
+SAVES_A_LINE = 40
+
+
+class StressError(ValueError):
+    """A listing or a run that cannot give the device figures."""
+
+
+# LISTING
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s(.*)$")
+KIND = re.compile(r"sg13g2_(hv|lv)_(nmos|pmos)_psp")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str  # n.xchannel.<path>.n<model>, as ngspice expands it
+    kind: str  # hv_nmos, hv_pmos, lv_nmos or lv_pmos
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+
+    @property
+    def cell(self):
+        parts = self.name.split(".")
+        return CELLS.get(parts[2], parts[2])
+
+    @property
+    def group(self):
+        """The instance path below the cell with array numbers dropped; for the flat extracted
+        core, the block that names the gate's net."""
+        parts = self.name.split(".")[3:-1]
+        if self.cell == "stim_core" and all(re.fullmatch(r"x\d+", part) for part in parts):
+            for net in (self.gate, self.drain, self.source):
+                block = re.match(r"(x[a-z]+)_(xshift)?", net.split(".")[-1])
+                if block:
+                    return block[1] + (".xshift" if block[2] else "")
+            return "core"
+        return ".".join(re.sub(r"(?<=[a-z])\d+$", "", part) for part in parts)
+
+
+def _parameter(text, name, line):
+    found = re.search(rf"\b{name}=\s*(\S+)", text)
+    if not found:
+        raise StressError(f"listing line without {name}: {line[:120]}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise StressError(f"listing line with {name}={found[1]!r}: {line[:120]}") from None
+
+
+def devices(listing, top="xchannel"):
+    """The MOS devices under the top instance in the text of `listing e`."""
+    found = []
+    for line in listing.splitlines():
+        match = DEVICE.match(line)
+        if not match or not match[1].startswith(f"n.{top}."):
+            continue
+        kind = KIND.search(match[6])
+        if not kind:
+            continue
+        found.append(Device(match[1], f"{kind[1]}_{kind[2]}", *match.group(2, 3, 4, 5),
+                            _parameter(match[7], "w", line), _parameter(match[7], "l", line)))
+    if not found:
+        raise StressError(f"no MOS device under {top} in the listing")
+    names = [device.name for device in found]
+    if len(set(names)) != len(names):
+        raise StressError("a device is listed twice")
+    return found
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def current(device):
+    return f"@{device.name}[ids]"
+
+
+def saves(found):
+    """save lines for every terminal node and drain current of the devices."""
+    nodes = sorted({voltage(node) for device in found for node in (device.drain, device.gate, device.source, device.bulk)}
+                   - {"0"})
+    vectors = nodes + [current(device) for device in found]
+    return "\n".join("save " + " ".join(vectors[place:place + SAVES_A_LINE])
+                     for place in range(0, len(vectors), SAVES_A_LINE))
+
+
+# DECKS
+def stress_control(deck, save_lines, name):
+    """A deck's control block with the listing written, the devices saved and each run written."""
+    control = re.search(r"^\.control\n(.*?)^\.endc\n", deck, flags=re.S | re.M)
+    if not control:
+        raise StressError(f"{name}: no control block")
+    body = re.sub(r"^write [^\n]*\n", "", control[1], flags=re.M)
+    # The bench's own saves go with the devices' ahead of each tran, because the power-up bench
+    # resets before each supply order and a reset drops every save.
+    own = re.findall(r"^\s*save [^\n]*\n", body, flags=re.M)
+    body = re.sub(r"^\s*save [^\n]*\n", "", body, flags=re.M)
+    if not re.search(r"^\s*tran ", body, flags=re.M):
+        raise StressError(f"{name}: no tran line")
+    # ngspice reads "$order.raw" as a variable named order.raw, so each supply order of the
+    # power-up bench writes its file from an if
+    orders = re.search(r"^\s*foreach order ([^\n]*)\n", body, flags=re.M)
+
+    def run(match):
+        indent = match[1]
+        saves = "".join(indent + line.strip() + "\n" for line in own + save_lines.splitlines(keepends=True))
+        lines = [saves, f"{indent}{match[2]}"]
+        if not orders:
+            lines.append(f"{indent}write stress.raw\n")
+        for order in orders[1].split() if orders else []:
+            lines.append(f"{indent}if $order = {order}\n{indent}  write stress{order}.raw\n{indent}end\n")
+        return "".join(lines)
+
+    body = re.sub(r"^(\s*)(tran [^\n]*\n)", run, body, flags=re.M)
+    return deck[:control.start(1)] + "listing e > listing.txt\n" + body + deck[control.end(1):]
+
+
+def stress_decks(listing):
+    found = devices(listing)
+    lines = saves(found)
+    pulse = variants.PULSE_BENCH.read_text()
+    loss = variants.deck("vddl_loss", variants.RUNS["vddl_loss"], pulse)
+    decks = {
+        "stress_pulse": ("code 63, 50/10/50 us", pulse),
+        "stress_powerup": ("either supply first", POWERUP_BENCH.read_text()),
+        "stress_vddl_loss": ("code 63, vddl lost 25 us into the cathodic phase", loss),
+    }
+    written = {}
+    for name, (title, deck) in decks.items():
+        deck = stress_control(deck, lines, name)
+        deck = re.sub(r"\A[^\n]*\n", f"Gorvane stress run {name}: device voltages, {title}\n", deck)
+        written[name] = deck
+    return written
+
+
+# FIGURES
+def longest(time, mask):
+    """Longest stretch of time over which mask holds."""
+    if not np.any(mask):
+        return 0.0
+    edges = np.diff(np.concatenate(([0], mask.astype(int), [0])))
+    starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+    return float(np.max(time[stops] - time[starts]))
+
+
+def total(time, mask):
+    """Time over which mask holds, each step counted where both its ends hold."""
+    both = mask[1:] & mask[:-1]
+    return float(np.sum(np.diff(time)[both]))
+
+
+def sustained(time, signal, hold=HOLD):
+    """Largest level that the signal holds for at least the hold time, on a grid of a fifth of it."""
+    grid = np.arange(time[0], time[-1], hold / 5)
+    if len(grid) < 6:
+        raise StressError("run shorter than the hold time")
+    level = np.interp(grid, time, signal)
+    return float(np.max(np.lib.stride_tricks.sliding_window_view(level, 6).min(axis=1)))
+
+
+def device_figures(device, traces):
+    """Worst voltages of one device over one run, from its traces (time under 'axis')."""
+    def level(node):
+        return np.zeros_like(traces["axis"]) if node == "0" else traces[voltage(node)]
+
+    time = traces["axis"]
+    gate, drain, source, bulk = (level(node) for node in (device.gate, device.drain, device.source, device.bulk))
+    # source and drain swap in a switch, so the source is the lower diffusion of an NMOS and the
+    # higher of a PMOS at each moment
+    if device.kind.endswith("nmos"):
+        gate_source = np.abs(gate - np.minimum(drain, source))
+    else:
+        gate_source = np.abs(np.maximum(drain, source) - gate)
+    drain_source = np.abs(drain - source)
+    ids = np.abs(traces[f"i({current(device)})"])
+    stressed = (ids > STEADY_CURRENT) & (drain_source > STEADY_DRAIN)
+    return {
+        "vgs_max": sustained(time, gate_source),
+        "vds_max": sustained(time, drain_source),
+        "vgb_max": sustained(time, np.abs(gate - bulk)),
+        "over_rating_us": total(time, gate_source > GATE_RATING) * 1e6,
+        "steady_us": longest(time, stressed) * 1e6,
+        "vgs_peak": float(np.max(gate_source)),
+        "vds_peak": float(np.max(drain_source)),
+    }
+
+
+def combine(first, second):
+    """Figures of two runs of one device: the larger of each, and the time above the rating added."""
+    return {name: first[name] + second[name] if name == "over_rating_us" else max(first[name], second[name])
+            for name in first}
+
+
+def short(device):
+    return device.kind in RATED_LENGTH and device.length < RATED_LENGTH[device.kind] - 1e-12
+
+
+FIGURES = ["vgs_max", "vds_max", "vgb_max", "over_rating_us", "steady_us", "vgs_peak", "vds_peak"]
+FIELDS = ["cell", "group", "device", "kind", "w_um", "l_um"] + FIGURES
+
+
+def run_figures(folder):
+    """Per-device figures of a stress run folder, from its listing and its raw files."""
+    folder = Path(folder)
+    listing = folder / "listing.txt"
+    if not listing.is_file():
+        raise StressError(f"{listing}: not written")
+    found = devices(listing.read_text(errors="replace"))
+    raws = sorted(folder.glob("stress*.raw"))
+    if not raws:
+        raise StressError(f"{folder}: no stress raw file")
+    names = sorted({voltage(node) for device in found for node in (device.drain, device.gate, device.source,
+                                                                     device.bulk)} - {"0"})
+    names += [f"i({current(device)})" for device in found]
+    rows = {}
+    for path in raws:
+        traces = raw.load(path, names)
+        for device in found:
+            figures = device_figures(device, traces)
+            rows[device.name] = combine(rows[device.name], figures) if device.name in rows else figures
+    return [{"cell": device.cell, "group": device.group, "device": device.name, "kind": device.kind,
+             "w_um": device.width * 1e6, "l_um": device.length * 1e6, **rows[device.name]} for device in found]
+
+
+def summary(rows):
+    """Figures that signoff prints for a run."""
+    hv = [row for row in rows if row["kind"].startswith("hv")]
+    return {
+        "devices": [len(rows)],
+        "vgs_max_v": [max(row["vgs_max"] for row in hv)],
+        "vds_max_v": [max(row["vds_max"] for row in hv)],
+        "vgb_max_v": [max(row["vgb_max"] for row in hv)],
+        "gates_over_rating": [sum(row["vgs_max"] > GATE_RATING for row in hv)],
+        "short_and_stressed": [sum(is_short_and_stressed(row) for row in hv)],
+        "vgs_solver_peak_v": [max(row["vgs_peak"] for row in hv)],
+        "vds_solver_peak_v": [max(row["vds_peak"] for row in hv)],
+    }
+
+
+def is_short_and_stressed(row):
+    rated = RATED_LENGTH.get(row["kind"])
+    return rated is not None and row["l_um"] < rated * 1e6 - 1e-6 and row["steady_us"] > STEADY_TIME * 1e6
+
+
+def write_rows(rows, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"{path}: not written")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or set(rows[0]) != set(FIELDS):
+        raise StressError(f"{path}: no device rows")
+    try:
+        for row in rows:
+            for name in FIELDS[4:]:
+                row[name] = float(row[name])
+    except ValueError as error:
+        raise StressError(f"{path}: {error}") from None
+    return rows
+
+
+# TABLES
+def merged(runs):
+    """Each device's worst figures over several runs, with the run that gave its largest gate voltage."""
+    worst = {}
+    for label, rows in runs.items():
+        for row in rows:
+            kept = worst.get(row["device"])
+            if kept is None:
+                worst[row["device"]] = dict(row, run=label)
+                continue
+            if row["vgs_max"] > kept["vgs_max"]:
+                kept["run"] = label
+            for name in FIGURES:
+                kept[name] = max(kept[name], row[name])
+    return list(worst.values())
+
+
+def group_table(rows):
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["cell"], row["group"], row["kind"], row["w_um"], row["l_um"]), []).append(row)
+    lines = ["| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) "
+             "| Above 3.3 V (us) | Steady, over 1.5 V (us) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (cell, group, kind, width, length), members in sorted(groups.items()):
+        worst = {name: max(member[name] for member in members)
+                 for name in ("vgs_max", "vds_max", "vgb_max", "over_rating_us", "steady_us")}
+        lines.append(f"| {cell} | {group} | {kind} | {width:g}/{length:g} | {len(members)} | {worst['vgs_max']:.2f} | "
+                     f"{worst['vds_max']:.2f} | {worst['vgb_max']:.2f} | {worst['over_rating_us']:.1f} | "
+                     f"{worst['steady_us']:.1f} |")
+    return "\n".join(lines)
+
+
+def device_list(rows, chosen):
+    lines = ["| Cell | Group | Device | Type | W/L (um) | Gate (V) | Drain-source (V) | Above 3.3 V (us) "
+             "| Steady, over 1.5 V (us) | Run |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sorted((row for row in rows if chosen(row)), key=lambda row: (row["cell"], row["group"], row["device"])):
+        lines.append(f"| {row['cell']} | {row['group']} | {row['device'].split('.', 2)[2]} | {row['kind']} | "
+                     f"{row['w_um']:g}/{row['l_um']:g} | {row['vgs_max']:.2f} | {row['vds_max']:.2f} | "
+                     f"{row['over_rating_us']:.1f} | {row['steady_us']:.1f} | {row['run']} |")
+    return "\n".join(lines)
+
+
+def tables(folders):
+    runs = {f"{Path(folder).parent.name} {Path(folder).name}": read_rows(Path(folder) / "devices.csv")
+            for folder in folders}
+    rows = merged(runs)
+    hv = [row for row in rows if row["kind"].startswith("hv")]
+    return "\n\n".join([
+        "Worst over " + ", ".join(runs) + ":",
+        group_table(rows),
+        f"Gates above {GATE_RATING} V: {sum(row['vgs_max'] > GATE_RATING for row in hv)} of {len(hv)} hv devices.",
+        "Steady conduction with more than 1.5 V across a device under the rated length:",
+        device_list(rows, is_short_and_stressed),
+    ])
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[1] == "decks":
+            folder = Path(argv[2])
+            folder.mkdir(parents=True, exist_ok=True)
+            for name, deck in stress_decks(Path(argv[3]).read_text(errors="replace")).items():
+                (folder / f"{name}.sp").write_text(deck)
+            return 0
+        if len(argv) == 2 and argv[1] in ("post", "count"):
+            folder = post.run_folder()
+            if folder is None:
+                return 2
+            if argv[1] == "count":
+                listing = folder / "listing.txt"
+                if not listing.is_file():
+                    raise StressError(f"{listing}: not written")
+                post.print_figures({"devices": [len(devices(listing.read_text(errors="replace")))]})
+                return 0
+            rows = run_figures(folder)
+            write_rows(rows, folder / "devices.csv")
+            post.print_figures(summary(rows))
+            return 0
+        if len(argv) >= 3 and argv[1] == "table":
+            print(tables(argv[2:]))
+            return 0
+    except (StressError, raw.RawError, OSError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    print(__doc__.strip().split("\n\n")[0], file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
