@@ -28,6 +28,8 @@ def test_listing_gives_the_channel_devices_with_their_sizes():
     mirror = stress.Device("n.xchannel.xcore.x168.nsg13_hv_nmos", "hv_nmos", "0", "xchannel.xcore.gate",
                            "xchannel.xcore.b", "0", 10e-6, 3e-6)
     assert (shifter.group, mirror.group) == ("xmirror.xshift", "core")
+    drawn_later = stress.Device("n.xchannel.xdac.xshift3.xoutn.nsg13_hv_nmos", "hv_nmos", "a", "b", "0", "0", 1e-6, 4.5e-7)
+    assert (drawn_later.cell, drawn_later.group) == ("level_shifter", "xoutn")
     assert stress.short(first) and not stress.short(found[1]) and stress.short(found[2])
 
 

@@ -59,7 +59,10 @@ class Device:
 
     @property
     def cell(self):
+        """The block, with the schematic blocks' level shifters counted as one cell of their own."""
         parts = self.name.split(".")
+        if any(part.startswith("xshift") for part in parts[3:-2]):
+            return "level_shifter"
         return CELLS.get(parts[2], parts[2])
 
     @property
@@ -73,6 +76,8 @@ class Device:
                 if block:
                     return block[1] + (".xshift" if block[2] else "")
             return "core"
+        if self.cell == "level_shifter":
+            return parts[-1]
         return ".".join(re.sub(r"(?<=[a-z])\d+$", "", part) for part in parts)
 
 
@@ -322,19 +327,38 @@ def merged(runs):
     return list(worst.values())
 
 
-def group_table(rows):
+def groups_of(rows):
     groups = {}
     for row in rows:
         groups.setdefault((row["cell"], row["group"], row["kind"], row["w_um"], row["l_um"]), []).append(row)
+    return sorted(groups.items())
+
+
+def group_table(rows):
     lines = ["| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) "
              "| Above 3.3 V (us) | Steady, over 1.5 V (us) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for (cell, group, kind, width, length), members in sorted(groups.items()):
-        worst = {name: max(member[name] for member in members)
-                 for name in ("vgs_max", "vds_max", "vgb_max", "over_rating_us", "steady_us")}
+    for (cell, group, kind, width, length), members in groups_of(rows):
+        worst = {name: max(member[name] for member in members) for name in FIGURES}
         lines.append(f"| {cell} | {group} | {kind} | {width:g}/{length:g} | {len(members)} | {worst['vgs_max']:.2f} | "
                      f"{worst['vds_max']:.2f} | {worst['vgb_max']:.2f} | {worst['over_rating_us']:.1f} | "
                      f"{worst['steady_us']:.1f} |")
+    return "\n".join(lines)
+
+
+def over_rating_table(rows):
+    """Every group with a device whose gate passes the rating, and how many of its devices do."""
+    lines = ["| Cell | Group | Type | W/L (um) | Devices above 3.3 V | Gate (V) | Above 3.3 V (us) | Under rated length |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (cell, group, kind, width, length), members in groups_of(rows):
+        above = [member for member in members if member["vgs_max"] > GATE_RATING]
+        if not above:
+            continue
+        rated = RATED_LENGTH.get(kind)
+        under = "yes" if rated is not None and length < rated * 1e6 - 1e-6 else "no"
+        lines.append(f"| {cell} | {group} | {kind} | {width:g}/{length:g} | {len(above)} of {len(members)} | "
+                     f"{max(member['vgs_max'] for member in above):.2f} | "
+                     f"{max(member['over_rating_us'] for member in above):.1f} | {under} |")
     return "\n".join(lines)
 
 
@@ -354,13 +378,23 @@ def tables(folders):
             for folder in folders}
     rows = merged(runs)
     hv = [row for row in rows if row["kind"].startswith("hv")]
-    return "\n\n".join([
+    above = [row for row in hv if row["vgs_max"] > GATE_RATING]
+    under = [row for row in hv if row["l_um"] < RATED_LENGTH[row["kind"]] * 1e6 - 1e-6]
+    stressed = [row for row in rows if is_short_and_stressed(row)]
+    parts = [
         "Worst over " + ", ".join(runs) + ":",
         group_table(rows),
-        f"Gates above {GATE_RATING} V: {sum(row['vgs_max'] > GATE_RATING for row in hv)} of {len(hv)} hv devices.",
-        "Steady conduction with more than 1.5 V across a device under the rated length:",
-        device_list(rows, is_short_and_stressed),
-    ])
+        f"Gates above {GATE_RATING} V: {len(above)} of {len(hv)} hv devices, {len(set(map(id, above)) & set(map(id, under)))} "
+        f"of them among the {len(under)} under the rated length:",
+        over_rating_table(rows),
+        f"Steady conduction (over 1 uA for over 10 us) with more than 1.5 V across a device under the rated "
+        f"length: {len(stressed)} devices.",
+    ]
+    if stressed:
+        parts.append(device_list(rows, is_short_and_stressed))
+    parts.append("Bare peaks, before the 50 ns hold: gate " + f"{max(row['vgs_peak'] for row in hv):.2f} V, drain-source "
+                 f"{max(row['vds_peak'] for row in hv):.2f} V.")
+    return "\n\n".join(parts)
 
 
 def main(argv):
