@@ -109,8 +109,10 @@ def code_slots(time, shifters):
     if np.any(np.diff(bounds) < LEAST_SLOT):
         raise measure.MeasureError("two bit edges closer than a slot")
 
+    # The rail is judged from the settled slot levels, since an edge may overshoot the supply.
     levels = np.array([measure.slot_means(time, level, bounds) for level in shifters])
-    high, low = levels > 0.9 * rail, levels < 0.1 * rail
+    settled = float(np.max(levels))
+    high, low = levels > 0.9 * settled, levels < 0.1 * settled
     if np.any(~high & ~low):
         raise measure.MeasureError(f"bit shifters off their rails in slots {sorted(set(np.nonzero(~high & ~low)[1]))}")
     codes = np.sum(high * (1 << np.arange(len(shifters)))[:, None], axis=0)

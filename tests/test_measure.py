@@ -302,6 +302,19 @@ def test_slots_follow_the_edges_of_the_run():
     assert list(codes[:4]) == [0, 1, 3, 2]
 
 
+def test_overshoot_on_the_edges_is_not_the_rail():
+    """Shifters that ring 12% above their rail for 30 ns after each edge, as the extracted channel does at slow_cold."""
+    code_currents, time, current, shifters = _staircase()
+    ringing = []
+    for level in shifters:
+        rising = np.flatnonzero(np.diff(level) > 0) + 1
+        spikes = np.zeros_like(time, dtype=bool)
+        for start in rising:
+            spikes[start:start + 15] = True
+        ringing.append(np.where(spikes, 1.12 * 3.3, level))
+    assert code_currents(time, current, ringing) == pytest.approx(_expected(), rel=1e-6)
+
+
 def test_stuck_bit_shifter_fails():
     code_currents, time, current, shifters = _staircase(stuck=3)
     with pytest.raises(MeasureError, match="bit edges"):
