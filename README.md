@@ -29,33 +29,34 @@ Microstimulator for Low-Voltage Biomedical Applications" (Farahmand, Maghami and
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone on 2026-12-23 (the CI job,
-which runs `signoff run` on every configuration in `signoff/`). Every channel bench simulates
-stim_core from its extracted layout (capacitance only) and the rest of the channel
-(vddl_monitor, bias_splitter, current_dac) as schematics with junction areas and estimated wire
-loads; the table calls this "extracted core". Each figure is the worst over the four corners, or
+Every figure below is from one run of `bash .ci/run` on a clean clone on 2026-12-23 at 11:06 (the
+CI job, which runs `signoff run` on every configuration in `signoff/`). Every channel bench
+simulates the whole channel from stim_channel's flat extraction (capacitance only); the table
+calls this "extracted channel". Each figure is the worst over the four corners, or
 over the 30 mismatch samples at tt where a sample count is given.
 
 | Row | Bench | Netlist | Limit | Worst | Where | Range |
 |---|---|---|---|---|---|---|
-| Phase charge, tt | pulse | extracted core | 12.222 to 12.978 nC | 12.658 nC | tt | 12.658 |
-| Phase charge, every corner | pulse | extracted core | 12.222 to 12.978 nC | 12.668 nC | fast_hot | 12.649 to 12.668 |
-| Residual charge before shorting | pulse | extracted core | at most 1% | 0.0090% | fast_hot | 0.0064 to 0.0090 |
-| Compliance | core | extracted core | at most 0.40 V (stretch 0.30) | 0.257 V | slow_hot | 0.208 to 0.257 |
-| Rout, 0.6 to 1.5 V headroom | core | extracted core | at least 10 MOhm (stretch 50) | 77.4 MOhm | slow_hot | 77.4 to 248.5 |
-| Full-scale current | transfer | extracted core | 244.44 to 259.56 uA | 253.35 uA | fast_hot | 253.03 to 253.35 |
-| Full-scale current, 30 samples | transfer | extracted core | 244.44 to 259.56 uA | 257.17 uA | tt, sample 8 | 248.77 to 257.17 |
-| Endpoint INL, 30 samples | transfer | extracted core | at most 0.6 LSB | 0.220 LSB | tt, sample 24 | 0.035 to 0.220 |
-| Code-0 current, 30 samples | transfer | extracted core | 0.5 to 1.5 uA | 0.706 uA | tt, sample 11 | 0.706 to 1.203 |
-| Overhead at full scale | supply | extracted core | at most 80 uA | 54.4 uA | tt | |
-| Analog standby, vddl present and at 0 V | supply | extracted core | at most 200 nA | 19.9 nA | fast_hot | 4.9 to 19.9 |
-| Logic standby, reported | supply | extracted core | none | 174 nA | fast_hot | 0.25 to 174 |
-| Phase margin, both loops, codes 1, 8, 32 and 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 67.0 deg | fast_hot | 67.0 to 90.4 |
-| Wake to 1%, bias up | wake | extracted leaves | at most 5 us | 2.61 us | slow_hot | 2.44 to 2.61 |
-| Bias start-up to 1% | wake | extracted leaves | at most 30 us | 7.12 us | slow_hot | 5.88 to 7.12 |
-| Charge through the load at power-up | powerup | extracted core | at most 12.6 pC | 0.0072 pC | fast_hot | 0.0062 to 0.0072 |
+| Phase charge, tt | pulse | extracted channel | 12.222 to 12.978 nC | 12.657 nC | tt | 12.657 to 12.658 |
+| Phase charge, every corner | pulse | extracted channel | 12.222 to 12.978 nC | 12.667 nC | fast_hot | 12.649 to 12.667 |
+| Residual charge before shorting | pulse | extracted channel | at most 1% | 0.0094% | fast_hot | 0.0068 to 0.0094 |
+| Compliance | core | extracted channel | at most 0.40 V (stretch 0.30) | 0.257 V | slow_hot | 0.208 to 0.257 |
+| Rout, 0.6 to 1.5 V headroom | core | extracted channel | at least 10 MOhm (stretch 50) | 77.4 MOhm | slow_hot | 77.4 to 248.5 |
+| Full-scale current | transfer | extracted channel | 244.44 to 259.56 uA | 253.36 uA | fast_hot | 253.05 to 253.36 |
+| Full-scale current, 30 samples | transfer | extracted channel | 244.44 to 259.56 uA | 244.94 uA | tt, sample 28 | 244.94 to 256.16 |
+| Endpoint INL, 30 samples | transfer | extracted channel | at most 0.6 LSB | 0.264 LSB | tt, sample 25 | 0.015 to 0.264 |
+| Code-0 current, 30 samples | transfer | extracted channel | 0.5 to 1.5 uA | 0.682 uA | tt, sample 3 | 0.682 to 1.113 |
+| Overhead at full scale | supply | extracted channel | at most 80 uA | 54.5 uA | tt | |
+| Analog standby, vddl present and at 0 V | supply | extracted channel | at most 200 nA | 20.5 nA | fast_hot | 6.0 to 20.5 |
+| Logic standby, reported | supply | extracted channel | none | 174 nA | fast_hot | 0.26 to 174 |
+| Phase margin, both loops, codes 1, 8, 32 and 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 67.0 deg | fast_hot | 67.0 to 89.0 |
+| Wake to 1%, bias up | wake | extracted leaves | at most 5 us | 2.70 us | slow_hot | 2.42 to 2.70 |
+| Bias start-up to 1% | wake | extracted leaves | at most 30 us | 8.02 us | slow_hot | 6.74 to 8.02 |
+| Charge through the load at power-up | powerup | extracted channel | at most 12.6 pC | 0.0070 pC | fast_hot | 0.0061 to 0.0070 |
 | Level shifter flip margin, ss 0 C, 3.6 V and 1.08 V | shifter | schematic | at least 0.2 V | 0.344 V | slow_cold at 3.6 V | |
-| Model against transistors, codes 8, 32 and 63 | model | model, extracted core | at most 0.5% of 12.6 nC | 0.017% | slow_hot, code 63 | 0.0018 to 0.017 |
+| Model against transistors, codes 8, 32 and 63 | model | model, extracted channel | at most 0.5% of 12.6 nC | 0.015% | slow_hot, code 63 | 0.0018 to 0.015 |
+| Model full scale, 30 samples | model_mismatch | model, extracted blocks | 244.44 to 259.56 uA | 257.87 uA | tt, sample 8 | 248.36 to 257.87 |
+| Model INL, 30 samples | model_mismatch | model, extracted blocks | at most 0.6 LSB | 0.293 LSB | tt, sample 30 | 0.022 to 0.293 |
 | Failed checks of the sequencer testbench | logic | RTL | 0 | 0 | | 246,886 checks |
 | Unknown outputs after reset | logic | RTL | 0 | 0 | | |
 | Routing violations of the sequencer | flow | routed | 0 | 0 | | |
@@ -68,11 +69,15 @@ holds its 3% in every sample, not only at the corners; the bias and the power-up
 the level shifter flips with margin at the crossing where it is weakest. The logic standby figure
 includes the bench's fifteen sg13g2_buf_2 control buffers. The stability and wake benches wire the
 leaves themselves, so they simulate each leaf's extraction and load the wires between the leaves
-with capacitors taken from stim_core's extraction (`benches/core_wires.sp`).
+with capacitors taken from stim_core's and stim_channel's extractions (`benches/core_wires.sp`).
+The full-scale row over samples holds with little margin: sample 28 sits 0.5 uA inside its
+limit (spread 2.7 uA, one standard deviation, over the 30 samples).
 
 Each drawn cell also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
-extraction, and one row on that cell alone with bench stand-ins for the blocks around it. All four
-ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match.
+extraction, and one row on that cell alone with bench stand-ins for the blocks around it. Every one
+had zero DRC errors and an LVS match in the same run, and stim_channel's LEF abstract passed the
+lef check. All ended SIGNOFF PASS except vddl_monitor, whose trip row is open (SIGNOFF OPEN,
+listed in `signoff/pending` with three recorded attempts in `doc/design_notes.md`).
 
 | Cell | Area | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|---|---|
@@ -82,6 +87,12 @@ ended SIGNOFF PASS in the same run, with zero DRC errors and an LVS match.
 | stim_core | 35805 um2 | compliance | at most 0.40 V (stretch 0.30) | 0.257 V | slow_hot | 0.208 to 0.257 |
 | stim_core | | Rout, 0.6 to 1.5 V | at least 10 MOhm (stretch 50) | 77.5 MOhm | slow_hot | 77.5 to 248.6 |
 | stim_core | | wake to 1% | at most 5 us | 1.75 us | slow_hot | 1.56 to 1.75 |
+| current_dac | 17337 um2 | mid-scale step error, 30 samples | at most 0.5 LSB | 0.107 LSB | tt, sample 8 | 0.002 to 0.107 |
+| bias_splitter | 4420 um2 | DAC copy current | 0.985 to 1.015 uA | 1.0007 uA | fast_hot | 1.0000 to 1.0007 |
+| vddl_monitor | 7976 um2 | trip point of ok | 0.70 to 0.98 V | 0.347 V (open) | fast_hot | 0.347 to 0.553 |
+| stim_channel | 103810 um2 | compliance | at most 0.40 V | 0.257 V | slow_hot | 0.208 to 0.257 |
+| stim_channel | | Rout, 0.6 to 1.5 V | at least 10 MOhm | 77.4 MOhm | slow_hot | 77.4 to 248.5 |
+| stim_channel | | phase charge, tt | 12.222 to 12.978 nC | 12.657 nC | tt | |
 
 Four planted faults are caught in that run: the boost amplifier's inputs swapped in stim_core
 (schematic and layout script together) fail pulse_typical, the A and B sense wires swapped in the
@@ -102,7 +113,7 @@ headroom, the pulse, the long-train drift and the core layout.
 
 ![Pulse bench at tt](doc/pulse_tt.png)
 
-The plot is from `make pulse` (pulse bench, tt, extracted core). The bypass wakes before each phase
+The plot is from `make pulse` (pulse bench, tt, extracted core, made before the channel was drawn). The bypass wakes before each phase
 show as short spikes on the load current, and the floating elec_r rises above vdda during the gap.
 Both are small against the residual-charge limit.
 
@@ -210,25 +221,30 @@ of the ranges.
 
 ## Run times
 
-The CI run above took 1,141 s from `make test` to its end on 8 cores. The channel's sign-off
-took 935 s for its benches and 150 s for its three planted faults, and the four drawn cells'
-configurations took under a minute each. The time of each bench in the channel's sign-off, from
-the same run (from each run folder's first and last file), one thread a run except the flow's
-two, with eight runs at a time:
+The CI run above took 1,249 s from `make test` to its end on 8 cores. The channel's sign-off
+took 881 s for its benches and 131 s for its three planted faults; stim_channel's configuration
+(DRC, LVS, the lef check and its three rows) took about 2.5 minutes, and each leaf's under a
+minute. The time of each bench in the channel's sign-off, from the same run (from each run
+folder's first and last file), one thread a run except the flow's two, with eight runs at a
+time:
 
-| Bench | Runs | Median | Longest | Total |
-|---|---|---|---|---|
-| pulse | 4 | 142 s | 153 s | 551 s |
-| transfer | 34 (4 corners, 30 samples) | 131 s | 143 s | 4443 s |
-| core | 4 | 52 s | 60 s | 210 s |
-| supply | 4 | 44 s | 49 s | 179 s |
-| stability | 4 | 111 s | 125 s | 427 s |
-| wake | 4 | 35 s | 38 s | 142 s |
-| powerup | 4 | 104 s | 112 s | 422 s |
-| shifter | 1 | 9 s | 9 s | 9 s |
-| model | 4 | 111 s | 115 s | 442 s |
-| logic | 1 | 10 s | 10 s | 10 s |
-| flow | 1 | 169 s | 169 s | 169 s |
+| Bench | Runs | Longest | Total |
+|---|---|---|---|
+| pulse | 4 | 136 s | 525 s |
+| transfer | 34 (4 corners, 30 samples) | 124 s | 3886 s |
+| core | 4 | 58 s | 211 s |
+| supply | 4 | 43 s | 166 s |
+| stability | 4 | 118 s | 434 s |
+| wake | 4 | 34 s | 132 s |
+| powerup | 4 | 100 s | 396 s |
+| shifter | 1 | 9 s | 9 s |
+| model | 4 | 114 s | 428 s |
+| model_mismatch | 30 samples | 22 s | 611 s |
+| logic | 1 | 7 s | 7 s |
+| flow | 1 | 137 s | 137 s |
+
+The whole channel drawn did not slow the channel benches: its extraction adds 4.3 pF of wiring
+to a channel whose devices already carry far more.
 
 The transfer bench still dominates. It was a DC sweep whose 64 operating points each needed gmin
 stepping (6,978 s for the 34 runs in the first cut's CI run); it is now one transient through the

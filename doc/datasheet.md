@@ -47,6 +47,38 @@ abstract.
 
 Cathodic current is drawn out of elec_w.
 
+## Absolute maximum ratings
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Analog supply vdda | | 3.6 | V |
+| Logic supply vddl | | 1.32 | V |
+| Electrode above vdda, I x (t/C - R) at the start of the second phase | | 0.23 | V |
+| Temperature | 0 | 85 | C |
+
+These are the limits to which the channel was simulated, not limits found by stressing it, and
+nothing beyond them was simulated. Within them the channel goes past the kit's own figures for
+the hv MOS, which the kit's process specification rates for at most 3.3 V from gate to source at
+27 C, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above
+5.3 V:
+- Every gate that swings rail to rail sees vdda from gate to source, so above 3.3 V of vdda the
+  channel runs beyond the kit's gate rating. In the stress runs (`make stress`: the pulse,
+  power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with vdda at 3.6 V,
+  extracted core, rest schematic, run before the DAC, splitter and monitor were drawn and not
+  yet rerun on the drawn channel) 295 of the 571 hv devices saw 3.60 V for as long as their
+  state held, up to the whole 160 us run. They are the level shifters' outputs and loads, the
+  bridge switches and their drivers, the enable and pull-down switches, the DAC's steering and
+  dump switches and the vddl monitor's inverters.
+- 253 of the 571 hv devices are shorter than the rated length (170 NMOS at 0.45 um, 16 NMOS at
+  0.5 um and 67 PMOS at 0.4 um), and 185 of them are among the gates that see 3.60 V. None of
+  them conducts steadily (more than 1 uA for more than 10 us) with more than 1.5 V from drain to
+  source.
+- Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.62 V for about 230 ns
+  across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
+  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the vddl monitor's pull
+  chain fell to -8.1 V, putting up to 10.8 V across a chain device. This is not yet settled as
+  real or an artefact of the model and stands open.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -72,40 +104,40 @@ The figures below were simulated at four corners.
 
 ## Electrical characteristics
 
-Every figure in this table is from the clean-clone CI run of 2026-12-23. Minimum and maximum are
+Every figure in this table is from the clean-clone CI run of 2026-12-23 at 11:06, on the drawn channel. Minimum and maximum are
 taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
 mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
 mismatch.
 
 | Netlist | Meaning |
 |---|---|
-| extracted core, rest schematic | stim_core from its own extraction (capacitance only), with the bias splitter, DAC and vddl monitor as schematics |
-| extracted leaves, rest schematic | the bench wires the three drawn leaves from their extractions, and loads the wires between them with capacitors from stim_core's extraction (`benches/core_wires.sp`) |
+| extracted channel | the whole channel from stim_channel's flat extraction (capacitance only) |
+| extracted leaves, rest schematic | the bench wires the drawn leaves from their extractions, and loads the wires between them with capacitors from stim_core's and stim_channel's extractions (`benches/core_wires.sp`) |
 | schematic | the block's schematic alone |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Full-scale current | code 63, 1.0 V headroom | 253.03 | 253.18 | 253.35 | uA | 244.44 to 259.56 | transfer | extracted core, rest schematic | 4 corners |
-| Full-scale current | as above | 248.77 | 253.18 | 257.17 | uA | 244.44 to 259.56 | transfer | extracted core, rest schematic | 30 samples |
-| LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted core, rest schematic | 4 corners |
-| Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted core, rest schematic | 4 corners |
-| Output at code 0 | as above | 0.706 | 0.940 | 1.203 | uA | 0.5 to 1.5 | transfer | extracted core, rest schematic | 30 samples |
-| Endpoint INL | magnitude, worst code | 0.036 | 0.036 | 0.055 | LSB | | transfer | extracted core, rest schematic | 4 corners |
-| Endpoint INL | as above | 0.035 | 0.036 | 0.220 | LSB | at most 0.6 | transfer | extracted core, rest schematic | 30 samples |
-| DNL | magnitude, worst step | 0.036 | 0.036 | 0.054 | LSB | | transfer | extracted core, rest schematic | 4 corners |
-| DNL | as above | 0.027 | 0.036 | 0.082 | LSB | | transfer | extracted core, rest schematic | 30 samples |
-| Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted core, rest schematic | 4 corners |
-| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.5 | MOhm | at least 10 (stretch 50) | core | extracted core, rest schematic | 4 corners |
-| Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.658 | 12.668 | nC | 12.222 to 12.978 | pulse | extracted core, rest schematic | 4 corners |
-| Residual charge before shorting | as above, share of 12.6 nC | 0.0064 | 0.0067 | 0.0090 | % | at most 1 | pulse | extracted core, rest schematic | 4 corners |
-| Overhead current | code 63, vdda current less the load current | 54.40 | 54.44 | 54.50 | uA | at most 80 (tt) | supply | extracted core, rest schematic | 4 corners |
-| Analog standby current | STANDBY, vddl present | 6.5 | 9.5 | 19.9 | nA | at most 200 | supply | extracted core, rest schematic | 4 corners |
-| Analog standby current | STANDBY, vddl at 0 V | 4.9 | 5.4 | 10.3 | nA | at most 200 | supply | extracted core, rest schematic | 4 corners |
-| Logic standby current | STANDBY, with the bench's 15 control buffers | 0.25 | 2.9 | 174 | nA | reported | supply | extracted core, rest schematic | 4 corners |
+| Full-scale current | code 63, 1.0 V headroom | 253.05 | 253.19 | 253.36 | uA | 244.44 to 259.56 | transfer | extracted channel | 4 corners |
+| Full-scale current | as above | 244.94 | 253.19 | 256.16 | uA | 244.44 to 259.56 | transfer | extracted channel | 30 samples |
+| LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted channel | 4 corners |
+| Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted channel | 4 corners |
+| Output at code 0 | as above | 0.682 | 0.940 | 1.113 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
+| Endpoint INL | magnitude, worst code | 0.0038 | 0.0054 | 0.0086 | LSB | | transfer | extracted channel | 4 corners |
+| Endpoint INL | as above | 0.015 | 0.0054 | 0.264 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
+| DNL | magnitude, worst step | 0.0046 | 0.0050 | 0.0056 | LSB | | transfer | extracted channel | 4 corners |
+| DNL | as above | 0.019 | 0.0050 | 0.068 | LSB | | transfer | extracted channel | 30 samples |
+| Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted channel | 4 corners |
+| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.5 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
+| Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.657 | 12.667 | nC | 12.222 to 12.978 | pulse | extracted channel | 4 corners |
+| Residual charge before shorting | as above, share of 12.6 nC | 0.0068 | 0.0071 | 0.0094 | % | at most 1 | pulse | extracted channel | 4 corners |
+| Overhead current | code 63, vdda current less the load current |  | 54.54 |  | uA | at most 80 (tt) | supply | extracted channel | 4 corners |
+| Analog standby current | STANDBY, vddl present | 7.6 | 10.6 | 20.5 | nA | at most 200 | supply | extracted channel | 4 corners |
+| Analog standby current | STANDBY, vddl at 0 V | 6.0 | 6.6 | 10.8 | nA | at most 200 | supply | extracted channel | 4 corners |
+| Logic standby current | STANDBY, with the bench's 15 control buffers | 0.26 | 2.9 | 174 | nA | reported | supply | extracted channel | 4 corners |
 | Phase margin | least over the boost and input loops, codes 1, 8, 32 and 63, headroom 0.6 and 1.5 V | 67.0 | 67.8 | | deg | at least 45 | stability | extracted leaves, rest schematic | 4 corners |
-| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.44 | 2.44 | 2.61 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
-| Bias start-up to 1% | bias_en to the DAC gate line settled | 5.88 | 6.17 | 7.12 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
-| Charge through the load at power-up | either supply first, controls held in reset | 0.0062 | 0.0070 | 0.0072 | pC | at most 12.6 | powerup | extracted core, rest schematic | 4 corners |
+| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.42 | 2.53 | 2.70 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
+| Bias start-up to 1% | bias_en to the DAC gate line settled | 6.74 | 6.99 | 8.02 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
+| Charge through the load at power-up | either supply first, controls held in reset | 0.0061 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
 | Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
 
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
@@ -113,7 +145,7 @@ on the power-up charge and on the level shifter margin are the project's own, an
 the specification's. The INL, DNL and code-0 rows at the corners and the LSB row are figures that
 the transfer bench prints beside its judged rows, and the LSB is worked from the full-scale and
 code-0 currents. The supply bench runs at every corner, although its overhead row binds only at
-tt. The phase margins of all 64 cases lie between 67.0 and 90.4 deg.
+tt. The phase margins of all 64 cases lie between 67.0 and 89.0 deg.
 
 Each drawn cell also has a row of its own, run in the cell's configuration on its extraction
 with bench stand-ins for the blocks around it, in the same CI run.
@@ -321,6 +353,57 @@ the switch edges.
 
 Model, 10,000 pulses at codes 63 and 32, parameters from the model bench at tt, from
 `make long-train`.
+
+## Model over mismatch
+
+The model also takes unit mismatch. For each of the 30 fixed-seed mismatch samples at tt, the
+model_mismatch bench runs two blocks of that sample: the DAC, with each bit group alone into
+node A held at 0.15 V, and the sink, the channel on the cathodic path at 1.0 V headroom with its
+output read against a current swept into node A at code 0. The model then gives the sample's
+output at every code as
+
+    I_out(c) = O_0 + G(I_dac(c)) x (I_dac(c) - I_z)
+
+where I_dac(c) is the sum of the DAC's groups set in code c, I_z the DAC's current at code 0,
+O_0 the output at code 0, and G the sink's ratio of output to input above code 0, taken at the
+input current of that code. M1 leaves triode below about code 14, so G moves with the code (7.57
+to 8.33 at code 1 and 7.92 to 8.08 at full scale over the samples), and a single ratio would act
+as a gain error that the endpoint line removes. Full scale, code 0 and the endpoint INL of the
+sample follow from the 64 outputs.
+
+Both of the model's decks place the bench's control buffers and the channel's blocks in the
+channel's schematic order.
+
+| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limit |
+|---|---|---|---|---|---|---|---|
+| Full-scale current (uA) | model | 30 | 252.8 | 2.24 | 257.87 | 8 | 244.44 to 259.56 |
+| Full-scale current (uA) | transfer bench | 30 | 252.4 | 2.66 | 244.94 | 28 | 244.44 to 259.56 |
+| Output at code 0 (uA) | model | 30 | 0.901 | 0.113 | 0.679 | 5 | 0.5 to 1.5 |
+| Output at code 0 (uA) | transfer bench | 30 | 0.950 | 0.110 | 0.682 | 3 | 0.5 to 1.5 |
+| Endpoint INL (LSB) | model | 30 | 0.089 | 0.056 | 0.293 | 30 | at most 0.6 |
+| Endpoint INL (LSB) | transfer bench | 30 | 0.108 | 0.068 | 0.264 | 25 | at most 0.6 |
+
+The worst sample is the one farthest from 252 uA, from 1.0 uA and from zero. Both halves are
+from the clean-clone CI run of 2026-12-23 at the commit that added this table's figures (model:
+model_mismatch bench, each block from its own extraction; transfer bench: extracted channel),
+and `make model-spread` prints the same table from a sign-off run's values.csv.
+
+The spreads agree within 0.5 uA in mean and 0.4 uA in standard deviation for full scale, within
+0.05 uA for code 0 and within 0.02 LSB for INL. The samples themselves do not correspond: the
+channel benches simulate stim_channel's flat extraction, whose devices come in the extraction's
+order, while the model's decks wire the extracted blocks themselves, so a seed draws other
+values in the two (the worst samples are different ones). The comparison is therefore one of
+spreads. Full scale is the tightest case: sample 28 of the transfer bench sits 0.5 uA inside
+its limit.
+
+The two differ where the blocks' runs leave something out:
+- The model is static. The transfer bench reads each code after its slot, so whatever settling is
+  left in a slot shows in its INL and DNL and not in the model's.
+- The DAC groups are read with node A held at 0.15 V, while in the channel node A sits at 0.146
+  to 0.150 V from code 0 to full scale, so the groups' output resistance moves the channel's
+  codes slightly.
+- The sink's ratio is read with a bench current into node A rather than through the DAC's own
+  switches, which add only their leakage and capacitance at DC.
 
 ## Phase limits
 
