@@ -47,6 +47,37 @@ the DAC and the vddl monitor are schematics with junction areas and estimated wi
 
 Cathodic current is drawn out of elec_w.
 
+## Absolute maximum ratings
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Analog supply vdda | | 3.6 | V |
+| Logic supply vddl | | 1.32 | V |
+| Electrode above vdda, I x (t/C - R) at the start of the second phase | | 0.23 | V |
+| Temperature | 0 | 85 | C |
+
+These are the limits to which the channel was simulated, not limits found by stressing it, and
+nothing beyond them was simulated. Within them the channel goes past the kit's own figures for
+the hv MOS, which the kit's process specification rates for at most 3.3 V from gate to source at
+27 C, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above
+5.3 V:
+- Every gate that swings rail to rail sees vdda from gate to source, so above 3.3 V of vdda the
+  channel runs beyond the kit's gate rating. In the stress runs (`make stress`: the pulse,
+  power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with vdda at 3.6 V,
+  extracted core, rest schematic) 295 of the 571 hv devices saw 3.60 V for as long as their
+  state held, up to the whole 160 us run. They are the level shifters' outputs and loads, the
+  bridge switches and their drivers, the enable and pull-down switches, the DAC's steering and
+  dump switches and the vddl monitor's inverters.
+- 253 of the 571 hv devices are shorter than the rated length (170 NMOS at 0.45 um, 16 NMOS at
+  0.5 um and 67 PMOS at 0.4 um), and 185 of them are among the gates that see 3.60 V. None of
+  them conducts steadily (more than 1 uA for more than 10 us) with more than 1.5 V from drain to
+  source.
+- Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.62 V for about 230 ns
+  across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
+  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the vddl monitor's pull
+  chain fell to -8.1 V, putting up to 10.8 V across a chain device. This is not yet settled as
+  real or an artefact of the model and stands open.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -289,6 +320,62 @@ the switch edges.
 
 Model, 10,000 pulses at codes 63 and 32, parameters from the model bench at tt, from
 `make long-train`.
+
+## Model over mismatch
+
+The model also takes unit mismatch. For each of the 30 fixed-seed mismatch samples at tt, the
+model_mismatch bench runs two blocks of that sample: the DAC, with each bit group alone into
+node A held at 0.15 V, and the sink, the channel on the cathodic path at 1.0 V headroom with its
+output read against a current swept into node A at code 0. The model then gives the sample's
+output at every code as
+
+    I_out(c) = O_0 + G(I_dac(c)) x (I_dac(c) - I_z)
+
+where I_dac(c) is the sum of the DAC's groups set in code c, I_z the DAC's current at code 0,
+O_0 the output at code 0, and G the sink's ratio of output to input above code 0, taken at the
+input current of that code. G moves with the code where M1 leaves triode at low codes, and over
+the samples it spreads from 7.57 to 8.33 at code 1 against 7.92 to 8.08 at full scale. A single
+ratio for every code would act as a gain error that the endpoint line removes. Full scale, code 0 and the endpoint INL of the
+sample follow from the 64 outputs.
+
+Both of the model's decks place the bench's control buffers and the channel's blocks in the
+channel's own order, so a seed draws the same device values there as in the transfer bench. The
+two can therefore be compared sample by sample, and not only as spreads.
+
+| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limit |
+|---|---|---|---|---|---|---|---|
+| Full-scale current (uA) | model | 30 | 252.99 | 2.25 | 257.18 | 8 | 244.44 to 259.56 |
+| Full-scale current (uA) | transfer bench | 30 | 252.98 | 2.25 | 257.17 | 8 | 244.44 to 259.56 |
+| Output at code 0 (uA) | model | 30 | 0.945 | 0.122 | 0.706 | 11 | 0.5 to 1.5 |
+| Output at code 0 (uA) | transfer bench | 30 | 0.945 | 0.122 | 0.706 | 11 | 0.5 to 1.5 |
+| Endpoint INL (LSB) | model | 30 | 0.098 | 0.057 | 0.220 | 24 | at most 0.6 |
+| Endpoint INL (LSB) | transfer bench | 30 | 0.098 | 0.056 | 0.220 | 24 | at most 0.6 |
+
+The worst sample is the one farthest from 252 uA, from 1.0 uA and from zero. The model rows are
+from the model_mismatch bench (`signoff sim signoff/gorvane.toml model_mismatch --corner tt`,
+extracted core, rest schematic, circuits of 512c411). The transfer rows are from the transfer
+bench with its slots lengthened after the larger steps (`signoff sim signoff/gorvane.toml
+transfer --corner tt`, same netlists and circuits). `make model-spread` prints the same table, with the largest
+difference between the two over the shared samples, from a sign-off run's values.csv.
+
+Sample by sample, the model's full scale is 0.0066 uA above the transfer bench's on average and
+at most 0.007 uA apart, its code-0 output agrees within 2 pA, and its INL within 0.0024 LSB
+(sample 27).
+
+The two differ where the blocks' runs leave something out:
+- The model is static. The transfer bench reads each code after its slot, so whatever settling is
+  left in a slot shows in its INL and DNL and not in the model's.
+- The DAC groups are read with node A held at 0.15 V, while in the channel node A sits at 0.146
+  to 0.150 V from code 0 to full scale, so the groups' output resistance moves the channel's
+  codes slightly.
+- The sink's ratio is read with a bench current into node A rather than through the DAC's own
+  switches, which add only their leakage and capacitance at DC.
+
+A seed draws the same values in two decks only if both hold the same mismatch devices in the
+same order. Once the channel benches simulate a drawn stim_channel from its own extraction, its
+devices come in the extraction's order, and the model's decks, which wire the blocks themselves
+so that they can read node A, will draw other values from each seed. The comparison is then one
+of spreads (mean and standard deviation), and the per-sample difference no longer applies.
 
 ## Phase limits
 

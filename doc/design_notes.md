@@ -339,3 +339,268 @@ now includes channel_drive.sp after the supplies and the reference, which restor
 order, and the supply bench at tt ran through again with the earlier figures (overhead 54.441 uA,
 standby 9.53 and 5.40 nA). The model bench's phase deck keeps its own order, in which the four
 corners ran through.
+
+## Transfer settling
+
+With 1 us slots, the transfer bench at tt (no mismatch, extracted core) gave 0.036 LSB of INL
+and DNL, and the same deck at 3 us a code gave 0.0033 and 0.0034 LSB with full scale and code 0
+unchanged. Set against the model's operating-point curve for the same netlist, nearly all of the
+difference was code 48, which follows the 128 uA step of bit 5. Its current read 0.035 LSB high
+over the last fifth of a 1 us slot and code 49 after it was still 0.008 LSB high, so the output
+settles with a tail of about 0.7 us after the fast part of the step. Codes after a step of bit 4
+were 0.004 to 0.006 LSB off and codes after bit 3 under 0.004 LSB.
+
+A slot is now 1 us, and 1.5, 2 and 4 us after a step of bit 3, 4 and 5, which lengthens the run
+from 64 to 71 us. The code edges set the cost, so the run has about the same number of time
+points (6,044 against 5,957) and took 110 s against 102 s (both decks at tt run one after the
+other on one core, outside signoff), 8% more, or about 270 s over CI's 34 transfer runs. The code sources are PWL lines written by
+benches/runs/transfer_slots.py, and the post reads the slots from the edges of the six bit
+shifters and the code of each slot from their levels, so the deck alone sets the slot times. The
+same script writes the 3-us-a-code reference from the bench (benches/runs/transfer_3us.sp), and
+`make transfer-reference` runs both at tt and prints them side by side.
+
+| Figure | Bench, 1 us | Bench, slots by step | Reference, 3 us | Model, operating points |
+|---|---|---|---|---|
+| Full scale (uA) | 253.18 | 253.18 | 253.19 | 253.19 |
+| Code 0 (uA) | 0.9404 | 0.9404 | 0.9404 | 0.9404 |
+| Endpoint INL (LSB) | 0.036 | 0.0038 | 0.0033 | 0.0034 |
+| DNL (LSB) | 0.036 | 0.0025 | 0.0035 | 0.0009 |
+
+Every column is tt without mismatch on the extracted core, rest schematic: the transfer bench
+before the change, the transfer bench with the new slots and the reference (`signoff sim ...
+transfer --samples 0` and `signoff sim runs/recorded.toml transfer_reference`, circuits of
+512c411), and the model_mismatch bench's DAC and sink runs evaluated without mismatch. The new
+bench is within 0.0005 LSB (INL) and 0.0009 LSB (DNL) of the reference. Its largest code error
+against the operating-point curve is 0.0025 LSB (code 58), and the reference's is 0.0033 LSB at
+code 48, whose 3 us slot is still short of the tail. Over the 30 mismatch samples at tt the new
+bench gave 0.034 to 0.220 LSB of INL and 0.015 to 0.082 LSB of DNL, against 0.035 to 0.220 and
+0.027 to 0.082 LSB in the CI run of 2026-12-23 with 1 us slots.
+
+## Model over mismatch
+
+The model_mismatch bench first read the sink at a list of codes, one operating point each, as the
+model bench's sink deck does at codes 0, 8 and 63. Every code flips at least one bit shifter, and
+each point needed dynamic gmin stepping at about 25 s (tt, extracted core), which would have made
+about 5 minutes a sample. The ratio deck now holds the code at 0 and sweeps a current source into
+node A from 0 to 33 uA in steps of 31.25 nA, a sixteenth of the unit. The sweep follows the sink
+from point to point without a shifter flip, and a whole sample (DAC deck and sweep) takes about
+20 s. The model reads the sink's ratio against its input current, so the DAC's current at each
+code picks its own point on the curve.
+
+The 30 samples at tt (`signoff sim signoff/gorvane.toml model_mismatch --corner tt`, extracted
+core, rest schematic) took 10.5 minutes on one core. Against the transfer bench's 30 samples from
+the same seeds, the model's full scale was at most 0.007 uA off, its code 0 within 2 pA and its
+INL within 0.0024 LSB, sample by sample.
+
+## Device stress
+
+The kit's process specification rates the hv MOS for at most 3.3 V from gate to source at 27 C,
+at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above 5.3 V.
+`make stress` records what the channel's devices see. A listing run at fast_hot writes the
+expanded netlist (`listing e`), from which benches/runs/stress.py finds the channel's 605 MOS
+devices (571 hv) and writes stress decks from the pulse, power-up and vddl-loss benches that save
+every terminal node and every drain current. These run at fast_hot, and the pulse again at
+slow_cold with vdda at 3.6 V (`--at vdd=3.6`), all on runs/recorded.toml. The post reads each
+run's listing and raw files and writes each device's figures to devices.csv in its run folder.
+
+The figures follow three rules:
+- The source is the lower diffusion of an NMOS and the higher of a PMOS at each moment, because a
+  switch's terminals swap roles.
+- A voltage counts where it holds for 50 ns, the runs' longest step. The bare peaks are reported
+  apart (see below).
+- A device conducts steadily where its drain current stays above 1 uA for more than 10 us with
+  more than 1.5 V from drain to source.
+
+Every figure below is the worst over the four runs (stress_pulse, stress_powerup and
+stress_vddl_loss at fast_hot, stress_pulse at slow_cold with vdda 3.6 V), extracted core, rest
+schematic, circuits of 512c411. The level shifters of the schematic blocks are counted as one
+cell. In stim_core, which is extracted flat, a device is grouped by the block that names one of
+its nets (the level shifters under xshift), and "core" holds the mirror devices whose nets are
+all stim_core's own.
+
+| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) | Above 3.3 V (us) | Steady, over 1.5 V (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_splitter | xampcascode | hv_nmos | 4/1 | 2 | 1.21 | 3.39 | 1.99 | 0.0 | 59.6 |
+| bias_splitter | xampsink | hv_nmos | 4/20 | 2 | 2.23 | 0.89 | 2.23 | 0.0 | 0.0 |
+| bias_splitter | xcascode | hv_nmos | 4/1 | 1 | 1.19 | 1.46 | 1.99 | 0.0 | 0.0 |
+| bias_splitter | xcascodeoff | hv_nmos | 1/0.5 | 1 | 3.60 | 1.99 | 3.60 | 67.5 | 0.0 |
+| bias_splitter | xcopy | hv_nmos | 2/10 | 1 | 2.23 | 3.60 | 2.23 | 0.0 | 4.0 |
+| bias_splitter | xdaccascode | hv_nmos | 4/1 | 1 | 1.88 | 3.90 | 1.99 | 0.0 | 59.6 |
+| bias_splitter | xdacsink | hv_nmos | 4/20 | 1 | 2.23 | 0.60 | 2.23 | 0.0 | 0.0 |
+| bias_splitter | xdiode | hv_nmos | 4/20 | 1 | 2.23 | 0.89 | 2.23 | 0.0 | 0.0 |
+| bias_splitter | xgateoff | hv_nmos | 1/0.5 | 1 | 3.60 | 2.23 | 3.60 | 67.5 | 0.0 |
+| bias_splitter | xinput | hv_nmos | 1/0.5 | 1 | 2.77 | 3.60 | 3.60 | 0.0 | 0.0 |
+| bias_splitter | xlevel | hv_nmos | 1/10 | 1 | 1.99 | 1.99 | 1.99 | 0.0 | 1.0 |
+| bias_splitter | xmirrorcascode | hv_nmos | 4/1 | 2 | 1.27 | 3.38 | 1.99 | 0.0 | 59.6 |
+| bias_splitter | xmirrorsink | hv_nmos | 4/20 | 2 | 2.23 | 0.89 | 2.23 | 0.0 | 0.0 |
+| bias_splitter | xpdiode | hv_pmos | 1/10 | 1 | 3.37 | 3.37 | 3.37 | 0.3 | 4.9 |
+| bias_splitter | xpgateoff | hv_pmos | 1/0.5 | 1 | 3.60 | 3.37 | 3.60 | 67.5 | 0.0 |
+| bias_splitter | xpsource | hv_pmos | 1/10 | 1 | 3.37 | 3.60 | 3.37 | 0.3 | 5.5 |
+| current_dac | xdummy.xcascode | hv_pmos | 1/1 | 7 | 3.48 | 3.59 | 3.48 | 1.0 | 0.0 |
+| current_dac | xdummy.xsource | hv_pmos | 1/10 | 7 | 1.86 | 3.59 | 1.86 | 0.0 | 0.0 |
+| current_dac | xdump | hv_nmos | 1/0.5 | 6 | 3.60 | 3.59 | 3.60 | 97.6 | 0.0 |
+| current_dac | xgateoff | hv_pmos | 1/0.5 | 1 | 3.60 | 1.86 | 3.60 | 67.5 | 0.0 |
+| current_dac | xreference.xcascode | hv_pmos | 1/1 | 2 | 3.11 | 3.59 | 3.48 | 0.0 | 0.0 |
+| current_dac | xreference.xsource | hv_pmos | 1/10 | 2 | 1.86 | 3.59 | 1.86 | 0.0 | 0.6 |
+| current_dac | xsteer | hv_nmos | 1/0.5 | 6 | 3.46 | 1.16 | 3.60 | 109.2 | 0.0 |
+| current_dac | xunit.xcascode | hv_pmos | 1/1 | 63 | 3.59 | 3.57 | 3.48 | 4.5 | 1.6 |
+| current_dac | xunit.xsource | hv_pmos | 1/10 | 63 | 1.86 | 4.62 | 1.86 | 0.0 | 0.6 |
+| level_shifter | xenable | hv_nmos | 8/0.45 | 8 | 3.60 | 3.56 | 3.60 | 147.0 | 0.0 |
+| level_shifter | xforce | hv_nmos | 1/0.45 | 8 | 3.60 | 3.60 | 3.60 | 62.8 | 0.0 |
+| level_shifter | xinvn | lv_nmos | 0.3/0.13 | 8 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| level_shifter | xinvp | lv_pmos | 0.6/0.13 | 8 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| level_shifter | xloadin | hv_pmos | 0.3/2 | 8 | 3.60 | 3.60 | 3.60 | 99.5 | 0.0 |
+| level_shifter | xloadinb | hv_pmos | 0.3/2 | 8 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| level_shifter | xoutbn | hv_nmos | 1/0.45 | 8 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| level_shifter | xoutbp | hv_pmos | 2/0.4 | 8 | 3.60 | 3.60 | 3.60 | 99.5 | 0.0 |
+| level_shifter | xoutn | hv_nmos | 1/0.45 | 8 | 3.60 | 3.60 | 3.60 | 99.5 | 0.0 |
+| level_shifter | xoutp | hv_pmos | 2/0.4 | 8 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| level_shifter | xpullin | hv_nmos | 8/0.45 | 8 | 1.32 | 3.01 | 1.32 | 0.0 | 0.0 |
+| level_shifter | xpullinb | hv_nmos | 8/0.45 | 8 | 1.32 | 3.60 | 1.32 | 0.0 | 0.0 |
+| stim_core | core | hv_nmos | 4/10 | 1 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_core | core | hv_nmos | 10/1 | 4 | 1.12 | 2.75 | 1.21 | 0.0 | 54.7 |
+| stim_core | core | hv_nmos | 10/3 | 25 | 1.28 | 2.62 | 1.28 | 0.0 | 0.3 |
+| stim_core | core | hv_pmos | 2/4 | 2 | 2.54 | 2.54 | 2.54 | 0.0 | 0.8 |
+| stim_core | core | hv_pmos | 4/10 | 2 | 2.75 | 2.75 | 2.75 | 0.0 | 1.1 |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 | 3.60 | 1.23 | 3.60 | 99.5 | 0.0 |
+| stim_core | xamp | hv_nmos | 1/14 | 1 | 1.23 | 1.23 | 1.23 | 0.0 | 0.0 |
+| stim_core | xamp | hv_nmos | 2/16 | 10 | 1.08 | 3.38 | 1.08 | 0.0 | 53.1 |
+| stim_core | xamp | hv_nmos | 4/1 | 2 | 1.11 | 3.40 | 1.23 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 1/0.4 | 2 | 1.52 | 3.61 | 3.60 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 1/14 | 1 | 1.71 | 1.71 | 1.71 | 0.0 | 53.1 |
+| stim_core | xamp | hv_pmos | 2/0.4 | 1 | 2.36 | 3.60 | 3.60 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 2/4 | 6 | 2.54 | 2.29 | 2.54 | 0.0 | 54.6 |
+| stim_core | xamp | hv_pmos | 2/8 | 4 | 1.43 | 0.93 | 1.43 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 4/1 | 2 | 1.32 | 3.51 | 1.71 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 10/1.6 | 14 | 2.34 | 1.01 | 2.34 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 | 3.60 | 3.60 | 3.60 | 150.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 | 3.60 | 3.75 | 3.60 | 9.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 5/0.45 | 8 | 2.87 | 3.75 | 3.60 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 | 3.60 | 3.71 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 | 3.60 | 3.60 | 3.60 | 125.0 | 0.0 |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 | 3.60 | 3.93 | 3.60 | 57.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 | 3.60 | 3.79 | 3.60 | 55.0 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 42 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | lv_nmos | 0.3/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge.xshift | lv_pmos | 0.6/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 | 3.60 | 2.87 | 3.60 | 99.5 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/2.5 | 1 | 0.93 | 0.35 | 0.93 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 4/1 | 3 | 0.77 | 2.05 | 0.93 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 4/10 | 29 | 0.67 | 2.62 | 0.67 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 1/0.4 | 3 | 1.58 | 3.62 | 3.60 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 4/10 | 3 | 2.75 | 2.28 | 2.75 | 0.0 | 55.0 |
+| stim_core | xmirror | hv_pmos | 4.04/10 | 1 | 2.75 | 2.29 | 2.75 | 0.0 | 55.0 |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| vddl_monitor | xhold | hv_pmos | 0.3/20 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.2 |
+| vddl_monitor | xinv1n | hv_nmos | 1/0.45 | 1 | 3.60 | 3.60 | 3.60 | 61.7 | 0.0 |
+| vddl_monitor | xinv1p | hv_pmos | 0.3/0.4 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.7 |
+| vddl_monitor | xinv2n | hv_nmos | 1/0.45 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+| vddl_monitor | xinv2p | hv_pmos | 2/0.4 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.0 |
+| vddl_monitor | xinv3n | hv_nmos | 2/0.45 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.0 |
+| vddl_monitor | xinv3p | hv_pmos | 4/0.4 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+| vddl_monitor | xpull | hv_pmos | 0.3/100 | 8 | 2.16 | 10.84 | 2.16 | 0.0 | 0.0 |
+| vddl_monitor | xrelease | hv_pmos | 0.3/2 | 1 | 3.60 | 2.11 | 3.60 | 61.7 | 0.0 |
+| vddl_monitor | xsense | hv_nmos | 1/0.5 | 1 | 1.32 | 3.60 | 1.32 | 0.0 | 0.8 |
+| vddl_monitor | xstore | hv_pmos | 3/3 | 1 | 2.16 | 0.00 | 2.16 | 0.0 | 0.0 |
+
+Gates above 3.3 V, 295 of the 571 hv devices (185 of them among the 253 that are under the rated
+length):
+
+| Cell | Group | Type | W/L (um) | Devices above 3.3 V | Gate (V) | Above 3.3 V (us) | Under rated length |
+|---|---|---|---|---|---|---|---|
+| bias_splitter | xcascodeoff | hv_nmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | yes |
+| bias_splitter | xgateoff | hv_nmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | yes |
+| bias_splitter | xpdiode | hv_pmos | 1/10 | 1 of 1 | 3.37 | 0.3 | no |
+| bias_splitter | xpgateoff | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | no |
+| bias_splitter | xpsource | hv_pmos | 1/10 | 1 of 1 | 3.37 | 0.3 | no |
+| current_dac | xdummy.xcascode | hv_pmos | 1/1 | 7 of 7 | 3.48 | 1.0 | no |
+| current_dac | xdump | hv_nmos | 1/0.5 | 6 of 6 | 3.60 | 97.6 | yes |
+| current_dac | xgateoff | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | no |
+| current_dac | xsteer | hv_nmos | 1/0.5 | 6 of 6 | 3.46 | 109.2 | yes |
+| current_dac | xunit.xcascode | hv_pmos | 1/1 | 63 of 63 | 3.59 | 4.5 | no |
+| level_shifter | xenable | hv_nmos | 8/0.45 | 8 of 8 | 3.60 | 147.0 | yes |
+| level_shifter | xforce | hv_nmos | 1/0.45 | 8 of 8 | 3.60 | 62.8 | yes |
+| level_shifter | xloadin | hv_pmos | 0.3/2 | 8 of 8 | 3.60 | 99.5 | no |
+| level_shifter | xloadinb | hv_pmos | 0.3/2 | 8 of 8 | 3.60 | 147.0 | no |
+| level_shifter | xoutbn | hv_nmos | 1/0.45 | 8 of 8 | 3.60 | 147.0 | yes |
+| level_shifter | xoutbp | hv_pmos | 2/0.4 | 8 of 8 | 3.60 | 99.5 | yes |
+| level_shifter | xoutn | hv_nmos | 1/0.45 | 8 of 8 | 3.60 | 99.5 | yes |
+| level_shifter | xoutp | hv_pmos | 2/0.4 | 8 of 8 | 3.60 | 147.0 | yes |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 99.5 | yes |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 of 8 | 3.60 | 150.5 | yes |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 of 8 | 3.60 | 9.5 | yes |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 of 4 | 3.60 | 157.5 | yes |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 of 4 | 3.60 | 125.0 | yes |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 of 8 | 3.60 | 57.5 | yes |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 of 12 | 3.60 | 55.0 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 of 21 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 14 of 42 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 of 14 | 3.60 | 157.5 | no |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 of 14 | 3.60 | 157.5 | yes |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 of 7 | 3.60 | 99.5 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| vddl_monitor | xhold | hv_pmos | 0.3/20 | 1 of 1 | 3.60 | 62.8 | no |
+| vddl_monitor | xinv1n | hv_nmos | 1/0.45 | 1 of 1 | 3.60 | 61.7 | yes |
+| vddl_monitor | xinv1p | hv_pmos | 0.3/0.4 | 1 of 1 | 3.60 | 160.0 | yes |
+| vddl_monitor | xinv2n | hv_nmos | 1/0.45 | 1 of 1 | 3.60 | 160.0 | yes |
+| vddl_monitor | xinv2p | hv_pmos | 2/0.4 | 1 of 1 | 3.60 | 62.8 | yes |
+| vddl_monitor | xinv3n | hv_nmos | 2/0.45 | 1 of 1 | 3.60 | 62.8 | yes |
+| vddl_monitor | xinv3p | hv_pmos | 4/0.4 | 1 of 1 | 3.60 | 160.0 | yes |
+| vddl_monitor | xrelease | hv_pmos | 0.3/2 | 1 of 1 | 3.60 | 61.7 | no |
+
+No device under the rated length conducts steadily with more than 1.5 V across it. The longest
+such stretch among them is 0.8 us (vddl_monitor xsense, in the power-up), and every other is the
+switching of a level shifter, a driver or an inverter. The devices that do conduct steadily with
+more than 1.5 V across them, 23 in all, are 1 um long or longer: the splitter's output cascodes,
+the core's 10/1 um cascodes, the amplifier's branches and the mirror's PMOS bias units.
+
+Three findings need a note:
+- At fast_hot the bias enable edge (4.5 us into the pulse and vddl-loss runs) threw the
+  splitter's tail node to 9.9 V for about 10 ns in steps of 0.1 ns, with nothing in the channel
+  above vdda to drive it there. The hold rule keeps it out of the tables, and the bare peaks over
+  all runs are 4.06 V gate to source and 10.96 V drain to source.
+- At slow_cold with vdda at 3.6 V, the node between each DAC unit's source device and its
+  cascode fell to -1.2 V for about 230 ns at the bias enable, which puts 4.62 V across the
+  source device. This is under the 5.3 V breakdown.
+- In the power-up at fast_hot, in either supply order, the nodes between the eight series devices
+  of the vddl monitor's pull chain (0.3/100 um PMOS) fell as low as -8.1 V and stayed there for
+  tens of microseconds, which puts up to 10.8 V across a chain device. These nodes have no DC path
+  but the 1 TOhm shunts while the chain is off, and a p+ diffusion in an n-well at vdda has no
+  junction that clamps it below ground. Whether the charge that drives them there is real or an
+  artefact of the model at a floating node has not been settled, so it stands open against the
+  monitor.
+
+Failures on the way to these runs:
+- The first post loaded the pulse run's 864 traces one at a time through spicelib, which read
+  the whole 65 MB raw file again for each trace and kept it, and the post was killed at 24 GB.
+  gorvane/raw.py now reads every trace in one pass (for every post).
+- ngspice in batch mode stops with "no simulations run" on a deck that only lists, so the listing
+  deck holds the controls low and runs the standby operating point.
+- The power-up bench resets before each supply order, and a reset drops every save, so its
+  stress deck first saved every node and no drain current. The saves now go ahead of each tran.
+  The same deck's "write stress$order.raw" failed because ngspice reads $order.raw as one
+  variable, so each order writes its file from an if.
+- Taking the gate to whichever diffusion was farther counted every off device with its drain at
+  vdda (344 gates above 3.3 V in the fast_hot pulse), so the source is now taken as the lower
+  diffusion of an NMOS and the higher of a PMOS (210 in the same run).
