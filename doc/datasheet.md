@@ -393,8 +393,10 @@ The spreads agree within 0.5 uA in mean and 0.4 uA in standard deviation for ful
 channel benches simulate stim_channel's flat extraction, whose devices come in the extraction's
 order, while the model's decks wire the extracted blocks themselves, so a seed draws other
 values in the two (the worst samples are different ones). The comparison is therefore one of
-spreads. Full scale is the tightest case: sample 28 of the transfer bench sits 0.5 uA inside
-its limit.
+spreads. Before the channel was drawn (extracted core, rest schematic, circuits of 512c411),
+the same decks drew the same values per seed, and the model met the transfer bench sample by
+sample within 0.007 uA of full scale, 2 pA of code 0 and 0.0024 LSB of INL. Full scale is the
+tightest case now: sample 28 of the transfer bench sits 0.5 uA inside its limit.
 
 The two differ where the blocks' runs leave something out:
 - The model is static. The transfer bench reads each code after its slot, so whatever settling is

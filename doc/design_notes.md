@@ -517,7 +517,9 @@ transfer --samples 0` and `signoff sim runs/recorded.toml transfer_reference`, c
 512c411), and the model_mismatch bench's DAC and sink runs evaluated without mismatch. The new
 bench is within 0.0005 LSB (INL) and 0.0009 LSB (DNL) of the reference. Its largest code error
 against the operating-point curve is 0.0025 LSB (code 58), and the reference's is 0.0033 LSB at
-code 48, whose 3 us slot is still short of the tail.
+code 48, whose 3 us slot is still short of the tail. Over the 30 mismatch samples at tt the new
+bench gave 0.034 to 0.220 LSB of INL and 0.015 to 0.082 LSB of DNL, against 0.035 to 0.220 and
+0.027 to 0.082 LSB in the CI run of 2026-12-23 with 1 us slots.
 
 ## Model over mismatch
 
@@ -529,6 +531,11 @@ node A from 0 to 33 uA in steps of 31.25 nA, a sixteenth of the unit. The sweep 
 from point to point without a shifter flip, and a whole sample (DAC deck and sweep) takes about
 20 s. The model reads the sink's ratio against its input current, so the DAC's current at each
 code picks its own point on the curve.
+
+The 30 samples at tt (`signoff sim signoff/gorvane.toml model_mismatch --corner tt`, extracted
+core, rest schematic, circuits of 512c411, before the channel was drawn) took 10.5 minutes on one core. Against the transfer bench's 30 samples from
+the same seeds, the model's full scale was at most 0.007 uA off, its code 0 within 2 pA and its
+INL within 0.0024 LSB, sample by sample.
 
 ## Device stress
 
@@ -728,3 +735,17 @@ Three findings need a note:
   junction that clamps it below ground. Whether the charge that drives them there is real or an
   artefact of the model at a floating node has not been settled, so it stands open against the
   monitor.
+
+Failures on the way to these runs:
+- The first post loaded the pulse run's 864 traces one at a time through spicelib, which read
+  the whole 65 MB raw file again for each trace and kept it, and the post was killed at 24 GB.
+  gorvane/raw.py now reads every trace in one pass (for every post).
+- ngspice in batch mode stops with "no simulations run" on a deck that only lists, so the listing
+  deck holds the controls low and runs the standby operating point.
+- The power-up bench resets before each supply order, and a reset drops every save, so its
+  stress deck first saved every node and no drain current. The saves now go ahead of each tran.
+  The same deck's "write stress$order.raw" failed because ngspice reads $order.raw as one
+  variable, so each order writes its file from an if.
+- Taking the gate to whichever diffusion was farther counted every off device with its drain at
+  vdda (344 gates above 3.3 V in the fast_hot pulse), so the source is now taken as the lower
+  diffusion of an NMOS and the higher of a PMOS (210 in the same run).
