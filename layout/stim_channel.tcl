@@ -38,9 +38,8 @@ proc draw_stim_channel {} {
     load stim_channel
 
     # FLOORPLAN
-    # rings 0 to 9 um from each edge, the left routing channel from 10 to 36 um
+    # rings 0 to 9 um from each edge, the left routing channel from 10 um to the DAC
     set ring_width 4.0
-    set inner 10.0
     set dac_x 40.0
     set core_y 12.0
     lassign [child_box stim_channel stim_core] cx0 cy0 cx1 cy1
@@ -49,8 +48,8 @@ proc draw_stim_channel {} {
     lassign [child_box stim_channel vddl_monitor] mx0 my0 mx1 my1
     set core_a [lindex [child_pin stim_channel stim_core a] 0]
     set dac_out [lindex [child_pin stim_channel current_dac out] 0]
-    # DAC output straight above node A
-    set core_x [snap [expr {$dac_x + ($dac_out + 0.2) - ($core_a + 0.2)}]]
+    # DAC output straight above node A (both pins are 0.4 um wide)
+    set core_x [snap [expr {$dac_x + $dac_out - $core_a}]]
     set core_top [expr {$core_y + $cy1}]
     set band_y [expr {$core_top + 1.0}]
     set dac_y [expr {$core_top + 12.0}]
