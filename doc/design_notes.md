@@ -292,6 +292,24 @@ both at tt without mismatch on the extracted channel:
 The run is from the circuits of 163dd40. The 72 us of the new deck cost about the same CPU time as
 the old 64 us (130 s at tt), because nearly all of a run is spent at the code edges.
 
+## Channel drawn: resistor implant and shifter overshoot
+
+- stim_channel first failed LVS (no rhigh, no rppd in the layout) and DRC (EXTB.c). Magic writes
+  a generated resistor's pSD as a solid block the first time it writes the resistor into a GDS
+  file, and as a ring around the body on every later write in the same session, and the channel
+  is written after current_dac. `gorvane/resistor_marks.py` now fills any hole in a resistor
+  cell's pSD after it adds EXTBlock and nSD, which leaves a first write as it was. The channel
+  then passed DRC and LVS.
+- The first clean-clone CI run on the drawn channel stopped the transfer post at slow_cold,
+  slow_hot and four mismatch samples ("bit shifters off their rails"). The bit shifters' outputs
+  now ring up to 3.35 V on their edges at a 3.0 V supply, and the post took the peak as the rail,
+  so a settled 3.0 V level read under 90% of it. The post now judges the rail from the settled
+  slot levels (a test rings every edge 12% high), and the six runs read normally: INL 0.0038 LSB
+  at slow_cold and 0.0043 LSB at slow_hot.
+- The first channel script failed M3.d (minimum area) at the two vddl pins, which arrive on M2:
+  the M3 pad between via2 and via3 was drawn with the small 0.05 um margin. Stacks that start
+  below M3 now use the full pad.
+
 ## Bias start-up reading
 
 The bias_startup row times the DAC's gate line from bias_en until the source-gate voltage (vdda
