@@ -155,6 +155,9 @@ with bench stand-ins for the blocks around it, in the same CI run.
 | output_mirror | node A, 31.5 uA in | 0.146 | 0.150 | 0.168 | V | at least 0.12 |
 | boost_amp | supply current | 12.93 | 12.95 | 12.96 | uA | at most 16 |
 | h_bridge | top plus bottom switch drop at 252 uA | 37.2 | 39.1 | 57.6 | mV | at most 76 |
+| current_dac | mid-scale step error (bit 5 against bits 0 to 4), 30 samples | 0.002 | | 0.107 | LSB | at most 0.5 |
+| bias_splitter | DAC copy current | 1.0000 | 1.0003 | 1.0007 | uA | 0.985 to 1.015 |
+| vddl_monitor | vddl at which ok falls | 0.347 | 0.491 | 0.553 | V | 0.70 to 0.98, open |
 
 ![Transfer bench at tt](transfer_tt.png)
 
