@@ -24,19 +24,28 @@ Ctrig trigger 0 20f
 Ain [clk rst_n chan_en trigger] [dclk drst dchan dtrig] to_logic
 Ahigh one tie_high
 Alow zero tie_low
+Acomp dcomp tie_low
 * code 63, widths 50, 10, 50 and 20 cycles, most significant bit first
+* then anodic_first, code_b, triphasic and alternate, pulse_count, period_cycles and comp_hit
 Aseq [dclk drst dchan dtrig
 +     one one one one one one
 +     zero zero zero zero one one zero zero one zero
 +     zero zero zero zero zero zero one zero one zero
 +     zero zero zero zero one one zero zero one zero
-+     zero zero zero zero zero one zero one zero zero]
++     zero zero zero zero zero one zero one zero zero
++     zero
++     one one one one one one
++     zero zero
++     zero zero zero zero zero zero zero zero
++     zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++     dcomp]
 +    [dbias dmirror dbridge dtop_w dtop_r dbot_w dbot_r dshort_w dshort_r dbusy
-+     dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] sequencer
++     dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 derror1 derror0 dflag] sequencer
 Aout [dbias dmirror dbridge dtop_w dtop_r dbot_w dbot_r dshort_w dshort_r
-+     dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++     dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 derror1 derror0 dflag]
 +    [bias_en_src mirror_en_src bridge_en_src top_w_src top_r_src bot_w_src bot_r_src
-+     short_w_src short_r_src code5_src code4_src code3_src code2_src code1_src code0_src] to_analog
++     short_w_src short_r_src code5_src code4_src code3_src code2_src code1_src code0_src
++     param_error1 param_error0 compliance_flag] to_analog
 
 * ELECTRODE LOAD
 * discharged at the start: the operating point leaves floating electrodes at whatever their

@@ -71,12 +71,17 @@ def bits(value, width):
 
 
 def deck(name, run, bench):
-    """The pulse bench with this run's code, widths, logic supply and length."""
+    """The pulse bench with this run's code, widths, phase order, logic supply and length.
+
+    code_b follows code and the first phase is cathodic unless the run says otherwise.
+    """
     lines = [f"+     {bits(run['code'], 6)}"] + [f"+     {bits(width, 10)}" for width in run["widths"]]
+    lines += [f"+     {bits(int(run.get('anodic_first', False)), 1)}",
+              f"+     {bits(run.get('code_b', run['code']), 6)}"]
     replacements = [
         (r"\A[^\n]*\n", f"Gorvane recorded run {name}: whole channel and sequencer, {run['title']}\n"),
         (r"\* code \d+, widths [^\n]*\n", "* code and widths, most significant bit first\n"),
-        (r"(Aseq \[dclk drst dchan dtrig\n)(\+[^\n]*\n){5}", r"\g<1>" + "\n".join(lines) + "]\n"),
+        (r"(Aseq \[dclk drst dchan dtrig\n)(\+[^\n]*\n){7}", r"\g<1>" + "\n".join(lines) + "\n"),
         (r"\.control\n.*\.endc\n", control(run)),
     ]
     if "vddl_fall" in run:

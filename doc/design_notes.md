@@ -767,3 +767,29 @@ Failures on the way to these runs:
 - Taking the gate to whichever diffusion was farther counted every off device with its drain at
   vdda (344 gates above 3.3 V in the fast_hot pulse), so the source is now taken as the lower
   diffusion of an NMOS and the higher of a PMOS (210 in the same run).
+
+## Sequencer modes
+
+The sequencer now takes either phase order, a second phase of its own code and width, a
+triphasic shape and trains, refuses unbalanced programs and raises compliance_flag. Its first
+version compiled under Yosys but not under Icarus, because the length functions named an argument
+`before`, a SystemVerilog keyword (constraint ordering). The arguments are now `leaving` and
+`coming`.
+
+The charge check changes what the older testbench cases ask for. A lone phase (one width zero at
+a nonzero code) and the random case's unequal widths are unbalanced, so those triggers are now
+refused and the cases expect IDLE with param_error at 1. We kept them and added a code-0 twin of
+each lone phase, which is balanced, so the skipped states are still timed. The random case now
+draws mostly balanced programs, with a second code and width that carry the same charge where one
+fits. chan_en low during a pulse used to enter STANDBY at once; the pulse now finishes, and the
+chan_en case checks that every pulse ends with a net charge of zero.
+
+An accepted trigger clears compliance_flag on the same edge at which a hit could set it, and the
+clear wins. A hit in a phase's last cycle reaches the flag three edges later, so with no SHORT and
+a trigger in the first IDLE cycle it is lost. This adds to the detector's own delay, and together
+they make the documented miss of the last two cycles of a phase.
+
+We checked the testbench against eight slips made by hand in a copy of the RTL (blanking one cycle
+short, no alternation, a train period one cycle long, the flag not cleared by a trigger, the second
+phase's polarity ignored, the code-change limit at a 4-cycle gap, a width spread of 84 refused,
+and chan_en stopping a pulse at once). Each one failed the bench, with 17 to 1,347 failed checks.
