@@ -30,7 +30,7 @@ pulse: rtl layout
 
 # LAYOUT
 # one script a cell under layout/, drawn in the order of layout/build.tcl
-LAYOUT_CELLS := level_shifter h_bridge current_dac boost_amp output_mirror stim_core bias_splitter vddl_monitor stim_channel
+LAYOUT_CELLS := level_shifter h_bridge current_dac boost_amp output_mirror vddl_monitor compliance_monitor stim_core bias_splitter stim_channel
 # Magic must start from an empty folder: a stale .mag that names a generated device breaks the next read.
 # Magic leaves the resistor markers out of its GDS, so they are added afterwards.
 layout:

@@ -19,4 +19,8 @@ Xbuf_code5 code5 code5_src vddl 0 sg13g2_buf_2
 
 * CHANNEL
 Xchannel elec_w elec_r iref bias_en mirror_en bridge_en code0 code1 code2 code3 code4 code5
-+ top_w top_r bot_w bot_r short_w short_r vdda vddl 0 stim_channel
++ top_w top_r bot_w bot_r short_w short_r comp_hit vdda vddl 0 stim_channel
+
+* FLAG LOAD
+* one logic input on vddl, after the channel so that its devices keep their mismatch draws
+Xload_comp_hit comp_hit_buf comp_hit vddl 0 sg13g2_buf_2

@@ -1,5 +1,5 @@
 .subckt stim_core elec_w elec_r a ib_mirror ib_amp mirror_en bridge_en
-+ top_w top_r bot_w bot_r short_w short_r ok okb vdda vddl vss
++ top_w top_r bot_w bot_r short_w short_r comp_hit ok okb vdda vddl vss
 
 * SINK
 * fb and gate join here and close the input loop
@@ -9,4 +9,7 @@ Xamp a b m4g ib_amp mirror_en ok okb vdda vddl vss boost_amp
 
 * BRIDGE
 Xbridge elec_w elec_r sink top_w top_r bot_w bot_r short_w short_r bridge_en ok okb vdda vddl vss h_bridge
+
+* COMPLIANCE FLAG
+Xcompliance m4g mirror_en comp_hit ok okb vdda vddl vss compliance_monitor
 .ends stim_core

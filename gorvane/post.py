@@ -142,13 +142,40 @@ def transfer(folder):
 
 
 # CORE
+def flag_headroom(headroom, flag, level):
+    """Headroom at which the flag rises through level as the headroom falls.
+
+    The flag must be low at the top of the sweep and stay above level everywhere below the
+    crossing, so a flag that drops out again near zero headroom fails rather than passing.
+    """
+    headroom, flag = measure._checked(headroom, flag)
+    order = np.argsort(headroom)[::-1]
+    headroom, flag = headroom[order], flag[order]
+    above = flag > level
+    if above[0]:
+        raise measure.MeasureError(f"flag is up at the top of the sweep ({headroom[0]:.3g} V)")
+    if not above[-1]:
+        raise measure.MeasureError("flag never rises as the headroom falls")
+    first = int(np.argmax(above))
+    if not np.all(above[first:]):
+        dropped = headroom[first + int(np.argmin(above[first:]))]
+        raise measure.MeasureError(f"flag falls again at {dropped:.3g} V of headroom")
+    h0, h1 = headroom[first - 1], headroom[first]
+    f0, f1 = flag[first - 1], flag[first]
+    return float(h0 + (level - f0) * (h1 - h0) / (f1 - f0))
+
+
 def core(folder):
-    traces = raw.load(folder / "core.raw", ["headroom", "i(vload)"])
+    traces = raw.load(folder / "core.raw", ["headroom", "i(vload)", "v(comp_hit)", "v(vddl)"])
     headroom, current = traces["headroom"], np.abs(traces["i(vload)"])
     small_signal = np.loadtxt(folder / "core_ac.txt", ndmin=2)[:, -2:]
     order = np.argsort(headroom)
+    compliance = measure.compliance(headroom, current)
+    flag = flag_headroom(headroom, traces["v(comp_hit)"], THRESHOLD * float(np.median(traces["v(vddl)"])))
     return {
-        "compliance_v": [measure.compliance(headroom, current)],
+        "compliance_v": [compliance],
+        "flag_headroom_v": [flag],
+        "flag_above_compliance_v": [flag - compliance],
         "rout_mohm": [measure.rout(small_signal[:, 0], small_signal[:, 1]) / 1e6],
         "current_at_1v_ua": [float(np.interp(1.0, headroom[order], current[order])) * 1e6],
     }

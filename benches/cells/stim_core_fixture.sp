@@ -36,4 +36,8 @@ Xbuf_short_r short_r short_r_src vddl 0 sg13g2_buf_2
 
 * CORE
 Xcore elec_w elec_r a ib_mirror ib_amp mirror_en bridge_en top_w top_r bot_w bot_r short_w short_r
-+ ok okb vdda vddl 0 stim_core
++ comp_hit ok okb vdda vddl 0 stim_core
+
+* FLAG LOAD
+* one logic input on vddl
+Xload_comp_hit comp_hit_buf comp_hit vddl 0 sg13g2_buf_2

@@ -25,7 +25,7 @@ Vload elec_r elec_w dc {vdd - 1.0} ac 1
 let lowest = supply_a - 1.6
 dc vload $&lowest $&supply_a 0.005
 let headroom = v(vdda) - v(elec_r) + v(elec_w)
-write core.raw headroom i(vload)
+write core.raw headroom i(vload) v(comp_hit) v(vddl)
 
 * SMALL-SIGNAL OUTPUT ADMITTANCE, 0.6 TO 1.5 V
 set appendwrite
