@@ -5,7 +5,8 @@
 Cwire_a a 0 6.7f
 Cwire_b b 0 3.9f
 Cwire_gate gate 0 2.6f
-Cwire_m4g m4g 0 4.5f
+* m4g carries the jog down to the compliance monitor
+Cwire_m4g m4g 0 7.5f
 Cwire_sink sink 0 28.6f
 Cwire_core_ib_mirror ib_mirror 0 1.2f
 Cwire_core_ib_amp ib_amp 0 1.9f

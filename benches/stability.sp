@@ -32,6 +32,7 @@ Xbias iref ib_dac ib_mirror ib_amp on ok okb vdda vddl 0 bias_splitter
 Xdac a code0 code1 code2 code3 code4 code5 ib_dac on ok okb vdda vddl 0 current_dac
 Xmirror a b sink fb gate m4g ib_mirror on ok okb vdda vddl 0 output_mirror
 Xamp a b amp_out ib_amp on ok okb vdda vddl 0 boost_amp
+Xcompliance m4g on comp_hit ok okb vdda vddl 0 compliance_monitor
 Xbridge elec_w elec_r sink off on on off off off on ok okb vdda vddl 0 h_bridge
 
 * LOOP BREAKS

@@ -25,6 +25,7 @@ Xbias iref ib_dac ib_mirror ib_amp bias_en ok okb vdda vddl 0 bias_splitter
 Xdac a wake wake wake wake wake wake ib_dac bias_en ok okb vdda vddl 0 current_dac
 Xmirror a b sink gate gate m4g ib_mirror wake ok okb vdda vddl 0 output_mirror
 Xamp a b m4g ib_amp wake ok okb vdda vddl 0 boost_amp
+Xcompliance m4g wake comp_hit ok okb vdda vddl 0 compliance_monitor
 Vsink sink bridge_sink 0
 Xbridge elec_w elec_r bridge_sink wake open wake open open open bridge_en ok okb vdda vddl 0 h_bridge
 

@@ -73,6 +73,7 @@ proc draw_stim_channel {} {
             core_bot_r stim_core bot_r  core_short_w stim_core short_w  core_short_r stim_core short_r
             core_bridge_en stim_core bridge_en  core_mirror_en stim_core mirror_en
             core_ok stim_core ok  core_okb stim_core okb  core_vddl stim_core vddl  core_vdda stim_core vdda
+            core_comp_hit stim_core comp_hit
             dac_out current_dac out  dac_ib current_dac ib  dac_en current_dac en  dac_ok current_dac ok
             dac_okb current_dac okb  dac_vddl current_dac vddl  dac_vdda current_dac vdda  dac_vss current_dac vss
             dac_code0 current_dac code0  dac_code1 current_dac code1  dac_code2 current_dac code2
@@ -292,6 +293,12 @@ proc draw_stim_channel {} {
         vwire m4 $x $ring_mid($net) [expr {$core_y + $bus_y}] 0.8
         via 4 $x $ring_mid($net) 1 3
     }
+
+    # FLAG
+    # comp_hit leaves the core's bottom edge straight down to its pin, under both rings
+    lassign [dict get $pins core_comp_hit] px py
+    vwire m4 $px 0.3 $py
+    pin comp_hit m4 [expr {$px - 0.2}] 0.0 [expr {$px + 0.2}] 0.6
 
     # SUPPLY PINS
     # on M4 at the bottom edge, under their rings

@@ -2,8 +2,9 @@
 # h_bridge along the bottom, output_mirror over it and boost_amp beside the mirror. The
 # amplifier's inputs and output take M4 jogs in the gap between the two, and the sense wires
 # of A and B run on M5 from their own pads at the M1 and M2 drains. The left margin holds M4
-# buses for the shared controls and supplies. Every pin of a leaf is found from its label,
-# so the core follows the leaves as they are drawn.
+# buses for the shared controls and supplies. compliance_monitor sits under the amplifier,
+# right of the bridge, with its m4g pin under the M4 gate's jog. Every pin of a leaf is found
+# from its label, so the core follows the leaves as they are drawn.
 
 proc draw_stim_core {} {
     cellname create stim_core
@@ -18,8 +19,12 @@ proc draw_stim_core {} {
     set mirror_y [expr {$y1 - $y0 + 3.0}]
     set amp_x [expr {$mirror_x + [lindex [child_box stim_core output_mirror] 2] + 6.0}]
     set amp_y $mirror_y
+    set jog_x [expr {$mirror_x + [lindex [child_box stim_core output_mirror] 2] + 4.5}]
+    lassign [child_pin stim_core compliance_monitor m4g] left bottom right
+    set monitor_x [expr {$jog_x - ($left + $right) / 2.0}]
+    set monitor_y [expr {$mirror_y - 3.6 - [lindex [child_box stim_core compliance_monitor] 3]}]
     foreach {cell name x y} [list h_bridge xbridge $bridge_x $bridge_y output_mirror xmirror $mirror_x $mirror_y \
-            boost_amp xamp $amp_x $amp_y] {
+            boost_amp xamp $amp_x $amp_y compliance_monitor xcompliance $monitor_x $monitor_y] {
         getcell $cell child 0um 0um parent [snap $x]um [snap $y]um
         identify $name
         select clear
@@ -37,7 +42,12 @@ proc draw_stim_core {} {
             boost_amp inp inp 0 $amp_x $amp_y  boost_amp inn inn 0 $amp_x $amp_y  boost_amp out amp_out 0 $amp_x $amp_y \
             boost_amp ib ib_amp 0 $amp_x $amp_y  boost_amp en amp_en 0 $amp_x $amp_y  boost_amp ok amp_ok 0 $amp_x $amp_y \
             boost_amp okb amp_okb 0 $amp_x $amp_y  boost_amp vddl amp_vddl 0 $amp_x $amp_y \
-            boost_amp vdda amp_vdda 0 $amp_x $amp_y] {
+            boost_amp vdda amp_vdda 0 $amp_x $amp_y \
+            compliance_monitor m4g flag_m4g 0 $monitor_x $monitor_y  compliance_monitor en flag_en 0 $monitor_x $monitor_y \
+            compliance_monitor ok flag_ok 0 $monitor_x $monitor_y  compliance_monitor okb flag_okb 0 $monitor_x $monitor_y \
+            compliance_monitor vddl flag_vddl 0 $monitor_x $monitor_y  compliance_monitor vdda flag_vdda 0 $monitor_x $monitor_y \
+            compliance_monitor vss flag_vss 0 $monitor_x $monitor_y \
+            compliance_monitor comp_hit comp_hit 0 $monitor_x $monitor_y] {
         lassign [child_pin stim_core $cell $name $occurrence] left bottom right upper layer
         dict set pins $key [list [expr {$x + ($left + $right) / 2.0}] [expr {$y + ($bottom + $upper) / 2.0}] \
             [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $upper}] $layer]
@@ -65,12 +75,15 @@ proc draw_stim_core {} {
     }
 
     # M4 GATE
+    # the jog runs on down to the monitor
     lassign [dict get $pins amp_out] tx ty
     lassign [dict get $pins m4g] fx fy
+    lassign [dict get $pins flag_m4g] mx my
     set x [expr {$gap + 4.5}]
     hwire m3 $ty $x $tx
     via 3 $x $ty
     vwire m4 $x $ty $fy
+    vwire m4 $x $my [expr {min($ty, $fy)}]
     via 4 $x $fy
     hwire m5 $fy $fx $x
     via 4 $fx $fy
@@ -138,8 +151,28 @@ proc draw_stim_core {} {
     rect m3 [expr {$gap - 0.5}] $bottom [expr {$amp_x + 1.0}] $mirror_top
     pin vdda m3 $gap [expr {$mirror_top - 2.0}] [expr {$gap + 1.0}] $mirror_top
 
+    # COMPLIANCE MONITOR
+    # M3 tracks from the margin buses in the channel between the bridge and the mirror, and
+    # vss from the amplifier's rail above; mirror_en's bus is carried down to its track
+    set mirror_en_top [tcl::mathfunc::min {*}[dict get $reach mirror_en]]
+    foreach {bus pin y} {vdda flag_vdda 58.8 vddl flag_vddl 59.35 ok flag_ok 59.9 okb flag_okb 60.45
+            mirror_en flag_en 61.0} {
+        set y [expr {$mirror_y - 2.6 + ($y - 58.8)}]
+        set x [dict get $buses $bus]
+        lassign [dict get $pins $pin] px py
+        hwire m3 $y $x $px 0.3
+        via 3 $x $y 1 1 0.05
+        via 3 $px $y 1 1 0.05
+        vwire m4 $px $py $y
+    }
+    vwire m4 [dict get $buses mirror_en] [expr {$mirror_y - 2.6 + 2.2}] $mirror_en_top
+    lassign [dict get $pins flag_vss] px py
+    vwire m4 $px $py [expr {$mirror_y + 1.0}]
+    via 3 $px [expr {$mirror_y + 1.0}]
+
     # PORTS
-    # ib_amp and a leave over the top; the rest at the left edge or on their buses
+    # ib_amp and a leave over the top, comp_hit under the monitor; the rest at the left edge or
+    # on their buses
     lassign [dict get $pins ib_amp] tx ty
     set x [expr {$gap + 5.3}]
     hwire m3 $ty $x $tx
@@ -165,4 +198,7 @@ proc draw_stim_core {} {
         set y [tcl::mathfunc::min {*}[dict get $reach $bus]]
         pin $port m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
+    lassign [dict get $pins comp_hit] px py
+    vwire m4 $px 0.3 $py
+    pin comp_hit m4 [expr {$px - 0.2}] 0.0 [expr {$px + 0.2}] 0.6
 }

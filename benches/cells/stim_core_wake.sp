@@ -28,7 +28,9 @@ Cload double_layer elec_r 100n
 
 .control
 save i(vload) v(mirror_en)
-tran 10n 30u 0 20n
+* With the compliance monitor's shifter on ok, 20 ns steps stopped the tt run at the wake edge
+* with "timestep too small" on ok; 10 ns steps get through at every corner.
+tran 10n 30u 0 10n
 
 * SETTLING TO 1%
 * Each figure starts at -1, because a measure that finds no point leaves the old value.

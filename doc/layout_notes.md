@@ -12,6 +12,7 @@ variable `LAYOUT_GDS` names another folder). Nothing drawn is committed.
 | h_bridge | 124.0 x 58.4 |
 | output_mirror | 125.0 x 67.2 |
 | boost_amp | 130.0 x 62.5 |
+| compliance_monitor | 43.0 x 42.3 |
 | stim_core | 268.0 x 133.6 |
 | current_dac | 125.3 x 138.4 |
 | bias_splitter | 41.7 x 106.0 |
@@ -152,6 +153,30 @@ they are drawn.
 - The 252 uA from M4's drain reaches the bridge's sink pin on 3 um of M5 down the left margin.
 - The left margin holds M4 buses for ok, okb, vddl, mirror_en, vss and vdda. The amplifier's
   pins on its top edge reach them on M5 tracks over the top.
+
+## Compliance monitor
+
+The monitor is placed in stim_core under the amplifier, right of the bridge, where the core had
+free space, so neither stim_core nor stim_channel grew. Its NMOS (xoutn, xswitch and the
+0.3/20 um xlimit) are in a substrate ring at the bottom, xsense and xhold in a vdda well above
+them, and the level shifter on top. xoutp has its source and body on vddl, so it sits right of
+the M4 buses in a well of its own, ringed by ties wired to vddl.
+
+- Every pin but comp_hit is on the top edge. The monitor is placed so that its m4g pin lies
+  under the M4 jog that joins the amplifier's output to M4's gate, and the jog runs on down to
+  it, about 42 um of M4.
+- vdda, vddl, ok, okb and mirror_en reach it on five M3 tracks, 0.3 um wide, in the 3 um
+  channel between the bridge and the mirror, from the buses in the left margin. The mirror_en
+  bus is carried down to its track, and the core's mirror_en pin stays where it was.
+- vss rises on M4 to the amplifier's vss rail directly above.
+- comp_hit leaves the monitor's bottom edge on M4 and runs straight down to a pin on the core's
+  bottom edge. In stim_channel it continues down under both supply rings to its pin on M4 at
+  the channel's bottom edge, so the abstract carries it.
+- The first draft had the gate track of xoutp on the same height as xswitch's track to the
+  limit bus, which shorted sense to limit in LVS. xoutp moved up into its own rows.
+- xhold and xoutp were first drawn at L = 0.5 um. The top gate contact of a single 0.5 um
+  finger broke the M1 spacing against the strips (M1.b), so both are 0.6 um long.
+- strip_tab comes from layout/vddl_monitor.tcl, so build.tcl draws the monitor after that cell.
 
 ## Current DAC
 
