@@ -331,6 +331,29 @@ class Channel:
         return voltage * math.exp(-duration / tau)
 
 
+# ASYMMETRIC PULSE
+@dataclass(frozen=True)
+class Residual:
+    """Net charge of a pulse before shorting, signed as the load current, and its three parts."""
+    total: float
+    keep_alive: float  # output at code 0 over the width difference
+    dac: float  # code x width balanced, left by the DAC groups and the mirror ratio
+    load: float  # what the output curve takes from either phase against the double layer
+
+
+def asymmetric_pulse(channel, first_code, first_width, second_code, second_width, first_sign=ANODIC, voltage=0.0):
+    """Both phases of a pulse whose second phase has its own code and width, and its residual."""
+    first = channel.phase(first_code, first_width, first_sign, voltage)
+    second = channel.phase(second_code, second_width, -first_sign, first.voltage)
+    parameters = channel.parameters
+    keep_alive = first_sign * parameters.set_current(0) * (first_width - second_width)
+    above_zero = [parameters.mirror_gain * (parameters.dac_current(code) - parameters.dac_current(0))
+                  for code in (first_code, second_code)]
+    dac = first_sign * (above_zero[0] * first_width - above_zero[1] * second_width)
+    total = first.charge + second.charge
+    return first, second, Residual(total, keep_alive, dac, total - keep_alive - dac)
+
+
 # NOISE
 def charge_noise(parameters, width, points=50000):
     """RMS charge of the output noise over one phase of the given width (an estimate).

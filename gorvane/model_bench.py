@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 DRIVE = ROOT / "benches" / "channel_drive.sp"
 CODES = (8, 32, 63)
+ASYMMETRIC = (63, 25)  # first and second code of the asymmetric run, anodic first
 PARAMETER_FILE = "model_parameters.json"
 NOISE_POINT = 1e3  # Hz, for the printed density
 
@@ -213,6 +214,37 @@ def phase_run(folder, environment, code):
     return charge, end - start
 
 
+def asym_run(folder, environment):
+    """Net charge of the asymmetric run on transistors, and the widths of its two phases."""
+    deck = write_deck("asym.sp", folder / "asym", environment)
+    run_deck(deck)
+    traces = raw.load(deck.parent / "asym.raw", ["i(vload)", "v(top_w)", "v(top_r)", "v(bot_w)", "v(bot_r)"])
+    time, current = traces["axis"], traces["i(vload)"]
+
+    def rise(name, after, what):
+        return post.first_after(post.edges(time, traces[name]), after, what)
+
+    def fall(name, after, what):
+        return post.first_after(post.edges(time, traces[name], rising=False), after, what)
+
+    wake = rise("v(bot_r)", 0, "first wake")
+    first_start = rise("v(top_w)", wake, "first phase start")
+    first_end = fall("v(bot_r)", first_start, "first phase end")
+    second_start = rise("v(top_r)", first_end, "second phase start")
+    second_end = fall("v(top_r)", second_start, "second phase end")
+    if rise("v(bot_w)", wake, "second wake") > second_start:
+        raise measure.MeasureError("bot_w rises after the second phase starts")
+    if abs(fall("v(bot_w)", second_start, "bot_w fall") - second_end) > post.tolerance(time, second_end):
+        raise measure.MeasureError("bot_w and top_r do not fall together at the end of the second phase")
+
+    split = 0.5 * (first_end + second_start)
+    first = measure.charge(time, current, wake - 0.5e-6, split)
+    second = measure.charge(time, current, split, float(time[-1]))
+    if not first > 0 > second:
+        raise measure.MeasureError(f"phase charges {first:.4g} C and {second:.4g} C are not anodic then cathodic")
+    return first, second, first_end - first_start, second_end - second_start
+
+
 def main():
     try:
         environment = settings()
@@ -238,6 +270,22 @@ def main():
             figures[f"transistor_code{code}_nc"] = [abs(transistors) * 1e9]
             figures[f"model_code{code}_nc"] = [abs(predicted) * 1e9]
             figures[f"width_code{code}_us"] = [width * 1e6]
+
+        first, second, first_width, second_width = asym_run(folder, environment)
+        _, _, predicted = model.asymmetric_pulse(channel, ASYMMETRIC[0], first_width, ASYMMETRIC[1], second_width)
+        transistors = first + second
+        figures |= {
+            "asym_residual_error_pct": [abs(predicted.total - transistors) / measure.FULL_SCALE_CHARGE * 100],
+            "asym_transistor_residual_pct": [transistors / measure.FULL_SCALE_CHARGE * 100],
+            "asym_model_residual_pct": [predicted.total / measure.FULL_SCALE_CHARGE * 100],
+            "asym_model_keep_alive_pct": [predicted.keep_alive / measure.FULL_SCALE_CHARGE * 100],
+            "asym_model_dac_pct": [predicted.dac / measure.FULL_SCALE_CHARGE * 100],
+            "asym_model_load_pct": [predicted.load / measure.FULL_SCALE_CHARGE * 100],
+            "asym_first_nc": [first * 1e9],
+            "asym_second_nc": [second * 1e9],
+            "asym_first_width_us": [first_width * 1e6],
+            "asym_second_width_us": [second_width * 1e6],
+        }
     except (BenchError, model.ParameterError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 """Figures computed after a bench run, printed as 'name = value' for sign-off.
 
-Run from the project root with SIGNOFF_DIR set: python3 -m gorvane.post pulse|transfer|core|wake
+Run from the project root with SIGNOFF_DIR set: python3 -m gorvane.post pulse|pulse_asym|transfer|core|wake
 """
 
 import os
@@ -43,30 +43,40 @@ def tolerance(time, moment):
     return max(EDGE_SKEW, float(np.max(steps)))
 
 
-def phase_edges(time, bot_w, bot_r, short_w):
-    """Cathodic wake, cathodic end, anodic wake, anodic end and shorting, from the bridge controls.
+def phase_edges(time, first, second, short_w):
+    """First wake, first end, second wake, second end and shorting, from the bottom switch control of each phase.
 
-    A gap shorter than the wake lets bot_w fall and bot_r rise on one clock edge, so the anodic
-    wake may land on the cathodic end or just before it.
+    A gap shorter than the wake lets the first control fall and the second rise on one clock edge,
+    so the second wake may land on the first phase's end or just before it.
     """
-    cathodic_start = first_after(edges(time, bot_w), 0, "cathodic wake")
-    cathodic_end = first_after(edges(time, bot_w, rising=False), cathodic_start, "cathodic end")
-    anodic_start = first_after(edges(time, bot_r), cathodic_start, "anodic wake")
-    if anodic_start < cathodic_end - tolerance(time, cathodic_end):
-        raise measure.MeasureError(f"bot_r rises at {anodic_start:.4g} s, "
-                                   f"before bot_w falls at {cathodic_end:.4g} s")
-    anodic_end = first_after(edges(time, bot_r, rising=False), anodic_start, "anodic end")
-    shorting = first_after(edges(time, short_w), anodic_end, "shorting")
-    return cathodic_start, cathodic_end, anodic_start, anodic_end, shorting
+    first_start = first_after(edges(time, first), 0, "first wake")
+    first_end = first_after(edges(time, first, rising=False), first_start, "first phase end")
+    second_start = first_after(edges(time, second), first_start, "second wake")
+    if second_start < first_end - tolerance(time, first_end):
+        raise measure.MeasureError(f"the second bottom switch rises at {second_start:.4g} s, "
+                                   f"before the first falls at {first_end:.4g} s")
+    second_end = first_after(edges(time, second, rising=False), second_start, "second phase end")
+    shorting = first_after(edges(time, short_w), second_end, "shorting")
+    return first_start, first_end, second_start, second_end, shorting
+
+
+def phase_order(time, bot_w, bot_r):
+    """True when the pulse starts with its anodic phase, whose wake and phase hold bot_r."""
+    cathodic = first_after(edges(time, bot_w), 0, "bot_w rise")
+    anodic = first_after(edges(time, bot_r), 0, "bot_r rise")
+    return anodic < cathodic
 
 
 def pulse_figures(time, current, bot_w, bot_r, short_w):
-    cathodic_start, cathodic_end, anodic_start, _, shorting = phase_edges(time, bot_w, bot_r, short_w)
-    split = 0.5 * (cathodic_end + anodic_start)
-    cathodic = measure.charge(time, current, cathodic_start - 1e-6, split)
-    anodic = measure.charge(time, current, split, shorting)
+    anodic_first = phase_order(time, bot_w, bot_r)
+    first, second = (bot_r, bot_w) if anodic_first else (bot_w, bot_r)
+    first_start, first_end, second_start, _, shorting = phase_edges(time, first, second, short_w)
+    split = 0.5 * (first_end + second_start)
+    charges = [measure.charge(time, current, first_start - 1e-6, split),
+               measure.charge(time, current, split, shorting)]
+    anodic, cathodic = charges if anodic_first else charges[::-1]
     figures = {
-        "phase_charge_nc": [abs(cathodic) * 1e9, abs(anodic) * 1e9],
+        "phase_charge_nc": [abs(charge) * 1e9 for charge in charges],
         "cathodic_charge_nc": [cathodic * 1e9],
         "anodic_charge_nc": [anodic * 1e9],
     }
@@ -83,6 +93,25 @@ def pulse(folder):
     traces = raw.load(folder / "pulse.raw", ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)"])
     return pulse_figures(traces["axis"], traces["i(vload)"], traces["v(bot_w)"], traces["v(bot_r)"],
                          traces["v(short_w)"])
+
+
+def flag_at_end(flag, logic_supply):
+    """A logic output bridged to an analog node, read at the end of the run against half of vddl."""
+    level, supply = float(flag[-1]), float(logic_supply[-1])
+    if supply <= 0:
+        raise measure.MeasureError("vddl is down at the end of the run")
+    if not -0.1 * supply <= level <= 1.1 * supply:
+        raise measure.MeasureError(f"flag at {level:.3g} V, outside 0 to vddl")
+    return int(level > THRESHOLD * supply)
+
+
+def pulse_asym(folder):
+    names = ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)", "v(compliance_flag)", "v(vddl)"]
+    traces = raw.load(folder / "pulse_asym.raw", names)
+    figures = pulse_figures(traces["axis"], traces["i(vload)"], traces["v(bot_w)"], traces["v(bot_r)"],
+                            traces["v(short_w)"])
+    figures["compliance_flag"] = [flag_at_end(traces["v(compliance_flag)"], traces["v(vddl)"])]
+    return figures
 
 
 # TRANSFER
@@ -155,11 +184,32 @@ def core(folder):
 
 
 # WAKE
+def code_steps(time, current, down, up):
+    """Settling to 1% after the step to code 25 and the step back, each judged against the mean of
+    the last 2 us before the next step or the end of the run."""
+    settled = []
+    for start, stop in ((down, up), (up, float(time[-1]) + 1.0)):
+        inside = (time >= start - 1e-6) & (time < stop)
+        settled.append(measure.settle_time(time[inside], current[inside], start))
+    return {
+        "code_step_settle_us": [max(settled) * 1e6],
+        "step_down_settle_us": [settled[0] * 1e6],
+        "step_up_settle_us": [settled[1] * 1e6],
+        "code25_ua": [float(np.mean(current[(time >= up - 2e-6) & (time < up)])) * 1e6],
+    }
+
+
 def wake(folder):
-    traces = raw.load(folder / "wake.raw", ["i(vsink)", "v(wake)", "v(bias_en)", "v(vdda)", "v(xdac.gate)"])
+    names = ["i(vsink)", "v(wake)", "v(anodic)", "v(bias_en)", "v(vdda)", "v(xdac.gate)"]
+    traces = raw.load(folder / "wake.raw", names)
     time = traces["axis"]
     start = first_after(edges(time, traces["v(wake)"]), 0, "wake")
     current = np.abs(traces["i(vsink)"])
+
+    # code steps: to the anodic bypass at code 25, then back to the cathodic one at code 63
+    down = first_after(edges(time, traces["v(anodic)"]), start, "step to code 25")
+    up = first_after(edges(time, traces["v(anodic)"], rising=False), down, "step to code 63")
+    woken = time < down
 
     # bias start-up on the DAC's source-gate voltage, settled value taken before the wake moves it
     bias_start = first_after(edges(time, traces["v(bias_en)"]), 0, "bias enable")
@@ -170,14 +220,14 @@ def wake(folder):
     bias_settle = measure.settle_time(time[before], source_gate[before], bias_start)
 
     return {
-        "settle_us": [measure.settle_time(time, current, start) * 1e6],
-        "woken_ua": [float(np.mean(current[time >= time[-1] - 2e-6])) * 1e6],
+        "settle_us": [measure.settle_time(time[woken], current[woken], start) * 1e6],
+        "woken_ua": [float(np.mean(current[woken & (time >= down - 2e-6)])) * 1e6],
         "bias_settle_us": [bias_settle * 1e6],
         "source_gate_v": [float(np.mean(source_gate[before & (time >= start - 2e-6)]))],
-    }
+    } | code_steps(time, current, down, up)
 
 
-BENCHES = {"pulse": pulse, "transfer": transfer, "core": core, "wake": wake}
+BENCHES = {"pulse": pulse, "pulse_asym": pulse_asym, "transfer": transfer, "core": core, "wake": wake}
 
 
 def run_folder():

@@ -342,3 +342,57 @@ def test_sweep_adds_the_source_and_the_dac(tmp_path, monkeypatch):
     (deck.parent / "ratio.txt").write_text("0 0 0\n1e-6 0 1e-6\n")
     with pytest.raises(model_bench.BenchError):
         model_mismatch.sink_sweep(tmp_path, {})
+
+
+# ASYMMETRIC PULSE
+def test_ideal_channel_leaves_no_residual_from_a_balanced_asymmetric_pulse():
+    channel = model.Channel(parameters())
+    first, second, residual = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6)
+    assert first.charge == pytest.approx(252e-6 * 50e-6, rel=1e-12)
+    assert second.charge == pytest.approx(-100e-6 * 126e-6, rel=1e-12)
+    for part in (residual.total, residual.keep_alive, residual.dac, residual.load):
+        assert part == pytest.approx(0.0, abs=1e-20)
+
+
+def test_keep_alive_flows_over_the_width_difference():
+    """1 uA at code 0: the longer, cathodic second phase carries 76 pC more."""
+    channel = model.Channel(parameters(mirror_offset=1e-6))
+    _, _, residual = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6)
+    assert residual.keep_alive == pytest.approx(-1e-6 * 76e-6, rel=1e-12)
+    assert residual.total == pytest.approx(-1e-6 * 76e-6, rel=1e-9)
+    assert residual.dac == pytest.approx(0.0, abs=1e-20)
+
+
+def test_doubled_width_difference_doubles_the_keep_alive_part():
+    channel = model.Channel(parameters(mirror_offset=1e-6, dac_zero=0.02e-6))
+    _, _, single = model.asymmetric_pulse(channel, 32, 50e-6, 16, 100e-6)
+    _, _, double = model.asymmetric_pulse(channel, 32, 100e-6, 16, 200e-6)
+    assert single.keep_alive == pytest.approx(-(1e-6 + 8 * 0.02e-6) * 50e-6, rel=1e-12)
+    assert double.keep_alive == pytest.approx(2 * single.keep_alive, rel=1e-12)
+
+
+def test_top_group_high_is_the_dac_part():
+    """Bit 5 at 16.16 uA is in code 63 and not in code 25, so the first phase carries 8 x 0.16 uA x 50 us more."""
+    groups = tuple(UNIT * 2**bit for bit in range(5)) + (1.01 * UNIT * 32,)
+    channel = model.Channel(parameters(dac_groups=groups))
+    _, _, residual = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6)
+    assert residual.dac == pytest.approx(8 * 0.16e-6 * 50e-6, rel=1e-9)
+    assert residual.total == pytest.approx(residual.dac, rel=1e-9)
+
+
+def test_reversed_order_flips_the_residual():
+    channel = model.Channel(parameters(mirror_offset=1e-6))
+    _, _, anodic_first = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6, model.ANODIC)
+    _, _, cathodic_first = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6, model.CATHODIC)
+    assert cathodic_first.total == pytest.approx(-anodic_first.total, rel=1e-9)
+
+
+def test_output_slope_shows_as_the_load_part():
+    """A 1 MOhm slope: each phase's current follows its own headroom, and the parts still add up."""
+    slope = 1 / (1e6 * 252e-6)
+    headroom = np.array([0.0, 3.6])
+    channel = model.Channel(parameters(headroom=headroom, shape=1 + slope * (headroom - 1.0)))
+    first, second, residual = model.asymmetric_pulse(channel, 63, 50e-6, 25, 126e-6)
+    assert residual.load != pytest.approx(0.0, abs=1e-15)
+    assert residual.total == pytest.approx(first.charge + second.charge, rel=1e-12)
+    assert residual.keep_alive + residual.dac + residual.load == pytest.approx(residual.total, rel=1e-12)
