@@ -84,7 +84,7 @@ CROSSINGS := ss_cold_high,sf_cold_high,ff_hot_low,wcs_on_ff,bcs_on_ss
 BLOCK_BENCHES := bias_splitter current_dac output_mirror boost_amp h_bridge level_shifter
 RUN_CORES ?= 2
 
-.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase transfer-reference stress recorded
+.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress recorded
 
 run-decks: rtl
 	test -s $(BUILD)/gds/stim_core.gds || $(MAKE) layout
@@ -107,6 +107,12 @@ long-phase: run-decks
 	python3 -m benches.runs.variants long-phase $(BUILD)/runs/decks $(BUILD)/runs/long_phase_bridge/spec/values.csv
 	signoff sim $(RECORDED) long_phase --corner fast_hot --out $(BUILD)/runs/long_phase
 
+# reverse current of the off top switch at several phase currents, then an asymmetric pulse at the code-56 limit
+long-phase-asym: run-decks
+	signoff sim $(RECORDED) bridge_reverse --corner fast_hot --out $(BUILD)/runs/bridge_reverse
+	python3 -m benches.runs.variants long-phase-asym $(BUILD)/runs/decks $(BUILD)/runs/bridge_reverse/spec/values.csv
+	signoff sim $(RECORDED) long_phase_asym --corner fast_hot --out $(BUILD)/runs/long_phase_asym
+
 # the transfer bench beside its reference at 3 us a code, both at tt without mismatch
 transfer-reference: rtl layout
 	signoff sim $(CONFIG) transfer --corner tt --samples 0 --out $(BUILD)/runs/transfer_bench
@@ -124,4 +130,4 @@ stress: run-decks
 	signoff sim $(RECORDED) stress_pulse --corner slow_cold --at vdd=3.6 --out $(STRESS)/slow_cold_high
 	python3 -m benches.runs.stress table $(STRESS)/fast_hot/spec/stress_*/fast_hot $(STRESS)/slow_cold_high/spec/stress_pulse/*
 
-recorded: crossings vddl-loss long-pulse short-gap long-phase transfer-reference stress
+recorded: crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress

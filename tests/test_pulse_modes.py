@@ -129,3 +129,85 @@ def test_code_step_unsettled_at_the_next_step_fails():
     time, current = _steps(10e-6, 0.3e-6)
     with pytest.raises(MeasureError):
         post.code_steps(time, current, 60e-6, 80e-6)
+
+
+# REVERSE CURRENT OF THE OFF TOP SWITCH
+def _exponential_sweep(scale=0.03, start=1e-9):
+    excess = np.linspace(0.0, 0.6, 601)
+    return excess, start * np.exp(excess / scale)
+
+
+@pytest.mark.parametrize("current", [32e-6, 252e-6])
+def test_reverse_limit_of_an_exponential_clamp(current):
+    from benches.runs.variants import excess_at
+
+    excess, reverse = _exponential_sweep()
+    expected = 0.03 * np.log(0.01 * current / 1e-9)
+    assert excess_at(excess, reverse, current) == pytest.approx(expected, abs=2e-4)
+
+
+@pytest.mark.parametrize("sweep", [
+    (np.linspace(0, 0.6, 601), np.full(601, 1e-9)),
+    (np.linspace(0, 0.6, 601), np.full(601, 1e-3)),
+    (np.linspace(0, 0.6, 601), np.where(np.arange(601) == 300, np.nan, 1e-9)),
+    (np.linspace(0.6, 0, 601), np.linspace(0, 1e-5, 601)),
+    (np.array([0.1]), np.array([1e-6])),
+])
+def test_reverse_limit_without_a_crossing_fails(sweep):
+    from benches.runs.variants import excess_at
+
+    with pytest.raises(MeasureError):
+        excess_at(*sweep, 128e-6)
+
+
+@pytest.mark.parametrize("leaky", ["w", "r"])
+def test_reverse_limit_takes_the_leakier_electrode(leaky):
+    from benches.runs.variants import reverse_figures
+
+    sweeps = {side: _exponential_sweep(start=1e-8 if side == leaky else 1e-9) for side in ("w", "r")}
+    figures = reverse_figures(sweeps)
+    leakier = 0.03 * np.log(0.01 * 128e-6 / 1e-8)
+    assert figures["reverse_limit_code32_v"] == pytest.approx([leakier], abs=2e-4)
+    assert figures[f"reverse_limit_{leaky}_code32_v"] == pytest.approx([leakier], abs=2e-4)
+    other = "r" if leaky == "w" else "w"
+    assert figures[f"reverse_limit_{other}_code32_v"][0] > leakier + 0.06
+
+
+# ASYMMETRIC RUN AT THE LIMIT
+@pytest.mark.parametrize("limit", [0.2, 0.256, 0.35])
+def test_asymmetric_run_is_balanced_and_at_the_limit(limit):
+    from benches.runs.variants import long_phase_asym_run
+
+    run = long_phase_asym_run(limit)
+    first, gap, second, _ = run["widths"]
+    assert 63 * first == 56 * second
+    assert second - first <= 84
+    # one width step of 8 cycles moves the excess by 20 mV
+    assert run["excess"] == pytest.approx(limit, abs=0.0101)
+    assert run["excess"] == pytest.approx(252e-6 * first * 1e-6 / 100e-9 - 224e-6 * 5e3, rel=1e-9)
+
+
+def test_asymmetric_deck_carries_the_codes_and_widths():
+    import re
+
+    from benches.runs.variants import ASYM_BENCH, asym_deck, long_phase_asym_run
+
+    run = long_phase_asym_run(0.256)
+    deck = asym_deck("long_phase_asym", run, ASYM_BENCH.read_text())
+    block = re.search(r"Aseq \[dclk drst dchan dtrig\n(.*?)\]\n", deck, re.S)[1]
+    words = block.replace("+", " ").split()
+    values = [1 if word == "one" else 0 for word in words]
+    assert len(values) == 6 + 4 * 10 + 1 + 6 + 2 + 8 + 16 + 1
+
+    def number(start, width):
+        return int("".join(map(str, values[start:start + width])), 2)
+
+    first, gap, second, shorting = run["widths"]
+    assert number(0, 6) == 63
+    assert [number(6 + 10 * k, 10) for k in range(4)] == [first, gap, second, shorting]
+    assert values[46] == 1
+    assert number(47, 6) == 56
+    assert number(55, 8) == 1
+    assert number(63, 16) > 32 + 5 + first + gap + second + 1 + shorting
+    assert values[79] == 0
+    assert "write pulse.raw" in deck and "v(elec_w)" in deck

@@ -1,8 +1,10 @@
 """Recorded pulse runs made from the pulse bench, and their figures.
 
-python3 -m benches.runs.variants decks FOLDER                  one deck a run into FOLDER
-python3 -m benches.runs.variants long-phase FOLDER VALUES_CSV  the long-phase deck, from the h_bridge limit
-python3 -m benches.runs.variants post RUN                      figures of RUN from $SIGNOFF_DIR/pulse.raw
+python3 -m benches.runs.variants decks FOLDER                       one deck a run into FOLDER
+python3 -m benches.runs.variants long-phase FOLDER VALUES_CSV       the long-phase deck, from the h_bridge limit
+python3 -m benches.runs.variants long-phase-asym FOLDER VALUES_CSV  the asymmetric deck, from the bridge_reverse limits
+python3 -m benches.runs.variants post RUN                           figures of RUN from $SIGNOFF_DIR/pulse.raw
+python3 -m benches.runs.variants post reverse                       limits from $SIGNOFF_DIR/reverse_*.txt
 """
 
 import csv
@@ -16,6 +18,7 @@ from gorvane import measure, post, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 PULSE_BENCH = ROOT / "benches" / "pulse.sp"
+ASYM_BENCH = ROOT / "benches" / "pulse_asym.sp"
 
 # The pulse bench's trigger is taken on the clock edge at 4.5 us, and BIAS and the cathodic wake
 # then last 37 cycles, so the cathodic phase starts at 41.5 us.
@@ -55,14 +58,94 @@ def long_phase_run(excess):
     }
 
 
-def reverse_limit(values):
-    """The h_bridge bench's reverse_limit row at fast_hot from a values.csv that signoff wrote."""
+def reverse_limit(values, name="reverse_limit"):
+    """A reverse-limit row at fast_hot from a values.csv that signoff wrote."""
     with open(values, newline="") as table:
         rows = csv.DictReader(table)
-        found = [row for row in rows if row["row"] == "reverse_limit" and row["where"] == "fast_hot"]
+        found = [row for row in rows if row["row"] == name and row["where"] == "fast_hot"]
     if len(found) != 1:
-        raise SystemExit(f"{values}: {len(found)} reverse_limit rows at fast_hot, not one")
+        raise SystemExit(f"{values}: {len(found)} {name} rows at fast_hot, not one")
     return float(found[0]["value"])
+
+
+# REVERSE CURRENT OF THE OFF TOP SWITCH
+LSB_CURRENT = 4e-6
+REVERSE_CODES = (8, 25, 32, 56, 63)
+REVERSE_SHARE = 0.01
+
+
+def excess_at(excess, reverse, current, share=REVERSE_SHARE):
+    """Excess over vdda at which the reverse current first reaches share of a phase current."""
+    excess, reverse = np.asarray(excess, dtype=float), np.asarray(reverse, dtype=float)
+    if excess.ndim != 1 or excess.shape != reverse.shape or len(excess) < 2:
+        raise measure.MeasureError("the sweep needs an excess and a reverse current at two points or more")
+    if not np.all(np.isfinite(excess)) or not np.all(np.isfinite(reverse)) or np.any(np.diff(excess) <= 0):
+        raise measure.MeasureError("the sweep's excess does not rise through finite points")
+    target = share * current
+    above = np.nonzero(reverse >= target)[0]
+    if above.size == 0:
+        raise measure.MeasureError(f"the reverse current stays under {target:.3g} A up to {excess[-1]:.3g} V")
+    index = above[0]
+    if index == 0:
+        raise measure.MeasureError(f"the reverse current is {target:.3g} A or more at the start of the sweep")
+    low, high = index - 1, index
+    return float(excess[low] + (target - reverse[low]) * (excess[high] - excess[low]) / (reverse[high] - reverse[low]))
+
+
+def sweep(path):
+    """Excess and reverse current from a wrdata file of the bridge_reverse deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: expected four columns, got shape {data.shape}")
+    return data[:, 1], data[:, 3]
+
+
+def reverse_figures(sweeps):
+    """Limits at each code's current for each electrode, and the smaller of the two."""
+    figures = {}
+    for code in REVERSE_CODES:
+        limits = {side: excess_at(*sweeps[side], LSB_CURRENT * code) for side in ("w", "r")}
+        figures[f"reverse_limit_code{code}_v"] = [min(limits.values())]
+        for side, limit in limits.items():
+            figures[f"reverse_limit_{side}_code{code}_v"] = [limit]
+    return figures
+
+
+# ASYMMETRIC PULSE AT THE LONG-PHASE LIMIT
+# Code 56 is the lowest second-phase code at which a balanced pulse, with widths at most 84 cycles
+# apart as the sequencer requires, puts the far electrode about 0.25 V above vdda. A lower code_b
+# needs a second phase longer than the first by more than 84 cycles.
+FIRST_CODE = 63
+SECOND_CODE = 56
+WIDEST = 1023
+WIDEST_DIFFERENCE = 84
+
+
+def long_phase_asym_run(limit, first_code=FIRST_CODE, second_code=SECOND_CODE):
+    """Balanced widths whose Q1/C - I2 R lies nearest the limit, with Q1 and I2 from the nominal LSB."""
+    second_current = LSB_CURRENT * second_code
+    candidates = []
+    for first in range(1, WIDEST + 1):
+        if first_code * first % second_code:
+            continue
+        second = first_code * first // second_code
+        if second <= WIDEST and abs(second - first) <= WIDEST_DIFFERENCE:
+            excess = LSB_CURRENT * first_code * first * 1e-6 / DOUBLE_LAYER - second_current * ACCESS
+            candidates.append((abs(excess - limit), first, second, excess))
+    if not candidates:
+        raise SystemExit(f"no balanced widths for codes {first_code} and {second_code}")
+    _, first, second, excess = min(candidates)
+    return {
+        "title": (f"anodic first, code {first_code} for {first} us, gap 10, code {second_code} for {second} us, "
+                  f"Q1/C - I2 R {excess:.3f} V against a limit of {limit:.3f} V"),
+        "code": first_code, "code_b": second_code, "widths": (first, 10, second, 20), "excess": excess,
+    }
 
 
 # DECKS
@@ -109,6 +192,26 @@ def control(run):
             f"tran 20n {stop_time(run) * 1e6:.6g}u 0 50n\n"
             f"write pulse.raw {traces}\n"
             ".endc\n")
+
+
+def asym_deck(name, run, bench):
+    """The asymmetric pulse bench with this run's codes and widths, a period that covers the pulse, and its length."""
+    first, gap, second, shorting = run["widths"]
+    period = 32 + 5 + first + gap + second + 1 + shorting + 100
+    lines = ([f"+     {bits(run['code'], 6)}"] + [f"+     {bits(width, 10)}" for width in run["widths"]]
+             + ["+     one", f"+     {bits(run['code_b'], 6)}", "+     zero zero", f"+     {bits(1, 8)}",
+                f"+     {bits(period, 16)}", "+     zero]"])
+    replacements = [
+        (r"\A[^\n]*\n", f"Gorvane recorded run {name}: whole channel and sequencer, {run['title']}\n"),
+        (r"\* Inputs in declaration order[^\n]*\n\*[^\n]*\n", "* inputs in declaration order, most significant bit first\n"),
+        (r"(Aseq \[dclk drst dchan dtrig\n)(\+[^\n]*\n){11}", r"\g<1>" + "\n".join(lines) + "\n"),
+        (r"\.control\n.*\.endc\n", control(run)),
+    ]
+    for pattern, text in replacements:
+        bench, count = re.subn(pattern, lambda match, text=text: match.expand(text), bench, flags=re.S)
+        if count != 1:
+            raise SystemExit(f"{ASYM_BENCH}: {count} matches of {pattern!r} for run {name}")
+    return bench
 
 
 def write_decks(folder, runs):
@@ -163,13 +266,24 @@ def main(argv):
         write_decks(argv[2], {"long_phase": long_phase_run(excess)})
         print(f"long_phase: {excess:.4g} V of excess, cathodic width {long_phase_run(excess)['widths'][0]} cycles")
         return 0
-    if len(argv) != 3 or argv[1] != "post" or argv[2] not in list(RUNS) + ["long_phase"]:
-        print("usage: python3 -m benches.runs.variants decks FOLDER | long-phase FOLDER VALUES_CSV | post RUN",
-              file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "long-phase-asym":
+        limit = reverse_limit(argv[3], f"reverse_limit_code{SECOND_CODE}")
+        run = long_phase_asym_run(limit)
+        folder = Path(argv[2])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "long_phase_asym.sp").write_text(asym_deck("long_phase_asym", run, ASYM_BENCH.read_text()))
+        print(f"long_phase_asym: {run['title']}")
+        return 0
+    if len(argv) != 3 or argv[1] != "post" or argv[2] not in list(RUNS) + ["long_phase", "long_phase_asym", "reverse"]:
+        print("usage: python3 -m benches.runs.variants decks FOLDER | long-phase FOLDER VALUES_CSV"
+              " | long-phase-asym FOLDER VALUES_CSV | post RUN", file=sys.stderr)
         return 2
     folder = post.run_folder()
     if folder is None:
         return 2
+    if argv[2] == "reverse":
+        post.print_figures(reverse_figures({side: sweep(folder / f"reverse_{side}.txt") for side in ("w", "r")}))
+        return 0
     names = ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)", "v(elec_w)", "v(elec_r)", "v(vdda)", "v(vddl)"]
     traces = raw.load(folder / "pulse.raw", names)
     post.print_figures(vddl_loss(traces) if argv[2] == "vddl_loss" else pulse_run(traces))
