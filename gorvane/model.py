@@ -26,9 +26,16 @@ ANODIC = 1
 # LIMITS
 REFERENCE_HEADROOM = 1.0  # the mirror's operating points and the normalised curve
 COMPLIANCE_DROP = 0.01
-# I x (t/C - R) at which the off top switch passes 1% of the code-32 current at fast_hot
-# (long-phase recorded run, h_bridge bench); beyond it the model's current is not the load's.
-LONG_PHASE_LIMIT = 0.23
+# Excess of the far electrode over vdda at the start of a phase (Q1/C - I2 R) at which the off top
+# switch passes 1% of that phase's current I2 at fast_hot, from the recorded bridge_reverse run and
+# rounded down to 10 mV. Beyond it the model's current is not the load's.
+LONG_PHASE_LIMITS = ((32e-6, 0.19), (100e-6, 0.22), (128e-6, 0.23), (224e-6, 0.25), (252e-6, 0.25))
+
+
+def long_phase_limit(current):
+    """The long-phase limit at a phase current, interpolated in current and held beyond the table."""
+    currents, limits = zip(*LONG_PHASE_LIMITS)
+    return float(np.interp(current, currents, limits))
 
 STEP = 1e-6  # longest integration step within a phase
 TABLE_STEP = 1e-3  # headroom grid of the output curve lookup
@@ -323,7 +330,7 @@ class Channel:
         least = min(least, end_headroom)
         excess = start_headroom - self.vdda
         limited = self.shape(least) < (1 - COMPLIANCE_DROP) * self.reference
-        return Phase(charge, voltage, excess, least, limited, excess > LONG_PHASE_LIMIT)
+        return Phase(charge, voltage, excess, least, limited, excess > long_phase_limit(target))
 
     def shorted(self, voltage, duration):
         """Double layer after shorting through the access resistance and both shorting switches."""

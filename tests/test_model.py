@@ -396,3 +396,15 @@ def test_output_slope_shows_as_the_load_part():
     assert residual.load != pytest.approx(0.0, abs=1e-15)
     assert residual.total == pytest.approx(first.charge + second.charge, rel=1e-12)
     assert residual.keep_alive + residual.dac + residual.load == pytest.approx(residual.total, rel=1e-12)
+
+
+def test_long_phase_limit_follows_the_second_phase_current():
+    """63 x 544 us then 56 x 612 us starts the second phase 0.251 V over vdda, past the 224 uA limit of 0.25 V."""
+    channel = model.Channel(parameters())
+    _, beyond, _ = model.asymmetric_pulse(channel, 63, 544e-6, 56, 612e-6)
+    _, within, _ = model.asymmetric_pulse(channel, 63, 536e-6, 56, 603e-6)
+    assert beyond.excess == pytest.approx(252e-6 * 544e-6 / C - 224e-6 * R, rel=1e-9)
+    assert beyond.beyond_long_phase_limit and not within.beyond_long_phase_limit
+    assert model.long_phase_limit(32e-6) == pytest.approx(0.19)
+    assert model.long_phase_limit(176e-6) == pytest.approx(0.24)
+    assert model.long_phase_limit(300e-6) == pytest.approx(0.25)
