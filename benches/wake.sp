@@ -10,12 +10,12 @@ Vddl vddl 0 {vddl}
 * CONTROLS
 * bias up from 1 us with the bits off, wake at 40 us at code 63 on the WAKE_C bypass (top_w and
 * bot_w), then two code steps as WAKE_A makes them after a 5-cycle gap: to code 25 on the
-* anodic bypass (top_r and bot_r) at 60 us, and back to code 63 on the cathodic bypass at 80 us
+* anodic bypass (top_r and bot_r) at 60 us, and back to code 63 on the cathodic bypass at 70 us
 .param on = {vddl}
 Vbias bias_src 0 PWL(0 0 1u 0 1.01u {on})
 Vwake wake_src 0 PWL(0 0 40u 0 40.01u {on})
-Vcathodic cathodic_src 0 PWL(0 0 40u 0 40.01u {on} 60u {on} 60.01u 0 80u 0 80.01u {on})
-Vanodic anodic_src 0 PWL(0 0 60u 0 60.01u {on} 80u {on} 80.01u 0)
+Vcathodic cathodic_src 0 PWL(0 0 40u 0 40.01u {on} 60u {on} 60.01u 0 70u 0 70.01u {on})
+Vanodic anodic_src 0 PWL(0 0 60u 0 60.01u {on} 70u {on} 70.01u 0)
 Vbridge bridge_src 0 {vddl}
 Vopen open_src 0 0
 Xbuf_bias bias_en bias_src vddl 0 sg13g2_buf_2
@@ -49,7 +49,7 @@ Cload double_layer elec_r 100n
 
 .control
 save i(vsink) v(wake) v(anodic) v(bias_en) v(vdda) v(xdac.gate)
-tran 10n 100u 0 20n
+tran 10n 80u 0 20n
 write wake.raw i(vsink) v(wake) v(anodic) v(bias_en) v(vdda) v(xdac.gate)
 .endc
 .end
