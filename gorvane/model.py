@@ -26,9 +26,16 @@ ANODIC = 1
 # LIMITS
 REFERENCE_HEADROOM = 1.0  # the mirror's operating points and the normalised curve
 COMPLIANCE_DROP = 0.01
-# I x (t/C - R) at which the off top switch passes 1% of the code-32 current at fast_hot
-# (long-phase recorded run, h_bridge bench); beyond it the model's current is not the load's.
-LONG_PHASE_LIMIT = 0.23
+# Excess of the far electrode over vdda at the start of a phase (Q1/C - I2 R) at which the off top
+# switch passes 1% of that phase's current I2 at fast_hot, from the recorded bridge_reverse run and
+# rounded down to 10 mV. Beyond it the model's current is not the load's.
+LONG_PHASE_LIMITS = ((32e-6, 0.19), (100e-6, 0.22), (128e-6, 0.23), (224e-6, 0.25), (252e-6, 0.25))
+
+
+def long_phase_limit(current):
+    """The long-phase limit at a phase current, interpolated in current and held beyond the table."""
+    currents, limits = zip(*LONG_PHASE_LIMITS)
+    return float(np.interp(current, currents, limits))
 
 STEP = 1e-6  # longest integration step within a phase
 TABLE_STEP = 1e-3  # headroom grid of the output curve lookup
@@ -323,12 +330,35 @@ class Channel:
         least = min(least, end_headroom)
         excess = start_headroom - self.vdda
         limited = self.shape(least) < (1 - COMPLIANCE_DROP) * self.reference
-        return Phase(charge, voltage, excess, least, limited, excess > LONG_PHASE_LIMIT)
+        return Phase(charge, voltage, excess, least, limited, excess > long_phase_limit(target))
 
     def shorted(self, voltage, duration):
         """Double layer after shorting through the access resistance and both shorting switches."""
         tau = (self.resistance + self.parameters.shorting_resistance) * self.capacitance
         return voltage * math.exp(-duration / tau)
+
+
+# ASYMMETRIC PULSE
+@dataclass(frozen=True)
+class Residual:
+    """Net charge of a pulse before shorting, signed as the load current, and its three parts."""
+    total: float
+    keep_alive: float  # output at code 0 over the width difference
+    dac: float  # code x width balanced, left by the DAC groups and the mirror ratio
+    load: float  # what the output curve takes from either phase against the double layer
+
+
+def asymmetric_pulse(channel, first_code, first_width, second_code, second_width, first_sign=ANODIC, voltage=0.0):
+    """Both phases of a pulse whose second phase has its own code and width, and its residual."""
+    first = channel.phase(first_code, first_width, first_sign, voltage)
+    second = channel.phase(second_code, second_width, -first_sign, first.voltage)
+    parameters = channel.parameters
+    keep_alive = first_sign * parameters.set_current(0) * (first_width - second_width)
+    above_zero = [parameters.mirror_gain * (parameters.dac_current(code) - parameters.dac_current(0))
+                  for code in (first_code, second_code)]
+    dac = first_sign * (above_zero[0] * first_width - above_zero[1] * second_width)
+    total = first.charge + second.charge
+    return first, second, Residual(total, keep_alive, dac, total - keep_alive - dac)
 
 
 # NOISE
