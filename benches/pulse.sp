@@ -21,12 +21,12 @@ Ctrig trigger 0 20f
 .model tie_high d_pullup
 .model tie_low d_pulldown
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stim_sequencer"]
-Ain [clk rst_n chan_en trigger] [dclk drst dchan dtrig] to_logic
+Ain [clk rst_n chan_en trigger comp_hit] [dclk drst dchan dtrig dcomp] to_logic
 Ahigh one tie_high
 Alow zero tie_low
-Acomp dcomp tie_low
 * code 63, widths 50, 10, 50 and 20 cycles, most significant bit first
-* then anodic_first, code_b, triphasic and alternate, pulse_count, period_cycles and comp_hit
+* then anodic_first, code_b, triphasic and alternate, pulse_count, period_cycles and the
+* channel's comp_hit
 Aseq [dclk drst dchan dtrig
 +     one one one one one one
 +     zero zero zero zero one one zero zero one zero
@@ -56,8 +56,8 @@ Cload double_layer elec_r 100n
 .ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
 .control
-save i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r)
+save i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r) v(compliance_flag) v(vddl)
 tran 20n 160u 0 50n
-write pulse.raw i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r)
+write pulse.raw i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r) v(compliance_flag) v(vddl)
 .endc
 .end

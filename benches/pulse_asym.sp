@@ -21,12 +21,12 @@ Ctrig trigger 0 20f
 .model tie_high d_pullup
 .model tie_low d_pulldown
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stim_sequencer"]
-Ain [clk rst_n chan_en trigger] [dclk drst dchan dtrig] to_logic
+Ain [clk rst_n chan_en trigger comp_hit] [dclk drst dchan dtrig dcomp] to_logic
 Ahigh one tie_high
 Alow zero tie_low
 
 * Inputs in declaration order, most significant bit first: code 63, widths 50, 10, 126 and 20
-* cycles, anodic first, code_b 25, one pulse with a period of 1000 cycles, comp_hit low.
+* cycles, anodic first, code_b 25, one pulse with a period of 1000 cycles, then the channel's comp_hit.
 Aseq [dclk drst dchan dtrig
 +     one one one one one one
 +     zero zero zero zero one one zero zero one zero
@@ -38,7 +38,7 @@ Aseq [dclk drst dchan dtrig
 +     zero zero
 +     zero zero zero zero zero zero zero one
 +     zero zero zero zero zero zero one one one one one zero one zero zero zero
-+     zero]
++     dcomp]
 +    [dbias dmirror dbridge dtop_w dtop_r dbot_w dbot_r dshort_w dshort_r dbusy
 +     dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 derror1 derror0 dflag] sequencer
 Aout [dbias dmirror dbridge dtop_w dtop_r dbot_w dbot_r dshort_w dshort_r

@@ -89,10 +89,6 @@ def pulse_figures(time, current, bot_w, bot_r, short_w):
     return figures
 
 
-def pulse(folder):
-    traces = raw.load(folder / "pulse.raw", ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)"])
-    return pulse_figures(traces["axis"], traces["i(vload)"], traces["v(bot_w)"], traces["v(bot_r)"],
-                         traces["v(short_w)"])
 
 
 def flag_at_end(flag, logic_supply):
@@ -105,13 +101,35 @@ def flag_at_end(flag, logic_supply):
     return int(level > THRESHOLD * supply)
 
 
-def pulse_asym(folder):
+def flagged_pulse(path):
+    """Phase charges, residual and the sequencer's compliance flag of a pulse run."""
     names = ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)", "v(compliance_flag)", "v(vddl)"]
-    traces = raw.load(folder / "pulse_asym.raw", names)
+    traces = raw.load(path, names)
     figures = pulse_figures(traces["axis"], traces["i(vload)"], traces["v(bot_w)"], traces["v(bot_r)"],
                             traces["v(short_w)"])
     figures["compliance_flag"] = [flag_at_end(traces["v(compliance_flag)"], traces["v(vddl)"])]
     return figures
+
+
+def pulse(folder):
+    return flagged_pulse(folder / "pulse.raw")
+
+
+def pulse_asym(folder):
+    return flagged_pulse(folder / "pulse_asym.raw")
+
+
+# COMPLIANCE RUN
+def compliance_run(folder):
+    """The flag at the end of a cathodic phase driven into compliance, and the phase's charge."""
+    names = ["i(vload)", "v(bot_w)", "v(compliance_flag)", "v(vddl)"]
+    traces = raw.load(folder / "compliance_run.raw", names)
+    time = traces["axis"]
+    start = first_after(edges(time, traces["v(bot_w)"]), 0, "cathodic wake")
+    return {
+        "compliance_flag": [flag_at_end(traces["v(compliance_flag)"], traces["v(vddl)"])],
+        "cathodic_charge_nc": [abs(measure.charge(time, traces["i(vload)"], start, float(time[-1]))) * 1e9],
+    }
 
 
 # TRANSFER
@@ -254,7 +272,8 @@ def wake(folder):
     } | code_steps(time, current, down, up)
 
 
-BENCHES = {"pulse": pulse, "pulse_asym": pulse_asym, "transfer": transfer, "core": core, "wake": wake}
+BENCHES = {"pulse": pulse, "pulse_asym": pulse_asym, "compliance_run": compliance_run, "transfer": transfer,
+           "core": core, "wake": wake}
 
 
 def run_folder():
