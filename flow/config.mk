@@ -8,6 +8,9 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/stim_sequencer.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The 1 MHz clock leaves most of the period as slack, so synthesis maps for area.
+export ABC_AREA = 1
+
 # CORNERS
 # The flow repairs at both corners, so hold is fixed at the fast one as well.
 export CORNERS        = slow fast

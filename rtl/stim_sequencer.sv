@@ -88,13 +88,9 @@ module stim_sequencer (
     wake_length = (coming == 0) ? 10'd0 : (short_gap(leaving, gap) ? gap : WAKE_CYCLES);
   endfunction
 
-  // every cycle from the first BIAS cycle to the last SHORT cycle
-  function automatic logic [15:0] pulse_length(logic [9:0] first, logic [9:0] second, logic [9:0] third,
-                                               logic [9:0] gap, logic [9:0] short_width);
-    pulse_length = 16'(BIAS_CYCLES) + 16'(wake_length(10'd0, first, gap)) + 16'(first)
-                 + 16'(gap_length(first, second, gap)) + 16'(wake_length(first, second, gap)) + 16'(second)
-                 + 16'(gap_length(second, third, gap)) + 16'(wake_length(second, third, gap)) + 16'(third)
-                 + 16'd1 + 16'(short_width);
+  // A gap and the wake after it last the gap, and a wake after a skipped phase lasts WAKE_CYCLES.
+  function automatic logic [15:0] lead_in(logic [9:0] leaving, logic [9:0] coming, logic [9:0] gap);
+    lead_in = (coming == 0) ? 16'd0 : (leaving == 0) ? 16'(WAKE_CYCLES) : 16'(gap);
   endfunction
 
   logic [9:0] third_q;
@@ -117,35 +113,19 @@ module stim_sequencer (
     endcase
   endfunction
 
-  function automatic state_t successor(state_t s);
-    case (s)
-      BIAS:    successor = WAKE_1;
-      WAKE_1:  successor = PHASE_1;
-      PHASE_1: successor = GAP_1;
-      GAP_1:   successor = WAKE_2;
-      WAKE_2:  successor = PHASE_2;
-      PHASE_2: successor = GAP_2;
-      GAP_2:   successor = WAKE_3;
-      WAKE_3:  successor = PHASE_3;
-      PHASE_3: successor = DEAD;
-      DEAD:    successor = SHORT;
-      default: successor = IDLE;
-    endcase
-  endfunction
+  // states of the pulse that last at least a cycle
+  logic [SHORT:BIAS] present;
 
-  // first state after s that lasts at least a cycle, IDLE at the end of the pulse
+  always_comb begin
+    for (int index = BIAS; index <= SHORT; index++) present[index] = (length(state_t'(index)) != 0);
+  end
+
+  // First state after s that lasts at least a cycle, IDLE at the end of the pulse. The pulse
+  // states are declared in their order, so this is the next present one up the encoding.
   function automatic state_t advance(state_t s);
-    state_t candidate;
-    logic   found;
-    candidate = s;
-    found     = 1'b0;
-    for (int step = 0; step < 11; step++) begin
-      if (!found) begin
-        candidate = successor(candidate);
-        found     = (candidate == IDLE) || (length(candidate) != 0);
-      end
-    end
-    advance = candidate;
+    advance = IDLE;
+    for (int index = SHORT; index >= BIAS; index--)
+      if (index > int'(s) && present[index]) advance = state_t'(index);
   endfunction
 
   function automatic logic in_pulse(state_t s);
@@ -173,10 +153,13 @@ module stim_sequencer (
     width_first  = triphasic ? {cath_cycles, 1'b0} : {1'b0, cath_cycles};
     width_spread = (width_first > 11'(anod_cycles)) ? width_first - 11'(anod_cycles)
                                                     : 11'(anod_cycles) - width_first;
-    code_step    = (code != code_b) && (cath_cycles != 0) && (anod_cycles != 0) && (gap_cycles < WAKE_CYCLES);
+    code_step    = (code != code_b) && (cath_cycles != 0) && (anod_cycles != 0)
+                   && (gap_cycles < WAKE_CYCLES);
 
-    requested_length = pulse_length(cath_cycles, anod_cycles, triphasic ? cath_cycles : 10'd0,
-                                    gap_cycles, short_cycles);
+    // every cycle from the first BIAS cycle to the last SHORT cycle
+    requested_length = 16'(BIAS_CYCLES) + 16'(width_first) + 16'(anod_cycles) + 16'd1 + 16'(short_cycles)
+                     + lead_in(10'd0, cath_cycles, gap_cycles) + lead_in(cath_cycles, anod_cycles, gap_cycles)
+                     + lead_in(anod_cycles, triphasic ? cath_cycles : 10'd0, gap_cycles);
 
     if (charge_first != charge_second)
       refusal = UNEQUAL_CHARGE;

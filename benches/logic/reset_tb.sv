@@ -3,12 +3,12 @@
 
 module reset_tb;
 
-  logic       clk;
-  logic       rst_n;
-  logic       chan_en;
-  logic       trigger;
-  logic [5:0] code;
-  logic [9:0] cath_cycles, gap_cycles, anod_cycles, short_cycles;
+  logic        clk;
+  logic        rst_n;
+  logic        chan_en;
+  logic        trigger;
+  logic [5:0]  code;
+  logic [9:0]  cath_cycles, gap_cycles, anod_cycles, short_cycles;
   logic        anodic_first;
   logic [5:0]  code_b;
   logic        triphasic;
@@ -17,10 +17,10 @@ module reset_tb;
   logic [15:0] period_cycles;
   logic        comp_hit;
 
-  logic       bias_en, mirror_en, bridge_en, top_w, top_r, bot_w, bot_r, short_w, short_r, busy;
-  logic [5:0] dac_code;
-  logic [1:0] param_error;
-  logic       compliance_flag;
+  logic        bias_en, mirror_en, bridge_en, top_w, top_r, bot_w, bot_r, short_w, short_r, busy;
+  logic [5:0]  dac_code;
+  logic [1:0]  param_error;
+  logic        compliance_flag;
 
   stim_sequencer dut (.*);
 
@@ -40,15 +40,15 @@ module reset_tb;
   // RESET FROM TIME 0
   // Nonblocking, so that the reset edge reaches the flip-flops after every process has started.
   initial begin
-    clk          <= 1'b0;
-    rst_n        <= 1'b0;
-    chan_en      <= 1'b1;
-    trigger      <= 1'b1;
-    code         <= 6'd63;
-    cath_cycles  <= 10'd5;
-    gap_cycles   <= 10'd2;
-    anod_cycles  <= 10'd10;
-    short_cycles <= 10'd2;
+    clk           <= 1'b0;
+    rst_n         <= 1'b0;
+    chan_en       <= 1'b1;
+    trigger       <= 1'b1;
+    code          <= 6'd63;
+    cath_cycles   <= 10'd5;
+    gap_cycles    <= 10'd2;
+    anod_cycles   <= 10'd10;
+    short_cycles  <= 10'd2;
     anodic_first  <= 1'b1;
     code_b        <= 6'd63;
     triphasic     <= 1'b1;
