@@ -770,18 +770,17 @@ Failures on the way to these runs:
 
 ## Sequencer modes
 
-The sequencer now takes either phase order, a second phase of its own code and width, a
-triphasic shape and trains, refuses unbalanced programs and raises compliance_flag. Its first
-version compiled under Yosys but not under Icarus, because the length functions named an argument
-`before`, a SystemVerilog keyword (constraint ordering). The arguments are now `leaving` and
-`coming`.
+The sequencer now takes either phase order, a second phase of its own code and width, a triphasic
+shape and trains, refuses unbalanced programs and raises compliance_flag. Its first version
+compiled under Yosys but not under Icarus, because the length functions named an argument `before`,
+a SystemVerilog keyword (constraint ordering). The arguments are now `leaving` and `coming`.
 
-The charge check changes what the older testbench cases ask for. A lone phase (one width zero at
-a nonzero code) and the random case's unequal widths are unbalanced, so those triggers are now
+The charge check changes what the older testbench cases ask for. A lone phase (one width zero at a
+nonzero code) and the random case's unequal widths are unbalanced, so those triggers are now
 refused and the cases expect IDLE with param_error at 1. We kept them and added a code-0 twin of
 each lone phase, which is balanced, so the skipped states are still timed. The random case now
 draws mostly balanced programs, with a second code and width that carry the same charge where one
-fits. chan_en low during a pulse used to enter STANDBY at once; the pulse now finishes, and the
+fits. chan_en low during a pulse used to enter STANDBY at once. The pulse now finishes, and the
 chan_en case checks that every pulse ends with a net charge of zero.
 
 An accepted trigger clears compliance_flag on the same edge at which a hit could set it, and the
@@ -789,7 +788,17 @@ clear wins. A hit in a phase's last cycle reaches the flag three edges later, so
 a trigger in the first IDLE cycle it is lost. This adds to the detector's own delay, and together
 they make the documented miss of the last two cycles of a phase.
 
-We checked the testbench against eight slips made by hand in a copy of the RTL (blanking one cycle
-short, no alternation, a train period one cycle long, the flag not cleared by a trigger, the second
-phase's polarity ignored, the code-change limit at a 4-cycle gap, a width spread of 84 refused,
-and chan_en stopping a pulse at once). Each one failed the bench, with 17 to 1,347 failed checks.
+The first flow run of the new RTL (flow bench, stock flow, slow and fast corners) met its rows but
+gave 2,899 cells and 34,307 um2 of cells against 676 cells and 9,952 um2 before, and took 21
+minutes on two cores, nearly all in detailed routing. The refusal checks are about half of the
+logic: the two 6 x 10 bit charge products alone are about 6,500 um2 in a quick Yosys mapping to the
+typical library. The flow now synthesises for area (ABC_AREA), the state skipping uses a vector of
+the states present in the pulse in place of a chain of length lookups, and the period check adds
+each gap with its wake. The run then gave 2,421 cells and 27,387 um2 and took 8.8 minutes, with a
+hold slack of 0.28 ns slow and 0.12 ns fast.
+
+We checked the testbench against eight slips made by hand in a copy of the first version of the RTL
+(blanking one cycle short, no alternation, a train period one cycle long, the flag not cleared by a
+trigger, the second phase's polarity ignored, the code-change limit at a 4-cycle gap, a width
+spread of 84 refused, and chan_en stopping a pulse at once). Each one failed the bench, with 17 to
+1,347 failed checks.
