@@ -183,7 +183,7 @@ def test_asymmetric_run_is_balanced_and_at_the_limit(limit):
     assert 63 * first == 56 * second
     assert second - first <= 84
     # one width step of 8 cycles moves the excess by 20 mV
-    assert run["excess"] == pytest.approx(limit, abs=0.0101)
+    assert limit <= run["excess"] < limit + 0.0202
     assert run["excess"] == pytest.approx(252e-6 * first * 1e-6 / 100e-9 - 224e-6 * 5e3, rel=1e-9)
 
 
@@ -211,3 +211,10 @@ def test_asymmetric_deck_carries_the_codes_and_widths():
     assert number(63, 16) > 32 + 5 + first + gap + second + 1 + shorting
     assert values[79] == 0
     assert "write pulse.raw" in deck and "v(elec_w)" in deck
+
+
+def test_limit_out_of_reach_of_balanced_widths_fails():
+    from benches.runs.variants import long_phase_asym_run
+
+    with pytest.raises(SystemExit):
+        long_phase_asym_run(0.3, second_code=25)

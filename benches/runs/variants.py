@@ -128,19 +128,23 @@ WIDEST_DIFFERENCE = 84
 
 
 def long_phase_asym_run(limit, first_code=FIRST_CODE, second_code=SECOND_CODE):
-    """Balanced widths whose Q1/C - I2 R lies nearest the limit, with Q1 and I2 from the nominal LSB."""
+    """The shortest balanced widths whose Q1/C - I2 R reaches the limit, with Q1 and I2 from the nominal LSB.
+
+    The top switch's drop keeps the far electrode about 17 mV under Q1/C - I2 R (fast_hot, code
+    56), so rounding the width down would leave the run short of the limit.
+    """
     second_current = LSB_CURRENT * second_code
     candidates = []
     for first in range(1, WIDEST + 1):
         if first_code * first % second_code:
             continue
         second = first_code * first // second_code
-        if second <= WIDEST and abs(second - first) <= WIDEST_DIFFERENCE:
-            excess = LSB_CURRENT * first_code * first * 1e-6 / DOUBLE_LAYER - second_current * ACCESS
-            candidates.append((abs(excess - limit), first, second, excess))
+        excess = LSB_CURRENT * first_code * first * 1e-6 / DOUBLE_LAYER - second_current * ACCESS
+        if second <= WIDEST and abs(second - first) <= WIDEST_DIFFERENCE and excess >= limit:
+            candidates.append((first, second, excess))
     if not candidates:
-        raise SystemExit(f"no balanced widths for codes {first_code} and {second_code}")
-    _, first, second, excess = min(candidates)
+        raise SystemExit(f"no balanced widths for codes {first_code} and {second_code} reach {limit:.3f} V")
+    first, second, excess = candidates[0]
     return {
         "title": (f"anodic first, code {first_code} for {first} us, gap 10, code {second_code} for {second} us, "
                   f"Q1/C - I2 R {excess:.3f} V against a limit of {limit:.3f} V"),
