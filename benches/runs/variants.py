@@ -130,8 +130,9 @@ WIDEST_DIFFERENCE = 84
 def long_phase_asym_run(limit, first_code=FIRST_CODE, second_code=SECOND_CODE):
     """The shortest balanced widths whose Q1/C - I2 R reaches the limit, with Q1 and I2 from the nominal LSB.
 
-    The top switch's drop keeps the far electrode about 17 mV under Q1/C - I2 R (fast_hot, code
-    56), so rounding the width down would leave the run short of the limit.
+    The on top switch's drop, and the reverse current through the access resistance, kept the far
+    electrode 14 to 23 mV under Q1/C - I2 R at fast_hot, so rounding the width down would leave
+    the run short of the limit.
     """
     second_current = LSB_CURRENT * second_code
     candidates = []

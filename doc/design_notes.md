@@ -767,3 +767,121 @@ Failures on the way to these runs:
 - Taking the gate to whichever diffusion was farther counted every off device with its drain at
   vdda (344 gates above 3.3 V in the fast_hot pulse), so the source is now taken as the lower
   diffusion of an NMOS and the higher of a PMOS (210 in the same run).
+
+## Pulse modes on transistors
+
+The sequencer's modes need nothing new in the analog channel, so these runs check what the modes
+ask of it: an asymmetric pulse's residual, a code change between phases, the model's prediction of
+both, and the long-phase limit when the phases differ. Every run below simulates the whole channel
+from stim_channel's flat extraction (capacitance only) with the control buffers as schematics, and
+the sequencer of commit 67a10a7 where a sequencer is in the deck. comp_hit is tied low in these
+decks until stim_channel brings out the compliance monitor.
+
+### Asymmetric pulse
+
+The pulse_asym bench runs the channel and sequencer as the pulse bench does, with the same load
+(5 kOhm and 100 nF). The pulse is anodic first, code 63 for 50 us, a 10-cycle gap, code 25 for
+126 us, then 20 cycles of shorting. The post finds the phases from bot_r and bot_w in whichever
+order they come, and reads compliance_flag at the end of the run against half of vddl.
+
+| Corner | Anodic (nC) | Cathodic (nC) | Residual (% of 12.6 nC) | compliance_flag | Run time (s) |
+|---|---|---|---|---|---|
+| tt | 12.657 | -12.729 | 0.575 | 0 | 282 |
+| slow_cold | 12.652 | -12.727 | 0.598 | 0 | 526 |
+| slow_hot | 12.649 | -12.718 | 0.549 | 0 | 551 |
+| fast_hot | 12.665 | -12.737 | 0.566 | 0 | 505 |
+
+The residual is the keep-alive. The cathodic phase is 76 us longer and carries the keep-alive
+(0.93 uA at tt) over that time, about 71 pC, and the net charge is cathodic at every corner. The
+run times are wall-clock seconds of one ngspice run each on a machine shared with other runs, so
+they vary with its load.
+
+### Code step between phases
+
+A change of code between phases must have a gap of at least 5 cycles, which the sequencer spends
+in WAKE_A with the sink awake on the other bypass. The wake bench now makes that step twice after
+its wake at code 63. At 60 us the bypass moves from top_w and bot_w to top_r and bot_r and the
+bits change to code 25 on the same edge, and at 70 us both move back. code_step_settle_us is the
+longer of the two times to within 1% of the current settled before the next step.
+
+| Corner | 63 to 25 (us) | 25 to 63 (us) | Code 25 (uA) |
+|---|---|---|---|
+| tt | 0.191 | 0.432 | 101.03 |
+| slow_cold | 0.194 | 0.434 | 101.01 |
+| slow_hot | 0.257 | 0.541 | 100.94 |
+| fast_hot | 0.195 | 0.474 | 101.09 |
+
+Both steps settle well inside the 5-cycle wake. The first wake's figures did not move (settle_us
+2.43 to 2.70 us, bias_settle_us 6.74 to 8.02 us). The run is 80 us against 60 us and holds 4,571
+time points against 3,316, so it should take about 38% longer in CI.
+
+### Model of the asymmetric pulse
+
+The model runs the two phases in turn, the second from the double layer that the first left, and
+splits the net charge into three parts:
+- the keep-alive, the output at code 0 over the width difference,
+- the DAC's own error between the two codes, from its group currents and the mirror ratio, with
+  code x width balanced,
+- the load's response, which is what the output curve takes from either phase against the double
+  layer.
+
+The model bench checks it against one short run of its own on the whole channel, anodic first,
+code 63 for 25 us then code 25 for 63 us after a 5-cycle wake (benches/model/asym.sp, bias already
+up, PWL controls as in the phase deck). The shorter pulse keeps the bench's added time to 73 to
+90 s a corner, and its 38 us width difference still leaves about 0.28% of keep-alive.
+
+| Corner | Transistors (%) | Model (%) | Keep-alive part (%) | Error (% of 12.6 nC) |
+|---|---|---|---|---|
+| tt | -0.2893 | -0.2825 | -0.2818 | 0.0067 |
+| slow_cold | -0.3010 | -0.2939 | -0.2938 | 0.0071 |
+| slow_hot | -0.2767 | -0.2685 | -0.2684 | 0.0082 |
+| fast_hot | -0.2845 | -0.2696 | -0.2641 | 0.0149 |
+
+The DAC part is under 0.0003% at every corner, and the load part is 0.005% at fast_hot and under
+0.001% elsewhere. The transistors carry 0.007 to 0.015% more cathodic charge than the model at each
+corner, which is of the size of the charge that the switch edges inject, and the model leaves that
+out.
+
+### Long-phase limit for unequal phases
+
+When the second phase starts, the far electrode sits Q1/C - I2 R above vdda, where Q1 is the first
+phase's charge and I2 the second phase's current. `make long-phase-asym` first runs
+benches/runs/bridge_reverse.sp at fast_hot. It holds each electrode in turn above vdda with the
+bridge enabled and every switch off, and the post gives the excess at which the off top switch's
+reverse current reaches 1% of each of five phase currents. elec_w and elec_r gave the same figures
+to 0.1 mV.
+
+| Code | Phase current (uA) | 1% (uA) | Excess over vdda (V) |
+|---|---|---|---|
+| 8 | 32 | 0.32 | 0.193 |
+| 25 | 100 | 1.00 | 0.229 |
+| 32 | 128 | 1.28 | 0.237 |
+| 56 | 224 | 2.24 | 0.256 |
+| 63 | 252 | 2.52 | 0.260 |
+
+The code-32 figure agrees with the h_bridge block testbench's 0.237 V. The model takes these
+limits, rounded down to 10 mV, to flag a phase that starts beyond them.
+
+The target then records one asymmetric pulse at the limit. The sequencer refuses widths more than
+84 cycles apart, and a balanced pulse leaves the far electrode above vdda only if its second phase
+is longer than RC (500 us). Both hold only for a second-phase code of about 53 or more after a
+code-63 first phase, so the run uses code 56, for which the width step of a balanced pulse is
+8 cycles (20 mV of excess). benches/runs/variants.py takes the shortest balanced widths whose
+Q1/C - I2 R reaches the code-56 limit and writes the deck from the asymmetric pulse bench.
+
+| First phase | Second phase | Q1/C - I2 R (V) | Far electrode over vdda (V) | Charges (nC) | Residual, share of the phase (%) | Run time (s) |
+|---|---|---|---|---|---|---|
+| 63 x 544 us | 56 x 612 us | 0.251 | 0.237 | 137.82, -137.92 | 0.074 | 1,698 |
+| 63 x 552 us | 56 x 621 us | 0.271 | 0.248 | 139.84, -139.96 | 0.083 | 1,124 |
+
+Both runs are anodic first at fast_hot. The first took the widths nearest the limit and came
+short of it, because the on top switch's drop and the reverse current through the access
+resistance keep the far electrode 14 to 23 mV under Q1/C - I2 R. The target now rounds up, and the
+second run starts 8 mV under the limit. The residual stays far inside 1% of the phase charge,
+because the far electrode falls at I2/C (2.24 V/ms) once the phase starts, so the reverse current
+decays within about 15 us. The model, which leaves the reverse current out, predicts 77.7 and
+78.9 pC of net cathodic charge with the fast_hot parameters, against 102.1 and 116.3 pC on
+transistors.
+
+For the datasheet, Q1/C - I2 R must stay at or below the excess in the table at the second
+phase's current. For equal phases this is I x (t/C - R), as before.
