@@ -839,8 +839,8 @@ up, PWL controls as in the phase deck). The shorter pulse keeps the bench's adde
 
 The DAC part is under 0.0003% at every corner, and the load part is 0.005% at fast_hot and under
 0.001% elsewhere. The transistors carry 0.007 to 0.015% more cathodic charge than the model at each
-corner, which is of the size of the charge that the switch edges inject, and the model leaves that
-out.
+corner. The model leaves out the charge that the switch edges inject, and we did not separate that
+share here.
 
 ### Long-phase limit for unequal phases
 
@@ -872,14 +872,14 @@ Q1/C - I2 R reaches the code-56 limit and writes the deck from the asymmetric pu
 | First phase | Second phase | Q1/C - I2 R (V) | Far electrode over vdda (V) | Charges (nC) | Residual, share of the phase (%) | Run time (s) |
 |---|---|---|---|---|---|---|
 | 63 x 544 us | 56 x 612 us | 0.251 | 0.237 | 137.82, -137.92 | 0.074 | 1,698 |
-| 63 x 552 us | 56 x 621 us | 0.271 | 0.248 | 139.84, -139.96 | 0.083 | 1,124 |
+| 63 x 552 us | 56 x 621 us | 0.271 | 0.248 | 139.84, -139.96 | 0.083 | 1,103 |
 
 Both runs are anodic first at fast_hot. The first took the widths nearest the limit and came
 short of it, because the on top switch's drop and the reverse current through the access
 resistance keep the far electrode 14 to 23 mV under Q1/C - I2 R. The target now rounds up, and the
 second run starts 8 mV under the limit. The residual stays far inside 1% of the phase charge,
-because the far electrode falls at I2/C (2.24 V/ms) once the phase starts, so the reverse current
-decays within about 15 us. The model, which leaves the reverse current out, predicts 77.7 and
+because the far electrode falls at I2/C (2.24 V/ms) once the phase starts. The sweep's reverse
+current falls by a factor e for about every 32 mV, so by our estimate it decays in about 15 us. The model, which leaves the reverse current out, predicts 77.7 and
 78.9 pC of net cathodic charge with the fast_hot parameters, against 102.1 and 116.3 pC on
 transistors.
 
