@@ -774,7 +774,8 @@ The sequencer's modes need nothing new in the analog channel, so these runs chec
 ask of it: an asymmetric pulse's residual, a code change between phases, the model's prediction of
 both, and the long-phase limit when the phases differ. Every run below simulates the whole channel
 from stim_channel's flat extraction (capacitance only) with the control buffers as schematics, and
-the sequencer of commit 67a10a7 where a sequencer is in the deck. comp_hit is tied low in these
+the sequencer of commit 67a10a7 where a sequencer is in the deck. The circuits and layout are
+those of commit 292954d. comp_hit is tied low in these
 decks until stim_channel brings out the compliance monitor.
 
 ### Asymmetric pulse
