@@ -6,8 +6,10 @@ analysis only. A second reading added two cases (L1 and L2). A third reading cov
 (its netlists, benches, waveforms at tt, the 30 transfer samples, and pulses at codes and widths
 that its benches do not run) together with the plan for the drawn core, and added D1 to D7. A
 fourth reading covered the signed-off channel and the plan for the whole channel drawn, and
-added E1 to E4. Each row gives the failing case, how serious it is, what was changed, and the bench or run that now
-shows it.
+added E1 to E4. A fifth reading worked concrete cases through the plan's pulse modes and
+compliance flag, and added F1 to F5 and the minor rows n1 to n4; a sixth, of the drawn channel,
+added F6 for the modes. Each row gives the failing case, how serious it is, what was changed, and
+the bench or run that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +193,78 @@ shows it.
        lengths; the datasheet's absolute maximum ratings state what remains beyond the kit's
        figures
      - make stress, its table in doc/design_notes.md; the datasheet's absolute maximum ratings
+   * - F1
+     - A check of code x width ignores the keep-alive that every phase carries, so balanced
+       phases of unequal width leave it as residual: 63 x 100 us against 7 x 900 us left 3.0%
+       of the full-scale phase charge, 63 x 16 us against 1 x 1,008 us 23%
+     - serious
+     - the sequencer also refuses phases whose widths differ by more than 84 cycles (the second
+       phase against the sum of the other two for a triphasic pulse), which is 1% of 12.6 nC at
+       the code-0 row's 1.5 uA; the asymmetric bench uses 63 x 50 us against 25 x 126 us
+     - rows pulse_asym_residual (every corner) and model_asym; logic testbench cases refusals
+       and random_pulses
+   * - F2
+     - For unequal phases the far electrode starts the second phase Q1/C - I2 R above vdda, not
+       I x (t/C - R); 63 x 400 us then 25 x 1,008 us is balanced and within compliance, yet
+       puts 0.51 V on the off top switch
+     - serious
+     - the datasheet states the limit as Q1/C - I2 R against the excess at which the off top
+       switch passes 1% of the second phase's current, taken at five currents from a bridge run
+       at fast_hot; one asymmetric pulse at that limit is recorded at fast_hot
+     - make long-phase-asym (bridge_reverse run and the 63 x 552 us then 56 x 621 us pulse),
+       figures in the design notes
+   * - F3
+     - Blanking phase cycles 0 and 1 after a two-flip-flop synchroniser lets the phase start's
+       own movement of the M4 gate reach the flag, so every phase would set it
+     - serious
+     - the phase qualifier passes through the same two flip-flops as comp_hit, and a hit counts
+       from the fifth cycle of a phase
+     - logic testbench case compliance_hits (hits inside and outside the blanking); rows
+       pulse_flag and pulse_asym_flag (flag clear at every corner) and compliance_run_flag
+   * - F4
+     - A lone long cathodic phase into compliance is refused as unbalanced, and a balanced
+       650/10/650 us pulse is a 1,360 us transient of about 20 minutes a corner
+     - serious
+     - the compliance run uses a 10 nF double layer and a balanced code-63 pulse of 100 us
+       phases, and stops at the end of the cathodic phase
+     - row compliance_run_flag, every corner
+   * - F5
+     - With a gap under 5 cycles a change of code lands at the phase edge, and the mirror gate
+       leaves the second phase 60 to 105 pC short (1.2 to 1.6% residual)
+     - serious
+     - a change of code needs a gap of 5 cycles or more, so the new code is loaded in a full
+       wake on the bypass; a shorter gap is refused
+     - logic testbench cases refusals and code_steps; row code_step_settle (wake bench, 63 to
+       25 and back on the bypass, every corner)
+   * - F6
+     - Ending a pulse through DEAD and SHORT when chan_en falls leaves the charge of its phases
+       floating: SHORT's time constant is about 0.52 ms, so 20 cycles after a 50 us cathodic
+       phase leave about 12.4 nC in STANDBY
+     - serious
+     - chan_en low lets the pulse in progress finish (its remaining phases, DEAD and SHORT) and
+       ends a train after it; between pulses it enters STANDBY at once; reset stays immediate
+     - logic testbench case chan_en_dropped (chan_en low in each state of 53 programs, with the
+       net charge of every pulse checked at zero) and random_pulses; the array's recorded run is
+       not built yet
+   * - n1
+     - A one-bit error could not say which rule refused a trigger
+     - minor
+     - param_error is two bits (1 unequal charges, 2 widths or a code change with a short gap,
+       3 period shorter than the pulse), held until the next trigger
+     - logic testbench case refusals, including the priority when several rules apply
+   * - n2
+     - A train that rested with the bridge open would float the charge left by each pulse's
+       shorting
+     - minor
+     - a train rests shorted between pulses, with bias and sink off
+     - logic testbench case trains, against the state table on every cycle
+   * - n3
+     - One mirror ratio for every code acts as a gain error that the endpoint line removes
+     - minor
+     - the model's mismatch run takes the sink's ratio at several input currents (E1)
+     - row model_inl_samples
+   * - n4
+     - A hit in the last two cycles of a phase can be missed
+     - minor
+     - none; under 2 us of current, stated in the datasheet
+     - datasheet, compliance flag
