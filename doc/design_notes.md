@@ -767,3 +767,67 @@ Failures on the way to these runs:
 - Taking the gate to whichever diffusion was farther counted every off device with its drain at
   vdda (344 gates above 3.3 V in the fast_hot pulse), so the source is now taken as the lower
   diffusion of an NMOS and the higher of a PMOS (210 in the same run).
+
+## Compliance monitor
+
+The monitor compares the M4 gate with a threshold that tracks vdda. xsense (0.3/2 um PMOS,
+source on vdda, gate on m4g) pulls the sense node up against xlimit, a 0.3/20 um NMOS whose
+gate sits on vddl and whose 0.1 to 0.4 uA sets both the supply current and the trip point.
+Once m4g comes within about 0.9 V of vdda, xsense can no longer carry that current, sense falls
+and an inverter on vddl raises comp_hit. xswitch cuts the path and xhold holds sense at vdda
+while the monitor is disabled, so in standby it draws only leakage and comp_hit stays low.
+
+We chose a tracking threshold after reading the M4 gate in the stim_core cell bench (core,
+extracted, four corners). At full scale and 1.0 V of headroom it sits at 1.12 to 1.24 V. At the
+compliance it is at 2.60 to 3.16 V, 0.40 to 0.44 V below vdda, and 50 mV of headroom above
+the compliance it is back at 1.48 to 1.60 V. The threshold of 0.84 to 0.93 V below vdda falls
+in the middle of that steep stretch, and it is more than 0.8 V above the gate's full-scale level
+at every corner.
+
+| Corner | Threshold (V) | Delay (ns) | Supply enabled (uA) | Supply disabled (nA) |
+|---|---|---|---|---|
+| tt | 2.399 | 92 | 0.229 | 0.11 |
+| slow_cold | 2.133 | 137 | 0.105 | 0.10 |
+| slow_hot | 2.165 | 128 | 0.127 | 0.11 |
+| fast_hot | 2.673 | 77 | 0.398 | 0.37 |
+
+These are from the block testbench (benches/blocks/compliance_monitor_tb.sp, schematic). The
+cell's own bench on its extraction gave thresholds of 2.17 to 2.71 V and delays of 143 to 347 ns
+(signoff/compliance_monitor.toml, four corners).
+
+The core bench on the drawn channel (signoff/stim_channel.toml, extracted) gives:
+
+| Corner | compliance_v (V) | flag_headroom_v (V) | flag_above_compliance_v (V) |
+|---|---|---|---|
+| tt | 0.2084 | 0.2175 | 0.0091 |
+| slow_cold | 0.2124 | 0.2225 | 0.0101 |
+| slow_hot | 0.2568 | 0.2675 | 0.0107 |
+| fast_hot | 0.2217 | 0.2275 | 0.0058 |
+
+comp_hit moves from low to high within one 5 mV step of the sweep, so flag_headroom_v is
+resolved to about 2.5 mV. Note that the margin above the compliance is small in headroom but
+large on the M4 gate (0.27 V at slow_hot, 0.49 V at fast_hot), because the gate climbs most of
+its range in the last 50 mV.
+
+With the monitor on m4g, the signoff/gorvane.toml runs (extracted channel) gave an overhead of
+54.77 uA at tt, 54.62 uA at slow_hot and 54.98 uA at fast_hot, standby of at most 20.83 nA
+(fast_hot), and a boost loop phase margin of at least 67.84 deg at tt (stability bench, code 1,
+0.6 V of headroom).
+
+Failures met:
+- The first xsense (1/0.5 um) tripped at 0.53 to 0.68 V below vdda (block testbench,
+  schematic), which left only 0.1 V on the M4 gate between the threshold and its level at the
+  compliance at fast_hot. A 0.3/2 um device needs a larger source-gate voltage for the same
+  current, which moved the threshold to 0.84 to 0.93 V below vdda.
+- xhold and xoutp were first 0.5 um long. A single finger of that length broke the M1 spacing
+  between its top gate contact and its strips, so both are 0.6 um.
+- The stim_core cell wake bench then stopped at tt with "timestep too small" on ok at the wake
+  edge, with 20 ns steps (the other corners ran). The monitor's level shifter adds one more gate
+  on ok. With 10 ns steps all four corners ran through, with settling of 1.57 to 1.76 us.
+- In the wake bench (signoff/gorvane.toml, leaves extracted) the M4 gate's wire load rose from
+  4.5 to 7.5 fF with the jog down to the monitor. With 7.5 fF the run stopped at tt with
+  "timestep too small" on iref at the wake edge, with or without the monitor, while the monitor
+  with the old 4.5 fF ran through (2.52 us, against 2.53 us without it). slow_cold, slow_hot and
+  fast_hot ran through with 7.5 fF and the monitor (2.63, 2.70 and 2.41 us). The same deck with a
+  10 ns maximum step in place of 20 ns ran through at tt (2.51 us, run by hand with the step
+  changed), which the deck does not have yet.
