@@ -326,19 +326,11 @@ proc draw_boost_amp {} {
     # en down from the top edge to the input
     set en_x [expr {$shift_x + 1.65}]
     set en_y 43.2
-    rect m2 [expr {$en_x - 0.15}] [expr {$en_y - 0.2}] [expr {$en_x + 0.15}] [expr {$shift_y + 0.3}]
-    stack $en_x $en_y 2 4
-    vwire m4 $en_x $en_y [expr {$cell_top - 0.2}]
 
-    # ok to the left, okb to the right, then up to the top edge
+    # ok to the left, okb to the right, then up to the top edge with en
     set ok_x [expr {$shift_x - 1.5}]
     set okb_x [expr {$shift_x + 18.5}]
-    hwire m3 [expr {$shift_y + 6.5}] $ok_x $shift_x 0.3
-    via 3 $ok_x [expr {$shift_y + 6.5}]
-    vwire m4 $ok_x [expr {$shift_y + 6.5}] [expr {$cell_top - 0.2}]
-    hwire m3 [expr {$shift_y + 7.05}] [expr {$shift_x + 16.8}] $okb_x 0.3
-    via 3 $okb_x [expr {$shift_y + 7.05}]
-    vwire m4 $okb_x [expr {$shift_y + 7.05}] [expr {$cell_top - 0.2}]
+    shifter_inputs $shift_x $shift_y $en_x $en_y $ok_x $okb_x $cell_top
 
     # vddl from its M2 track
     set vddl_x [expr {$shift_x + 20.0}]

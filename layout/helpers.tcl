@@ -136,6 +136,21 @@ proc place_shifter {x y} {
     select clear
 }
 
+# The shifter's en from (en_x, en_y) and its ok and okb inputs, each taken up on Metal4 to the
+# top edge, ok from the left at ok_x and okb from the right at okb_x
+proc shifter_inputs {shift_x shift_y en_x en_y ok_x okb_x top} {
+    rect m2 [expr {$en_x - 0.15}] [expr {$en_y - 0.2}] [expr {$en_x + 0.15}] [expr {$shift_y + 0.3}]
+    stack $en_x $en_y 2 4
+    vwire m4 $en_x $en_y [expr {$top - 0.2}]
+
+    hwire m3 [expr {$shift_y + 6.5}] $ok_x $shift_x 0.3
+    via 3 $ok_x [expr {$shift_y + 6.5}]
+    vwire m4 $ok_x [expr {$shift_y + 6.5}] [expr {$top - 0.2}]
+    hwire m3 [expr {$shift_y + 7.05}] [expr {$shift_x + 16.8}] $okb_x 0.3
+    via 3 $okb_x [expr {$shift_y + 7.05}]
+    vwire m4 $okb_x [expr {$shift_y + 7.05}] [expr {$top - 0.2}]
+}
+
 # Rectangle and layer of the n-th label of a name in a child, in the child's coordinates.
 # findlabel moves the box only when the box starts inside the view, hence the start from the
 # whole cell; a box left unchanged means that the label is missing.
