@@ -2,8 +2,7 @@
 # Draws every cell and writes its GDS into build/gds, or into the folder named by LAYOUT_GDS.
 # Generated devices live in memory only, so everything is drawn and written in one session.
 # A cell comes after the cells that it places. The bridge is drawn straight after the level
-# shifter, because its pin look-ups need the box left where the level shifter leaves it. The
-# compliance monitor uses strip_tab from vddl_monitor.tcl, so it is drawn after that cell.
+# shifter, because its pin look-ups need the box left where the level shifter leaves it.
 
 set cells {level_shifter h_bridge current_dac boost_amp output_mirror vddl_monitor compliance_monitor stim_core bias_splitter stim_channel}
 set layout_dir [file dirname [file normalize [info script]]]

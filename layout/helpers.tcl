@@ -129,6 +129,14 @@ proc riser {x y1 y2} {
     via 3 $x $y2
 }
 
+# A strip of a device under 1 um wide is too short for a via beside its gate bar: it is
+# taken on an M1 and M2 tab to (x, y1), where the via to M3 sits.
+proc strip_tab {x y0 y1} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] $y0
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] $y0
+    via 2 $x $y1
+}
+
 # The enable's level shifter, as instance xshift with its origin on (x, y)
 proc place_shifter {x y} {
     getcell level_shifter child 0um 0um parent ${x}um ${y}um

@@ -3,14 +3,6 @@
 # nets on M4 buses beside them. The 100 um pull-up chain runs in eight rows above, joined end
 # to end in a meander, and the release device sits in a well of its own, tied to reservoir.
 
-# A strip of a device under 1 um wide is too short for a via beside its gate bar: it is
-# taken on an M1 and M2 tab to (x, y1), where the via to M3 sits.
-proc strip_tab {x y0 y1} {
-    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] $y0
-    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] $y0
-    via 2 $x $y1
-}
-
 proc draw_vddl_monitor {} {
     cellname create vddl_monitor
     load vddl_monitor

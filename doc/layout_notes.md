@@ -176,7 +176,6 @@ the M4 buses in a well of its own, ringed by ties wired to vddl.
   limit bus, which shorted sense to limit in LVS. xoutp moved up into its own rows.
 - xhold and xoutp were first drawn at L = 0.5 um. The top gate contact of a single 0.5 um
   finger broke the M1 spacing against the strips (M1.b), so both are 0.6 um long.
-- strip_tab comes from layout/vddl_monitor.tcl, so build.tcl draws the monitor after that cell.
 
 ## Current DAC
 
