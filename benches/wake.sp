@@ -46,9 +46,9 @@ Cload double_layer elec_r 100n
 * Gear integration stopped the run at the wake edge with "timestep too small", at tt with 10 ns
 * steps and at sf, 0 C, vdda 3.6 V and vddl 1.08 V with 20 ns steps. Plain trapezoidal rang by
 * 1.9 uA on the ammeter for good, and with xmu=0.3 it stopped at fast_hot; xmu=0.2 gets through.
-* With the compliance monitor's wire on the M4 gate, tt stopped again at the wake edge (on iref)
-* with 20 ns steps, so the step is held to 10 ns.
-.options method=trap xmu=0.2
+* With the compliance monitor's wire on the M4 gate, tt stopped again on iref, at the wake edge
+* with 20 ns steps and at the first code step with 10 ns; 10 ns steps with xmu=0.1 get through.
+.options method=trap xmu=0.1
 
 .control
 save i(vsink) v(wake) v(anodic) v(bias_en) v(vdda) v(xdac.gate)

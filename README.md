@@ -3,7 +3,10 @@
 Gorvane is one channel of a biphasic constant-current neural stimulator, built as analog IP on
 IHP SG13G2. It sinks up to 252 uA in 64 steps of 4 uA through a low-headroom, high-output-resistance
 sink, steers that current through the electrode in either direction with an H-bridge, and shorts
-the electrodes after each pulse. A 1.2 V SystemVerilog sequencer times the phases.
+the electrodes after each pulse. A 1.2 V SystemVerilog sequencer times the phases. It runs
+either phase order, a second phase of its own amplitude and width, triphasic pulses and trains,
+refuses any program that would leave net charge, and reports a flag when a phase ran out of
+compliance.
 
 ```
  iref 1 uA                                   vdda
@@ -14,9 +17,11 @@ the electrodes after each pulse. A 1.2 V SystemVerilog sequencer times the phase
  output_mirror <------------- A                 \_______ sink _______/
    M1, M2 = 8 x M1 in triode                              |
    M3 input cascode, M4 output cascode <-- boost_amp (A, B -> M4 gate)
+   compliance_monitor (M4 gate near its upper limit) --> comp_hit
                                       short_w, short_r to vss
  vddl_monitor: forces every level shifter off while vddl is missing
  stim_sequencer (vddl): bias_en mirror_en bridge_en dac_code[5:0] top_* bot_* short_* busy
+                        param_error[1:0] compliance_flag, from comp_hit
 ```
 
 The 6-bit PMOS DAC delivers one eighth of full scale (0.5 uA a unit) into node A, the drain of M1
@@ -122,10 +127,11 @@ fast_hot (ff, 3.6 V, 85 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. Rows that a
 parts that are not built yet, are listed in `signoff/pending`.
 
 The recorded runs outside CI (crossings, loss of vddl, a long pulse, a short gap and the
-long-phase limit) are make targets on `runs/recorded.toml`; their figures are in
-`doc/design_notes.md`. A phase must keep I x (t/C - R) at or below 0.23 V, where I is the phase
-current, t the cathodic width, C the double layer and R the access resistance, besides the limit
-of 134 nC a phase (532 us at 252 uA) that the 0.40 V compliance limit sets at full scale and 3.0 V.
+long-phase limits) are make targets on `runs/recorded.toml`; their figures are in
+`doc/design_notes.md`. A pulse must keep Q1/C - I2 R at or below 0.19 to 0.26 V, depending on the
+second phase's current (the datasheet's table), where Q1 is the first phase's charge, I2 the
+second phase's current, C the double layer and R the access resistance, besides the limit of
+134 nC a phase (532 us at 252 uA) that the 0.40 V compliance limit sets at full scale and 3.0 V.
 
 ## Running
 
@@ -184,7 +190,8 @@ after routing.
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing | yes, as a subcell |
 | vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | | yes |
 | h_bridge | 60/0.4 um PMOS top switches, 20/0.45 um bottom and 16/0.45 um shorting NMOS switches, drivers and shifters | every switch off | yes |
-| stim_core | output_mirror, boost_amp and h_bridge; fb and gate are joined here | | yes |
+| compliance_monitor | 0.3/2 um PMOS on the M4 gate against a 0.3/20 um current limit, comp_hit from an inverter on vddl | sensing path open, comp_hit low | yes |
+| stim_core | output_mirror, boost_amp, compliance_monitor and h_bridge; fb and gate are joined here | | yes |
 | stim_channel | vddl_monitor, bias_splitter, current_dac and stim_core, with M5 supply rings and every pin on M4 at the bottom edge | | yes, with a LEF abstract |
 
 Every enable and switch control enters a block at vddl levels and is level-shifted inside it.

@@ -12,7 +12,10 @@ and raises the output resistance. A cascoded bias splitter fed by a 1 uA referen
 block. Every control enters at 1.2 V logic levels and is level-shifted to the 3.3 V analog
 supply, and a monitor forces every level shifter off while the logic supply is missing. A
 SystemVerilog sequencer clocked at 1 MHz times the phases and wakes the DAC and mirror before
-each one.
+each one. It runs either phase order, a second phase of its own amplitude and width, triphasic
+pulses and trains, and refuses any program whose phases would leave net charge. A compliance
+monitor on the output cascode's gate tells the sequencer when a phase ran out of headroom, and
+the sequencer reports it as a flag.
 
 Every block is drawn, and the channel (stim_channel) is delivered as a macro with a LEF
 abstract.
@@ -31,19 +34,35 @@ abstract.
 | top_w, top_r, bot_w, bot_r | in | vddl | bridge switches, active high |
 | short_w, short_r | in | vddl | electrode shorting switches to vss, active high |
 | elec_w, elec_r | inout | | working and return electrodes |
+| comp_hit | out | vddl | high while the sink has lost its headroom (output cascode gate near its upper limit), low while mirror_en is low |
 
 | stim_sequencer port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | 1 MHz clock |
 | rst_n | in | 1 | asynchronous reset, active low, turns every output off |
 | chan_en | in | 1 | low holds STANDBY, high allows IDLE |
-| trigger | in | 1 | starts one biphasic pulse from IDLE |
-| code | in | 6 | amplitude |
-| cath_cycles, gap_cycles, anod_cycles, short_cycles | in | 10 each | phase widths in clock cycles |
+| trigger | in | 1 | starts one pulse or train from IDLE |
+| code | in | 6 | amplitude of the first phase (and of a third) |
+| cath_cycles | in | 10 | width of the first phase (and of a third) in clock cycles |
+| gap_cycles | in | 10 | gap between phases, the wake included |
+| anod_cycles | in | 10 | width of the second phase |
+| short_cycles | in | 10 | shorting after the last phase |
+| anodic_first | in | 1 | the first phase drives current into elec_w (top_w with bot_r) |
+| code_b | in | 6 | amplitude of the second phase |
+| triphasic | in | 1 | a third phase, equal to the first, follows the second after another gap |
+| alternate | in | 1 | in a train, each pulse reverses the phase order of the one before |
+| pulse_count | in | 8 | pulses in a train; 0 and 1 both give one pulse |
+| period_cycles | in | 16 | start-to-start period of a train, counted from each BIAS start |
+| comp_hit | in | 1 | the channel's comp_hit pin, asynchronous |
 | bias_en, mirror_en, bridge_en | out | 1 each | block enables, to the channel pins of the same name |
 | top_w, top_r, bot_w, bot_r, short_w, short_r | out | 1 each | bridge and shorting switches |
-| dac_code | out | 6 | the code captured at the trigger during the wakes and phases, zero otherwise |
-| busy | out | 1 | high from the trigger until the sequencer is back in IDLE |
+| dac_code | out | 6 | the code of the coming or running phase during its wake and the phase, zero otherwise |
+| busy | out | 1 | high from an accepted trigger until the last pulse's shorting ends |
+| param_error | out | 2 | why the last trigger was refused (0 accepted), held until the next trigger |
+| compliance_flag | out | 1 | comp_hit was seen inside a phase since the last accepted trigger |
+
+The names of the widths are those of the specification's pulse, whose first phase is cathodic.
+With anodic_first the first phase, of code and cath_cycles, is anodic.
 
 Cathodic current is drawn out of elec_w.
 
@@ -53,7 +72,7 @@ Cathodic current is drawn out of elec_w.
 |---|---|---|---|
 | Analog supply vdda | | 3.6 | V |
 | Logic supply vddl | | 1.32 | V |
-| Electrode above vdda, I x (t/C - R) at the start of the second phase | | 0.23 | V |
+| Electrode above vdda at the start of the second phase, Q1/C - I2 R | | 0.19 to 0.26, by I2 (see Phase limits) | V |
 | Temperature | 0 | 85 | C |
 
 These are the limits to which the channel was simulated, not limits found by stressing it, and
@@ -268,39 +287,151 @@ Special cases:
 Pulse bench at code 63, 50/10/50 us, tt, extracted core, rest schematic, from `make pulse`. The
 whole channel runs with the sequencer RTL in co-simulation.
 
+## Pulse modes
+
+Each phase is a code on the DAC and a pair of bridge switches, so the modes need nothing new in
+the analog channel. The first phase has amplitude code and width cath_cycles, the second code_b
+and anod_cycles, and a triphasic pulse repeats the first phase after a second gap. A phase that
+sinks from elec_w (cathodic) closes top_r and bot_w after a wake on top_w and bot_w, and a phase
+that sinks from elec_r (anodic) closes top_w and bot_r after a wake on top_r and bot_r. Every
+wake loads the coming phase's code, so the mirror settles at the new current on the bypass
+before the phase starts by moving its top switch. The states are those of the pulse timing
+above, with a wake and a gap before each later phase.
+
+| Shape | BIAS | Wake 1 | Phase 1 | Gap 1 | Wake 2 | Phase 2 | Gap 2 | Wake 3 | Phase 3 | DEAD | SHORT | Cycles |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code 63, 50/10/50, 20 of shorting | 32 | 5 | 50 | 5 | 5 | 50 | | | | 1 | 20 | 168 |
+| anodic first, 63 x 50, gap 10, 25 x 126 | 32 | 5 | 50 | 5 | 5 | 126 | | | | 1 | 20 | 244 |
+| triphasic, code 63, 25/10/50 | 32 | 5 | 25 | 5 | 5 | 50 | 5 | 5 | 25 | 1 | 20 | 178 |
+| gap of 3 | 32 | 5 | 50 | | 3 | 50 | | | | 1 | 20 | 161 |
+| gap of 0 | 32 | 5 | 50 | | | 50 | | | | 1 | 20 | 158 |
+
+A trigger is refused when the program would leave net charge or could not be delivered as
+asked. The rules are checked on the inputs at the trigger, and param_error gives the first that
+applies. A refused trigger leaves every output as in IDLE (electrodes shorted, busy low), and
+param_error holds its value until the next trigger.
+
+| param_error | Refused when | Reason |
+|---|---|---|
+| 1 | code x cath_cycles differs from code_b x anod_cycles (twice the first for a triphasic pulse) | a stimulator must never be the source of net charge |
+| 2 | the widths differ by more than 84 cycles (the second phase against the sum of the other two for a triphasic pulse) | every phase carries the keep-alive of up to 1.5 uA beside its code, so 84 us of difference is 1% of 12.6 nC |
+| 2 | code and code_b differ and the gap is under 5 cycles | the sink would enter the second phase unsettled at the new code |
+| 3 | a train (pulse_count of 2 or more) has period_cycles shorter than its pulse, from the first BIAS cycle to the last SHORT cycle | the pulses would overlap |
+
+A train runs pulse_count pulses, each started period_cycles after the previous pulse's first
+BIAS cycle. Between pulses the channel rests as in IDLE, shorted with the bias and sink off,
+while busy stays high. With alternate, each pulse reverses the phase order of the one before, so
+the keep-alive's residual of a pulse with unequal widths cancels over pairs of pulses. A trigger
+while busy is ignored, and every parameter is captured at the trigger.
+
+When chan_en falls during a pulse, the pulse finishes with its remaining phases, DEAD and SHORT,
+a train ends after that pulse, and the sequencer then enters STANDBY. Ending a pulse early would
+leave its charge floating, because SHORT discharges the pair with a time constant of about
+0.5 ms. Between pulses, in IDLE or in a train's rest, chan_en low enters STANDBY at once. Reset
+still turns every output off at once, and the electrodes then hold whatever charge the pulse had
+placed until the next IDLE shorts them.
+
+Pulse bench and pulse_asym bench, whole channel with the sequencer in co-simulation, extracted
+channel, every corner (runs of `signoff sim` on the final circuits and RTL at tt, and of the
+same benches at the other corners with the sequencer of commit 67a10a7, whose symmetric pulse
+and asymmetric pulse are those of the final RTL):
+
+| Pulse | Residual before shorting, share of 12.6 nC | compliance_flag |
+|---|---|---|
+| code 63, 50/10/50 us | 0.0071% at tt | 0 |
+| anodic first, 63 x 50 us, gap 10, 25 x 126 us | 0.549 to 0.598% (0.575% at tt) | 0 |
+
+The asymmetric pulse's residual is the keep-alive (0.93 uA at tt) over the 76 us by which its
+second phase is longer, and its sign is that of the longer phase at every corner. The model
+predicts it (see Model). A smaller keep-alive would reduce it.
+
+The wake bench steps the code between phases as the sequencer does with a gap of exactly
+5 cycles (the sink stays awake and the bypass moves to the other electrode on the same edge). The
+current settles to within 1% in 0.19 to 0.26 us from 63 to 25 and 0.43 to 0.54 us from 25 to 63,
+over the four corners (extracted leaves, rest schematic), well inside the 5-cycle wake.
+
+## Compliance flag
+
+When the headroom falls below compliance, the current falls, and the boost amplifier drives the
+gate of the output cascode M4 toward its upper limit. The compliance monitor in stim_core watches
+that gate and raises comp_hit while it is within about 0.85 to 0.93 V of vdda. The threshold
+tracks vdda, as does the amplifier's upper limit, and lies far above the gate's level in normal
+operation (1.11 to 1.24 V at full scale and 1.0 V of headroom), in the stretch where the gate
+climbs most of its range within the last 50 mV of headroom. The monitor is enabled with
+mirror_en, draws only leakage in standby, and drives comp_hit at vddl levels.
+
+| Parameter | tt | slow_cold | slow_hot | fast_hot | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Threshold on the M4 gate | 2.40 | 2.13 | 2.17 | 2.67 | V | | block testbench, schematic |
+| comp_hit delay after the gate crosses the threshold | 92 | 137 | 128 | 77 | ns | under 1,000 | block testbench, schematic |
+| Supply current, enabled | 0.229 | 0.105 | 0.127 | 0.398 | uA | at most 1 | block testbench, schematic |
+| Compliance, code 63 | 0.208 | 0.212 | 0.257 | 0.222 | V | at most 0.40 | core bench, extracted channel |
+| Headroom at which comp_hit rises | 0.218 | 0.223 | 0.268 | 0.228 | V | | core bench, extracted channel |
+| Flag headroom above the compliance | 9.1 | 10.1 | 10.7 | 5.8 | mV | 0 to 150 | core bench, extracted channel |
+
+On the monitor's own extraction, in its cell configuration, the delay is 143 to 347 ns and the
+enabled current 0.10 to 0.40 uA over the corners. The core bench sweeps the headroom in 5 mV
+steps, so the flag headroom is resolved to about 2.5 mV. The flag rises within about 11 mV above
+the compliance at every corner, so it is up wherever the current is 1% low.
+
+The sequencer synchronises comp_hit with two flip-flops. The phase qualifier passes through the
+same two, and a hit counts from the fifth cycle of a phase, because the wake and the top switch's
+edge move the M4 gate in the first cycle and the synchroniser and the monitor delay it by up to
+three more. compliance_flag is cleared by an accepted trigger and by reset. A hit in the last two
+cycles of a phase can be missed, which is under 2 us of current, and an accepted trigger's clear
+wins over a hit that arrives on the same edge.
+
+The compliance_run bench drives a code-63 cathodic phase of 100 us into 5 kOhm and 10 nF, whose
+double layer would reach 2.5 V, and stops at the end of that phase. At tt it delivered 23.87 nC
+against the 25.2 nC programmed and set compliance_flag (extracted channel, `signoff sim` at tt).
+The specification's pulse and the asymmetric pulse leave the flag clear at every corner.
+
 ## Sequencer
 
 The sequencer (`rtl/stim_sequencer.sv`) was taken through the kit's stock OpenROAD flow on the
 ihp-sg13g2 platform by `flow/run.sh`, to detailed routing, with the slow and fast stdcell corners
-(1.08 V at 125 C and 1.32 V at -40 C), a 5% derate and the 1 MHz clock. Sign-off timing loads one
-corner's Liberty at a time, with the routed wires extracted by OpenRCX. The figures are from the
-flow bench of the clean-clone CI run of 2026-12-23.
+(1.08 V at 125 C and 1.32 V at -40 C), a 5% derate and the 1 MHz clock. Synthesis maps for area,
+because the refusal checks hold two 6 x 10-bit products and the pulse length's sum. Sign-off
+timing loads one corner's Liberty at a time, with the routed wires extracted by OpenRCX. The
+figures are from the flow bench at tt (`signoff sim`, the final RTL).
 
 | Parameter | Slow | Fast | Unit | Limit |
 |---|---|---|---|---|
-| Setup slack | 797.998 | 799.182 | ns | at least 0 |
-| Hold slack | 0.475 | 0.200 | ns | at least 0 |
+| Setup slack | 792.604 | 796.901 | ns | at least 0 |
+| Hold slack | 0.280 | 0.118 | ns | at least 0 |
 | Routing violations | 0 | | | 0 |
 
 | Parameter | Value |
 |---|---|
-| Cells after routing, fill excluded | 676 |
-| Flip-flops | 81 |
-| Cell area | 9,952 um2 |
-| Core area | 17,908 um2 |
-| Die area | 29,140 um2 |
+| Cells after routing, fill excluded | 2,421 |
+| Flip-flops after synthesis | 135 |
+| Cell area | 27,387 um2 |
+| Core area | 51,710 um2 |
+| Die area | 69,443 um2 |
 
 The input and output budgets are a fifth of the period each, so setup never binds at 1 MHz and
 hold is the figure to watch. The fast and slow figures share one set of wire parasitics, because
 the platform's extraction rules have a single corner.
 
-The sequencer's cocotb testbench (`benches/logic`, Icarus) checks the outputs against the state
-table above on every cycle. In the same CI run it ran 10 cases with 341 pulses, 60,453 clock
-cycles and 246,886 checks, and none failed. The cases are nominal pulses, each width at zero,
-code 0, gaps of 0 to 6 cycles, widths of 1023, a trigger while busy, chan_en dropped and reset
-asserted in each of the eight pulse states, and 300 random pulses from a fixed seed. The reset
-test found no unknown output bit in reset before the first clock edge, nor in the 80 clocks after
-reset is released.
+The sequencer's cocotb testbench (`benches/logic`, Icarus) holds a Python state table that gives
+each program's schedule, refusal and compliance qualifier, and checks every output against it on
+every cycle, and the net charge (code times cycles, cathodic against anodic, wakes excluded) of
+every pulse that finishes. It ran 16 cases with 857 pulses, 136,111 clock cycles and 820,886
+checks, and none failed (logic bench at tt, final RTL).
+
+| Case | What it runs |
+|---|---|
+| reset_and_idle, nominal_pulses, zero_widths, code_zero | the specification's pulse, each width at zero, code 0 |
+| short_gaps, longest_widths, trigger_while_busy | gaps of 0 to 6 cycles, widths of 1023, triggers while busy |
+| chan_en_dropped, reset_mid_pulse | chan_en low and reset in each state of 53 pulse and train programs |
+| refusals, code_steps | every refusal and its priority, code changes with gaps of 0 to 7 cycles |
+| phase_orders, triphasic_pulses, trains | both phase orders, triphasic pulses, trains with and without alternation |
+| compliance_hits | one cycle of comp_hit at every cycle of a pulse, comp_hit held through the blanking and one cycle more in each phase, hits in a train and at random moments |
+| random_pulses | 300 random programs of every mode from a fixed seed, some stopped by chan_en or reset |
+
+The reset test drives a two-pulse triphasic, anodic-first, alternating train with comp_hit high,
+and found no unknown bit on any of the 19 outputs in reset before the first clock edge, nor in
+the clocks after reset is released.
 
 ## Model
 
@@ -319,8 +450,27 @@ same corner, on the same netlists as the channel benches (extracted core, rest s
 It integrates each phase into the 5 kOhm and 100 nF load, solving the current against the
 headroom that the growing double-layer voltage leaves, floats the electrodes through the wakes,
 the gap and the dead cycle, and discharges the double layer through the shorting path in SHORT
-and IDLE. It flags a phase whose headroom falls below compliance, or whose I x (t/C - R) passes
-0.23 V. It does not model the charge that the switch edges inject.
+and IDLE. It flags a phase whose headroom falls below compliance, or that starts with the far
+electrode beyond the long-phase limit at its current (the table of Phase limits, rounded down to
+10 mV). It does not model the charge that the switch edges inject.
+
+For a pulse whose phases differ, the model splits the net charge into the keep-alive (the output
+at code 0 over the width difference), the DAC's own error between the two codes (from its group
+currents and the mirror ratio, with code times width balanced) and the load's response (what the
+output curve takes from either phase against the double layer). The model bench compares it with
+a short transistor run of its own, anodic first, 63 x 25 us then 25 x 63 us after a 5-cycle wake:
+
+| Corner | Residual, transistors | Residual, model | Keep-alive part | Error | Limit |
+|---|---|---|---|---|---|
+| tt | -0.2893% | -0.2825% | -0.2818% | 0.0067% | 0.1% of 12.6 nC |
+| slow_cold | -0.3010% | -0.2939% | -0.2938% | 0.0071% | 0.1% of 12.6 nC |
+| slow_hot | -0.2767% | -0.2685% | -0.2684% | 0.0082% | 0.1% of 12.6 nC |
+| fast_hot | -0.2845% | -0.2696% | -0.2641% | 0.0149% | 0.1% of 12.6 nC |
+
+These are from the model bench at each corner with `signoff sim`, on the channel before the
+compliance monitor was added. The DAC part is under 0.0003% at every corner. The transistors
+carry 0.007 to 0.015% more cathodic charge than the model, about the charge that the switch edges
+inject.
 
 The model bench compares the model with the whole channel on transistors, run from the bias
 already up through one wake and one 50 us cathodic phase. The figures are from the model bench
@@ -424,31 +574,48 @@ limit for the compliance. The worst compliance simulated, 0.257 V at slow_hot, w
 extracted core, rest schematic) carried 118.9 nC in each phase and left 0.0047% of the phase
 charge before shorting.
 
-At middle codes a second limit binds first. When ANODIC ties elec_w to vdda, elec_r starts at
-vdda plus I x (t/C - R), where I is the phase current, t the cathodic width, C the double layer
-and R the access resistance. Above vdda the off top switch of elec_r conducts into vdda, and the
-charge that it passes is left on the double layer. A phase must therefore keep
+At middle codes a second limit binds first. When the second phase starts, its top switch ties
+one electrode to vdda, and the other starts Q1/C - I2 R above vdda, where Q1 is the first phase's
+charge, I2 the second phase's current, C the double layer and R the access resistance. For equal
+phases this is I x (t/C - R), with t the first phase's width. Above vdda the off top switch of
+that electrode conducts into vdda, and the charge that it passes is left on the double layer. A
+pulse must therefore keep Q1/C - I2 R at or below the excess in the table below at its second
+phase's current, which is where the off top switch's reverse current reaches 1% of that current.
 
-    I x (t/C - R) <= 0.23 V
-
-The figure comes from the recorded runs of `make long-phase`. The h_bridge block testbench at
-fast_hot (schematic bridge) passed 1.28 uA, 1% of the code-32 current, in reverse through the
-off top switch at 0.237 V above vdda, and 7.7 uA at 0.3 V. A code-32 pulse of 685/10/685 us
-at fast_hot (extracted core, rest schematic), which puts I x (t/C - R) at 0.237 V, then left
-0.044% of the phase charge before shorting. At the crossings the bridge bench gave the same
-0.237 V at ff_hot_low and wcs_on_ff, and needed more excess at the cold ones (0.345 V at
-sf_cold_high, 0.406 V at ss_cold_high and bcs_on_ss).
-
-| Code | Current | Longest cathodic width | Set by |
+| Code of the second phase | I2 | 1% of I2 | Excess over vdda |
 |---|---|---|---|
-| 8 | 32 uA | 1023 us | 10-bit width counter |
-| 16 | 64 uA | 859 us | I x (t/C - R) |
-| 32 | 128 uA | 680 us | I x (t/C - R) |
-| 48 | 192 uA | 620 us | I x (t/C - R) |
+| 8 | 32 uA | 0.32 uA | 0.193 V |
+| 25 | 100 uA | 1.00 uA | 0.229 V |
+| 32 | 128 uA | 1.28 uA | 0.237 V |
+| 56 | 224 uA | 2.24 uA | 0.256 V |
+| 63 | 252 uA | 2.52 uA | 0.260 V |
+
+The excesses come from the bridge_reverse run of `make long-phase-asym` (fast_hot, schematic
+bridge, each electrode held above vdda with every switch off; elec_w and elec_r agree within
+0.1 mV). The code-32 figure agrees with the h_bridge block testbench's 0.237 V of `make long-phase`.
+A code-32 pulse of 685/10/685 us at fast_hot (extracted core, rest schematic), which puts
+I x (t/C - R) at 0.237 V, left 0.044% of the phase charge before shorting. An asymmetric pulse
+at the code-56 limit (anodic first, 63 x 552 us then 56 x 621 us, fast_hot, extracted channel,
+`make long-phase-asym`) put the far electrode 0.248 V above vdda and left 0.083% of its
+139.8 nC phase charge. The far electrode falls at I2/C once the phase starts, so the reverse
+current dies away within about 15 us. With the sequencer's 84-cycle limit on the width
+difference, a balanced pulse after a code-63 first phase reaches this limit only with code_b of
+about 53 or more. At the crossings the bridge bench gave the code-32 excess of 0.237 V at
+ff_hot_low and wcs_on_ff, and needed more at the cold ones (0.345 V at sf_cold_high, 0.406 V at
+ss_cold_high and bcs_on_ss), so fast_hot binds.
+
+For equal phases the two limits give these longest widths:
+
+| Code | Current | Longest phase width | Set by |
+|---|---|---|---|
+| 8 | 32 uA | 1023 us | 10-bit width counter (the long-phase limit allows 1103 us) |
+| 25 | 100 uA | 729 us | Q1/C - I2 R |
+| 32 | 128 uA | 685 us | Q1/C - I2 R |
+| 56 | 224 uA | 614 us | Q1/C - I2 R |
 | 63 | 252 uA | 532 us | compliance |
 
 The widths are worked from the two limits with the full-scale compliance limit taken at every
-code. The counter alone limits codes 11 and below, and compliance limits codes 60 and above.
+code. The counter alone limits codes 9 and below, and compliance limits codes 59 and above.
 
 ## Loss of the logic supply
 

@@ -810,8 +810,9 @@ ask of it: an asymmetric pulse's residual, a code change between phases, the mod
 both, and the long-phase limit when the phases differ. Every run below simulates the whole channel
 from stim_channel's flat extraction (capacitance only) with the control buffers as schematics, and
 the sequencer of commit 67a10a7 where a sequencer is in the deck. The circuits and layout are
-those of commit 292954d. comp_hit is tied low in these
-decks until stim_channel brings out the compliance monitor.
+those of commit 292954d, before the compliance monitor was added, so comp_hit was tied low in
+these decks. With the monitor in the channel and comp_hit wired to the sequencer, the pulse_asym
+bench at tt gave the same residual (0.575%) and a clear flag.
 
 ### Asymmetric pulse
 
@@ -985,3 +986,22 @@ Failures met:
   fast_hot ran through with 7.5 fF and the monitor (2.63, 2.70 and 2.41 us). The same deck with a
   10 ns maximum step in place of 20 ns ran through at tt (2.51 us, run by hand with the step
   changed), which the deck does not have yet.
+
+## Compliance run
+
+The compliance_run bench drives the whole channel and the sequencer with a code-63 pulse of
+100/10/100 us into 5 kOhm and 10 nF, and stops at the end of the cathodic phase, because the
+anodic phase would start with the far electrode well above vdda. At tt (extracted channel) the
+phase delivered 23.87 nC against 25.2 nC programmed, as the double layer ran the sink out of
+headroom, and compliance_flag was set. The run took 220 s at tt on a loaded machine.
+
+## Wake bench stalled with the monitor's wire
+
+The compliance monitor put about 3 fF more wire on the M4 gate (7.5 fF against 4.5 fF in
+`benches/core_wires.sp`), and the wake bench then stopped at tt with "timestep too small" on iref
+at the wake edge. Holding the step to 10 ns got past the wake edge but stopped at the first code
+step (60 us), again on iref. A 5 ns output step with 10 ns steps stopped at the wake edge, and
+20 ns steps with xmu=0.1 at the second code step. 5 ns steps with xmu=0.2 and 10 ns steps with
+xmu=0.1 both ran through at tt, and the bench takes the second, which also ran through at the
+other three corners. The stall follows the integration settings, not the circuit: the runs that
+got through agree on every figure within 0.02 us (settle_us 2.510 and 2.515 us at tt).
