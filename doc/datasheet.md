@@ -204,10 +204,11 @@ and is checked inside the cells that place it.
 | h_bridge | 124.0 x 58.4 um | 7,243 um2 | each switch in its own guard ring |
 | output_mirror | 125.0 x 67.2 um | 8,400 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
 | boost_amp | 130.0 x 62.5 um | 8,125 um2 | input pair in an ABBA row with end dummies |
-| stim_core | 268.0 x 133.6 um | 35,805 um2 | A and B sense wires, one vss star point |
+| stim_core | 268.0 x 133.6 um | 35,805 um2 | A and B sense wires, one vss star point; the compliance monitor in free space under the amplifier |
 | current_dac | 125.3 x 138.4 um | 17,337 um2 | 65 units in a common centroid, reference pair at the centre, ring of 40 dummies |
 | bias_splitter | 41.7 x 106.0 um | 4,420 um2 | diode and DAC copy interdigitated, D C C D, with the other copies around them |
 | vddl_monitor | 108.0 x 73.9 um | 7,976 um2 | |
+| compliance_monitor | 43.0 x 42.3 um | 1,819 um2 | |
 | stim_channel | 338.9 x 306.3 um | 103,810 um2 | |
 
 stim_channel places stim_core along the bottom and the DAC above it, with the DAC output
@@ -235,6 +236,7 @@ describes each cell's placement and gives the resistance of the shared and sensi
 | code5 to code0 | Metal4 | 30.7 to 35.7 um, 1 um apart | 0.4 um | |
 | vss | Metal4 | 69.8 um | 3.0 um | joins the outer M5 ring |
 | vdda | Metal4 | 74.8 um | 3.0 um | joins the inner M5 ring |
+| comp_hit | Metal4 | 214.3 um | 0.4 um | |
 
 Each pin runs from the bottom edge 0.6 um into the cell (vss 4 um and vdda 9 um, under their
 rings). The abstract is written by `make layout` into `build/lef/stim_channel.lef`, with every

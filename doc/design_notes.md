@@ -1005,3 +1005,13 @@ step (60 us), again on iref. A 5 ns output step with 10 ns steps stopped at the 
 xmu=0.1 both ran through at tt, and the bench takes the second, which also ran through at the
 other three corners. The stall follows the integration settings, not the circuit: the runs that
 got through agree on every figure within 0.02 us (settle_us 2.510 and 2.515 us at tt).
+
+## Mismatch draws moved by the compliance monitor
+
+A seed draws values in the order of the netlist's devices, so the monitor's devices in the
+extracted channel changed every sample's draws. The transfer bench's 30 samples (tt, extracted
+channel, `signoff sim` before the clean-clone run) now give full scale 247.90 to 256.15 uA, INL at
+most 0.225 LSB and code 0 from 0.755 to 1.204 uA, against 244.94 to 256.16 uA, 0.264 LSB and 0.682
+to 1.113 uA before. The spread is the same in kind, and sample 28 is no longer the one near the
+lower limit. The model's 30 samples moved likewise (full scale 247.95 to 257.94 uA, INL at most
+0.333 LSB).
