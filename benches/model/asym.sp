@@ -19,8 +19,9 @@ Vddl vddl 0 {vddl}
 .param change = 31u
 .param second = 36u
 .param stop = 99u
-* 10 ns source edges, as in the phase deck
-.param edge = 10n
+* 20 ns source edges: with 10 ns, as in the phase deck, slow_hot stopped at the wake edge with
+* "timestep too small" on the bias_en buffer once the compliance monitor was in the channel
+.param edge = 20n
 Vbias bias_en_src 0 {on}
 Vbridge bridge_en_src 0 {on}
 Vmirror mirror_en_src 0 PWL(0 0 {wake} 0 {wake + edge} {on} {stop} {on} {stop + edge} 0)

@@ -1015,3 +1015,15 @@ most 0.225 LSB and code 0 from 0.755 to 1.204 uA, against 244.94 to 256.16 uA, 0
 to 1.113 uA before. The spread is the same in kind, and sample 28 is no longer the one near the
 lower limit. The model's 30 samples moved likewise (full scale 247.95 to 257.94 uA, INL at most
 0.333 LSB).
+
+## Model's asymmetric run stalled at slow_hot
+
+The first clean-clone run with the compliance monitor in the channel (bce005f) stopped the model
+bench's asymmetric deck at slow_hot with "timestep too small" at 1.004 us, just after the wake
+edge, on the bias_en buffer. The deck had run through at every corner on the channel without the
+monitor, and the phase deck, with the same edges, still ran through. We reran the deck by hand at
+slow_hot with 20 ns and 5 ns source edges, with 10 ns steps, and with trapezoidal integration at
+xmu=0.1. The 20 ns and 5 ns edges and the trapezoidal run got through (the 10 ns steps were not
+run to the end). The deck now takes 20 ns edges, the smallest change, and ran through at the
+other three corners by hand too. As with the wake bench, the stall follows the source edges and
+the integration, not the circuit.
