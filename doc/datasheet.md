@@ -123,7 +123,7 @@ The figures below were simulated at four corners.
 
 ## Electrical characteristics
 
-Every figure in this table is from the clean-clone CI run of 2026-12-23 at 11:06, on the drawn channel. Minimum and maximum are
+Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel. Minimum and maximum are
 taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
 mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
 mismatch.
@@ -137,26 +137,26 @@ mismatch.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | Full-scale current | code 63, 1.0 V headroom | 253.05 | 253.19 | 253.36 | uA | 244.44 to 259.56 | transfer | extracted channel | 4 corners |
-| Full-scale current | as above | 244.94 | 253.19 | 256.16 | uA | 244.44 to 259.56 | transfer | extracted channel | 30 samples |
+| Full-scale current | as above | 247.90 | 253.19 | 256.15 | uA | 244.44 to 259.56 | transfer | extracted channel | 30 samples |
 | LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted channel | 4 corners |
 | Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted channel | 4 corners |
-| Output at code 0 | as above | 0.682 | 0.940 | 1.113 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
+| Output at code 0 | as above | 0.755 | 0.940 | 1.203 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
 | Endpoint INL | magnitude, worst code | 0.0038 | 0.0054 | 0.0086 | LSB | | transfer | extracted channel | 4 corners |
-| Endpoint INL | as above | 0.015 | 0.0054 | 0.264 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
+| Endpoint INL | as above | 0.019 | 0.0054 | 0.225 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
 | DNL | magnitude, worst step | 0.0046 | 0.0050 | 0.0056 | LSB | | transfer | extracted channel | 4 corners |
-| DNL | as above | 0.019 | 0.0050 | 0.068 | LSB | | transfer | extracted channel | 30 samples |
+| DNL | as above | 0.013 | 0.0050 | 0.114 | LSB | | transfer | extracted channel | 30 samples |
 | Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted channel | 4 corners |
-| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.5 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
+| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.4 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
 | Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.657 | 12.667 | nC | 12.222 to 12.978 | pulse | extracted channel | 4 corners |
 | Residual charge before shorting | as above, share of 12.6 nC | 0.0068 | 0.0071 | 0.0094 | % | at most 1 | pulse | extracted channel | 4 corners |
-| Overhead current | code 63, vdda current less the load current |  | 54.54 |  | uA | at most 80 (tt) | supply | extracted channel | 4 corners |
-| Analog standby current | STANDBY, vddl present | 7.6 | 10.6 | 20.5 | nA | at most 200 | supply | extracted channel | 4 corners |
-| Analog standby current | STANDBY, vddl at 0 V | 6.0 | 6.6 | 10.8 | nA | at most 200 | supply | extracted channel | 4 corners |
-| Logic standby current | STANDBY, with the bench's 15 control buffers | 0.26 | 2.9 | 174 | nA | reported | supply | extracted channel | 4 corners |
-| Phase margin | least over the boost and input loops, codes 1, 8, 32 and 63, headroom 0.6 and 1.5 V | 67.0 | 67.8 | | deg | at least 45 | stability | extracted leaves, rest schematic | 4 corners |
-| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.42 | 2.53 | 2.70 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
-| Bias start-up to 1% | bias_en to the DAC gate line settled | 6.74 | 6.99 | 8.02 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
-| Charge through the load at power-up | either supply first, controls held in reset | 0.0061 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
+| Overhead current | code 63, vdda current less the load current |  | 54.77 |  | uA | at most 80 (tt) | supply | extracted channel | 4 corners |
+| Analog standby current | STANDBY, vddl present | 7.7 | 10.8 | 20.8 | nA | at most 200 | supply | extracted channel | 4 corners |
+| Analog standby current | STANDBY, vddl at 0 V | 6.1 | 6.7 | 11.0 | nA | at most 200 | supply | extracted channel | 4 corners |
+| Logic standby current | STANDBY, with the bench's 15 control buffers | 0.28 | 3.1 | 186 | nA | reported | supply | extracted channel | 4 corners |
+| Phase margin | least over the boost and input loops, codes 1, 8, 32 and 63, headroom 0.6 and 1.5 V | 67.1 | 67.8 | | deg | at least 45 | stability | extracted leaves, rest schematic | 4 corners |
+| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.41 | 2.51 | 2.69 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
+| Bias start-up to 1% | bias_en to the DAC gate line settled | 6.73 | 6.96 | 8.00 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
+| Charge through the load at power-up | either supply first, controls held in reset | 0.0060 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
 | Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
 
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
@@ -177,6 +177,8 @@ with bench stand-ins for the blocks around it, in the same CI run.
 | current_dac | mid-scale step error (bit 5 against bits 0 to 4), 30 samples | 0.002 | | 0.107 | LSB | at most 0.5 |
 | bias_splitter | DAC copy current | 1.0000 | 1.0003 | 1.0007 | uA | 0.985 to 1.015 |
 | vddl_monitor | vddl at which ok falls | 0.347 | 0.491 | 0.553 | V | 0.70 to 0.98, open |
+| compliance_monitor | supply current enabled | 0.10 | | 0.40 | uA | at most 1 |
+| compliance_monitor | comp_hit delay after the M4 gate crosses the threshold | 143 | | 347 | ns | at most 1,000 |
 
 ![Transfer bench at tt](transfer_tt.png)
 
@@ -334,9 +336,7 @@ still turns every output off at once, and the electrodes then hold whatever char
 placed until the next IDLE shorts them.
 
 Pulse bench and pulse_asym bench, whole channel with the sequencer in co-simulation, extracted
-channel, every corner (runs of `signoff sim` on the final circuits and RTL at tt, and of the
-same benches at the other corners with the sequencer of commit 67a10a7, whose symmetric pulse
-and asymmetric pulse are those of the final RTL):
+channel, every corner, from the clean-clone CI run at bce005f:
 
 | Pulse | Residual before shorting, share of 12.6 nC | compliance_flag |
 |---|---|---|
@@ -349,8 +349,9 @@ predicts it (see Model). A smaller keep-alive would reduce it.
 
 The wake bench steps the code between phases as the sequencer does with a gap of exactly
 5 cycles (the sink stays awake and the bypass moves to the other electrode on the same edge). The
-current settles to within 1% in 0.19 to 0.26 us from 63 to 25 and 0.43 to 0.54 us from 25 to 63,
-over the four corners (extracted leaves, rest schematic), well inside the 5-cycle wake.
+current settles to within 1% in 0.42 to 0.54 us over the four corners, the step from 25 to 63
+being the slower (extracted leaves, rest schematic, the same CI run), well inside the 5-cycle
+wake.
 
 ## Compliance flag
 
@@ -384,8 +385,9 @@ cycles of a phase can be missed, which is under 2 us of current, and an accepted
 wins over a hit that arrives on the same edge.
 
 The compliance_run bench drives a code-63 cathodic phase of 100 us into 5 kOhm and 10 nF, whose
-double layer would reach 2.5 V, and stops at the end of that phase. At tt it delivered 23.87 nC
-against the 25.2 nC programmed and set compliance_flag (extracted channel, `signoff sim` at tt).
+double layer would reach 2.5 V, and stops at the end of that phase. It delivered 22.4 to 24.8 nC
+against the 25.2 nC programmed and set compliance_flag at every corner (extracted channel, the
+same CI run).
 The specification's pulse and the asymmetric pulse leave the flag clear at every corner.
 
 ## Sequencer
@@ -464,25 +466,24 @@ a short transistor run of its own, anodic first, 63 x 25 us then 25 x 63 us afte
 
 | Corner | Residual, transistors | Residual, model | Keep-alive part | Error | Limit |
 |---|---|---|---|---|---|
-| tt | -0.2893% | -0.2825% | -0.2818% | 0.0067% | 0.1% of 12.6 nC |
+| tt | -0.2892% | -0.2827% | -0.2818% | 0.0066% | 0.1% of 12.6 nC |
 | slow_cold | -0.3010% | -0.2939% | -0.2938% | 0.0071% | 0.1% of 12.6 nC |
-| slow_hot | -0.2767% | -0.2685% | -0.2684% | 0.0082% | 0.1% of 12.6 nC |
-| fast_hot | -0.2845% | -0.2696% | -0.2641% | 0.0149% | 0.1% of 12.6 nC |
+| slow_hot | -0.2766% | -0.2686% | -0.2684% | 0.0081% | 0.1% of 12.6 nC |
+| fast_hot | -0.2845% | -0.2697% | -0.2641% | 0.0148% | 0.1% of 12.6 nC |
 
-These are from the model bench at each corner with `signoff sim`, on the channel before the
-compliance monitor was added. The DAC part is under 0.0003% at every corner. The transistors
+These are from the model bench at each corner with `signoff sim` at a885497. The DAC part is under 0.0003% at every corner. The transistors
 carry 0.007 to 0.015% more cathodic charge than the model, about the charge that the switch edges
 inject.
 
 The model bench compares the model with the whole channel on transistors, run from the bias
 already up through one wake and one 50 us cathodic phase. The figures are from the model bench
-of the clean-clone CI run of 2026-12-23, at each corner.
+at each corner with `signoff sim` at a885497.
 
 | Code | Transistors, tt | Model, tt | Error, tt | Worst error over the four corners | Limit |
 |---|---|---|---|---|---|
-| 8 | 1.6480 nC | 1.6484 nC | 0.0032% | 0.0052% (slow_hot) | 0.5% of 12.6 nC |
-| 32 | 6.4524 nC | 6.4533 nC | 0.0070% | 0.0094% (slow_hot) | 0.5% of 12.6 nC |
-| 63 | 12.658 nC | 12.660 nC | 0.013% | 0.017% (slow_hot) | 0.5% of 12.6 nC |
+| 8 | 1.6479 nC | 1.6483 nC | 0.0033% | 0.0053% (slow_hot) | 0.5% of 12.6 nC |
+| 32 | 6.4523 nC | 6.4531 nC | 0.0069% | 0.0091% (slow_hot) | 0.5% of 12.6 nC |
+| 63 | 12.658 nC | 12.659 nC | 0.012% | 0.015% (slow_hot) | 0.5% of 12.6 nC |
 
 | Model parameter | tt | slow_cold | slow_hot | fast_hot | Unit |
 |---|---|---|---|---|---|
