@@ -532,20 +532,20 @@ channel's schematic order.
 
 | Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limit |
 |---|---|---|---|---|---|---|---|
-| Full-scale current (uA) | model | 30 | 252.8 | 2.24 | 257.87 | 8 | 244.44 to 259.56 |
-| Full-scale current (uA) | transfer bench | 30 | 252.4 | 2.66 | 244.94 | 28 | 244.44 to 259.56 |
-| Output at code 0 (uA) | model | 30 | 0.901 | 0.113 | 0.679 | 5 | 0.5 to 1.5 |
-| Output at code 0 (uA) | transfer bench | 30 | 0.950 | 0.110 | 0.682 | 3 | 0.5 to 1.5 |
-| Endpoint INL (LSB) | model | 30 | 0.089 | 0.056 | 0.293 | 30 | at most 0.6 |
-| Endpoint INL (LSB) | transfer bench | 30 | 0.108 | 0.068 | 0.264 | 25 | at most 0.6 |
+| Full-scale current (uA) | model | 30 | 253.1 | 2.59 | 257.94 | 3 | 244.44 to 259.56 |
+| Full-scale current (uA) | transfer bench | 30 | 252.7 | 2.12 | 256.15 | 20 | 244.44 to 259.56 |
+| Output at code 0 (uA) | model | 30 | 0.938 | 0.117 | 0.584 | 5 | 0.5 to 1.5 |
+| Output at code 0 (uA) | transfer bench | 30 | 0.937 | 0.106 | 0.755 | 12 | 0.5 to 1.5 |
+| Endpoint INL (LSB) | model | 30 | 0.105 | 0.062 | 0.333 | 28 | at most 0.6 |
+| Endpoint INL (LSB) | transfer bench | 30 | 0.101 | 0.050 | 0.225 | 12 | at most 0.6 |
 
 The worst sample is the one farthest from 252 uA, from 1.0 uA and from zero. Both halves are
-from the clean-clone CI run of 2026-12-23 at the commit that added this table's figures (model:
+from the clean-clone CI run at bce005f of 2026-12-23 at 18:37 (model:
 model_mismatch bench, each block from its own extraction; transfer bench: extracted channel),
 and `make model-spread` prints the same table from a sign-off run's values.csv.
 
-The spreads agree within 0.5 uA in mean and 0.4 uA in standard deviation for full scale, within
-0.05 uA for code 0 and within 0.02 LSB for INL. The samples themselves do not correspond: the
+The spreads agree within 0.4 uA in mean and 0.5 uA in standard deviation for full scale, within
+0.02 uA for code 0 and within 0.02 LSB for INL. The samples themselves do not correspond: the
 channel benches simulate stim_channel's flat extraction, whose devices come in the extraction's
 order, while the model's decks wire the extracted blocks themselves, so a seed draws other
 values in the two (the worst samples are different ones). The comparison is therefore one of
