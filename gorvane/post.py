@@ -89,8 +89,6 @@ def pulse_figures(time, current, bot_w, bot_r, short_w):
     return figures
 
 
-
-
 def flag_at_end(flag, logic_supply):
     """A logic output bridged to an analog node, read at the end of the run against half of vddl."""
     level, supply = float(flag[-1]), float(logic_supply[-1])

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -40,24 +38,25 @@ def test_flag_that_never_rises_fails():
 
 
 # CORE POST
-def run_case(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (folder / "core_flag.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "core_flag.sp"], cwd=folder, check=True, capture_output=True)
-    points = np.arange(0.6, 1.55, 0.1)
-    np.savetxt(folder / "core_ac.txt", np.column_stack([points, np.full_like(points, 1e-8)]))
-    return folder
+@pytest.fixture
+def core_run(ngspice_case):
+    """The core post's inputs from a deck: its raw file, and a flat small-signal admittance."""
+    def run(folder, deck):
+        ngspice_case("core_flag.sp", folder, deck)
+        points = np.arange(0.6, 1.55, 0.1)
+        np.savetxt(folder / "core_ac.txt", np.column_stack([points, np.full_like(points, 1e-8)]))
+        return folder
+    return run
 
 
-def test_core_post_gives_flag_beside_compliance(tmp_path):
-    figures = post.core(run_case(tmp_path, (CASES / "core_flag.sp").read_text()))
+def test_core_post_gives_flag_beside_compliance(tmp_path, core_run):
+    figures = post.core(core_run(tmp_path, (CASES / "core_flag.sp").read_text()))
     assert figures["compliance_v"][0] == pytest.approx(0.05 * np.log(100), abs=2e-3)
     assert figures["flag_headroom_v"][0] == pytest.approx(0.3, abs=2e-3)
     assert figures["flag_above_compliance_v"][0] == pytest.approx(0.3 - 0.05 * np.log(100), abs=3e-3)
 
 
-def test_core_post_without_comp_hit_fails(tmp_path):
+def test_core_post_without_comp_hit_fails(tmp_path, core_run):
     deck = (CASES / "core_flag.sp").read_text().replace(" v(comp_hit) v(vddl)", " v(vddl)")
     with pytest.raises(raw.RawError, match="comp_hit"):
-        post.core(run_case(tmp_path, deck))
+        post.core(core_run(tmp_path, deck))

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -118,13 +116,8 @@ def test_unsettled_signal_fails():
 
 # RAW FILES
 @pytest.fixture(scope="module")
-def step_raw(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("raw")
-    shutil.copy(CASES / "rc_step.sp", folder)
-    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "rc_step.raw"
+def step_raw(tmp_path_factory, ngspice_case):
+    return ngspice_case("rc_step.sp", tmp_path_factory.mktemp("raw")) / "rc_step.raw"
 
 
 def test_raw_file_reads(step_raw):

@@ -1,14 +1,9 @@
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from gorvane import post, raw
 from gorvane.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases"
 TIME = np.linspace(0, 240e-6, 24001)
 
 
@@ -77,13 +72,8 @@ def test_flag_without_a_logic_level_fails(level, supply):
 
 
 @pytest.fixture(scope="module")
-def asym_folder(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("asym")
-    shutil.copy(CASES / "asym_pulse.sp", folder)
-    subprocess.run(["ngspice", "-b", "asym_pulse.sp"], cwd=folder, check=True, capture_output=True)
-    return folder
+def asym_folder(tmp_path_factory, ngspice_case):
+    return ngspice_case("asym_pulse.sp", tmp_path_factory.mktemp("asym"))
 
 
 def test_asymmetric_raw_file_gives_its_figures(asym_folder):
