@@ -1,5 +1,8 @@
 """Spread of the model over the mismatch samples beside the transfer bench's, from a signoff values.csv.
 
+The model's decks and the transfer bench draw other values from the same seed, so only the
+spreads are set side by side.
+
 python3 -m gorvane.spread VALUES_CSV [VALUES_CSV ...]
 """
 
@@ -50,17 +53,13 @@ def statistics(values, centre):
 
 
 def table(rows):
-    lines = ["| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Largest model error |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample |",
+             "|---|---|---|---|---|---|---|"]
     for title, centre, unit, transfer_row, model_row in FIGURES:
-        transfer, predicted = samples(rows, transfer_row), samples(rows, model_row)
-        shared = sorted(set(transfer) & set(predicted), key=int)
-        error = max(abs(predicted[name] - transfer[name]) for name in shared) if shared else None
-        for source, values in (("transfer bench", transfer), ("model", predicted)):
+        for source, row in (("transfer bench", transfer_row), ("model", model_row)):
+            values = samples(rows, row)
             mean, sigma, sample, worst = statistics(values, centre)
-            note = f"{error:.4g} {unit} over {len(shared)}" if source == "model" and error is not None else ""
-            lines.append(f"| {title} ({unit}) | {source} | {len(values)} | {mean:.4g} | {sigma:.3g} | "
-                         f"{worst:.4g} | {sample} | {note} |")
+            lines.append(f"| {title} ({unit}) | {source} | {len(values)} | {mean:.4g} | {sigma:.3g} | {worst:.4g} | {sample} |")
     return "\n".join(lines)
 
 

@@ -24,14 +24,22 @@ def test_worst_is_farthest_from_the_centre_in_either_order(values):
     assert worst == 248.0
 
 
-def test_table_gives_the_largest_model_error_over_shared_samples():
-    data = (rows("full_scale_samples", [250.5, 254.0, 252.0]) + rows("model_full_scale_samples", [250.6, 253.7, 252.0])
+def test_table_gives_each_source_its_own_spread():
+    data = (rows("full_scale_samples", [250.5, 254.0, 252.0]) + rows("model_full_scale_samples", [250.0, 253.7])
             + rows("zero_code", [0.9, 1.1]) + rows("model_zero_code_samples", [0.9, 1.1])
             + rows("inl", [0.1, 0.2]) + rows("model_inl_samples", [0.1, 0.25]))
     lines = spread.table(data).splitlines()
-    model_line = [line for line in lines if line.startswith("| Full-scale current (uA) | model")][0]
-    assert "| 0.3 uA over 3 |" in model_line
-    assert "| 254 | 2 |" in [line for line in lines if "Full-scale" in line and "transfer" in line][0]
+    transfer = [line for line in lines if line.startswith("| Full-scale current (uA) | transfer")][0]
+    model = [line for line in lines if line.startswith("| Full-scale current (uA) | model")][0]
+    assert "| 3 | 252.2 |" in transfer and transfer.endswith("| 254 | 2 |")
+    assert "| 2 | 251.8 |" in model and model.endswith("| 250 | 1 |")
+    assert "error" not in lines[0]
+
+
+def test_table_fails_without_a_model_row():
+    data = rows("full_scale_samples", [250.5, 254.0]) + rows("zero_code", [0.9, 1.1]) + rows("inl", [0.1, 0.2])
+    with pytest.raises(SpreadError):
+        spread.table(data)
 
 
 @pytest.mark.parametrize("data", [

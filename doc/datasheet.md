@@ -527,8 +527,8 @@ to 8.33 at code 1 and 7.92 to 8.08 at full scale over the samples), and a single
 as a gain error that the endpoint line removes. Full scale, code 0 and the endpoint INL of the
 sample follow from the 64 outputs.
 
-Both of the model's decks place the bench's control buffers and the channel's blocks in the
-channel's schematic order.
+Both of the model's decks wire each block from its own extraction, with the bench's control
+buffers ahead of them.
 
 | Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limit |
 |---|---|---|---|---|---|---|---|
