@@ -19,9 +19,17 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs, so that one failure does not hide the verdicts of the others.
+# Every configuration runs, so that one failure does not hide the verdicts of the others. They run
+# side by side, each printing its report when it ends, so the short cell runs fill the cores that
+# the channel's last benches leave idle.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
 signoff: rtl layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+.PHONY: $(SIGNOFF_RUNS)
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 # MAIN JOB
 pulse: rtl layout

@@ -57,6 +57,10 @@ Cload double_layer elec_r 10n
 
 * The run ends with the cathodic phase at 141.5 us, because the anodic phase would start with the
 * far electrode well above vdda.
+
+* KLU runs this deck faster than Sparse, with the same figures
+.options klu
+
 .control
 save i(vload) v(bot_w) v(comp_hit) v(compliance_flag) v(vddl) v(elec_w) v(elec_r)
 tran 20n 143u 0 50n

@@ -25,6 +25,9 @@ Vload elec_w load_w 0
 Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
 
+* KLU runs this deck faster than Sparse, with the same figures
+.options klu
+
 .control
 save i(vload) v(vdda) v(vddl) v(elec_w) v(elec_r)
 let analog = @vdda[dc]

@@ -55,6 +55,9 @@ Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
 .ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
+* KLU runs this deck faster than Sparse, with the same figures
+.options klu
+
 .control
 save i(vload) v(bot_w) v(bot_r) v(short_w) v(elec_w) v(elec_r) v(compliance_flag) v(vddl)
 tran 20n 160u 0 50n

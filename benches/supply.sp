@@ -32,6 +32,9 @@ Cload double_layer elec_r 100n
 * "timestep too small". Damped trapezoidal gets through; plain trapezoidal rings on ammeters.
 .options method=trap xmu=0.3
 
+* KLU runs this deck faster than Sparse, with the same figures
+.options klu
+
 .control
 tran 20n 140u 0 50n
 meas tran standby_supply avg i(vdda) from=15u to=20u

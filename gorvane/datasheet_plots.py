@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import measure, raw  # noqa: E402
 from .post import code_currents  # noqa: E402
 
-NETLIST = "extracted core, rest schematic"
+NETLIST = "extracted channel"
 SHIFTERS = [f"v(xchannel.xdac.on{bit})" for bit in range(6)]
 REFERENCE_HEADROOM = 1.0  # V, where compliance takes its full-scale current
 

@@ -30,7 +30,7 @@ def main(argv):
     voltage_axis.set_xlabel("time (us)")
     voltage_axis.legend(loc="upper right")
     voltage_axis.grid(alpha=0.3)
-    figure.suptitle("Pulse bench, code 63, 50/10/50 us, tt, extracted core, rest schematic")
+    figure.suptitle("Pulse bench, code 63, 50/10/50 us, tt, extracted channel")
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0

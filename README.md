@@ -166,7 +166,8 @@ with a plot of the electrode current and voltage in `doc/pulse_tt.png`:
 make pulse
 ```
 
-The tests (measurement tests, then the layout and every configuration in `signoff/`):
+The tests (measurement tests, then the layout and every configuration in `signoff/`, the
+configurations side by side, each printing its report when it ends):
 
 ```
 make test
