@@ -50,9 +50,6 @@ Cload double_layer elec_r 100n
 * with 20 ns steps and at the first code step with 10 ns; 10 ns steps with xmu=0.1 get through.
 .options method=trap xmu=0.1
 
-* KLU runs this deck faster than Sparse, with the same figures
-.options klu
-
 .control
 save i(vsink) v(wake) v(anodic) v(bias_en) v(vdda) v(xdac.gate)
 tran 10n 80u 0 10n

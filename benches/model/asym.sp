@@ -47,9 +47,6 @@ Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
 .ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
-* KLU runs this deck faster than Sparse, with the same figures
-.options klu
-
 .control
 set num_threads=1
 save i(vload) v(top_w) v(top_r) v(bot_w) v(bot_r)
