@@ -55,12 +55,11 @@ Rload load_w double_layer 5k
 Cload double_layer elec_r 10n
 .ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
-* The run ends with the cathodic phase at 141.5 us, because the anodic phase would start with the
-* far electrode well above vdda.
-
 * KLU runs this deck faster than Sparse, with the same figures
 .options klu
 
+* The run ends with the cathodic phase at 141.5 us, because the anodic phase would start with the
+* far electrode well above vdda.
 .control
 save i(vload) v(bot_w) v(comp_hit) v(compliance_flag) v(vddl) v(elec_w) v(elec_r)
 tran 20n 143u 0 50n
