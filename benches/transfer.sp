@@ -57,8 +57,8 @@ Vload elec_r elec_w {vdd - 1.0}
 .options method=trap
 
 * KLU and a looser truncation tolerance take about a third off the run. Each code is read settled
-* at the end of its slot, where the step size barely moves the reading. On the nominal run at tt the
-* figures stayed within 0.001 uA of full scale and 0.0002 LSB of INL.
+* at the end of its slot, where the step size barely moves the reading. On the nominal run and six
+* mismatch samples at tt the figures stayed within 0.002 uA of full scale and 0.001 LSB of INL.
 .options klu trtol=20
 
 .control
