@@ -50,6 +50,9 @@ Vload elec_r elec_w {vdd - 1.0}
 .csparam supply_a = {vdd}
 .csparam supply_l = {vddl}
 
+* KLU runs this deck faster than Sparse, with the same figures
+.options klu
+
 .control
 * T = (Tv Ti - 1) / (Tv + Ti + 2) at each break
 set failures = 0
