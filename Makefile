@@ -84,7 +84,7 @@ CROSSINGS := ss_cold_high,sf_cold_high,ff_hot_low,wcs_on_ff,bcs_on_ss
 BLOCK_BENCHES := bias_splitter current_dac output_mirror boost_amp h_bridge level_shifter
 RUN_CORES ?= 2
 
-.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress recorded
+.PHONY: run-decks crossings vddl-loss vddl-slow-loss monitor-powerup long-pulse short-gap long-phase long-phase-asym transfer-reference stress recorded
 
 run-decks: rtl
 	test -s $(BUILD)/gds/stim_core.gds || $(MAKE) layout
@@ -95,6 +95,15 @@ crossings: run-decks
 
 vddl-loss: run-decks
 	signoff sim $(RECORDED) vddl_loss --corner slow_cold --out $(BUILD)/runs/vddl_loss
+
+# vddl falling over 200 us from 25 us into the cathodic phase
+vddl-slow-loss: run-decks
+	signoff sim $(RECORDED) vddl_slow_loss --corner slow_cold,fast_hot -j $(RUN_CORES) --out $(BUILD)/runs/vddl_slow_loss
+
+# the vddl monitor's pull chain through the power-up, on the schematic
+monitor-powerup:
+	signoff sim $(RECORDED) monitor_powerup --corner tt,slow_cold,slow_hot,fast_hot --schematic -j $(RUN_CORES) \
+		--out $(BUILD)/runs/monitor_powerup
 
 long-pulse: run-decks
 	signoff sim $(RECORDED) long_pulse --corner slow_hot --out $(BUILD)/runs/long_pulse
@@ -130,4 +139,4 @@ stress: run-decks
 	signoff sim $(RECORDED) stress_pulse --corner slow_cold --at vdd=3.6 --out $(STRESS)/slow_cold_high
 	python3 -m benches.runs.stress table $(STRESS)/fast_hot/spec/stress_*/fast_hot $(STRESS)/slow_cold_high/spec/stress_pulse/*
 
-recorded: crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress
+recorded: crossings vddl-loss vddl-slow-loss monitor-powerup long-pulse short-gap long-phase long-phase-asym transfer-reference stress

@@ -54,3 +54,17 @@ def load(path, names):
     if np.any(np.diff(traces["axis"]) < 0):
         raise RawError(f"{path}: axis is not monotonic")
     return traces
+
+
+def names(path):
+    """Names of the traces in a raw file, read from its header alone."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RawError(f"{path}: no raw file")
+    try:
+        found = list(RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False).get_trace_names())
+    except Exception as error:
+        raise RawError(f"{path}: {error}") from error
+    if len(found) < 2:
+        raise RawError(f"{path}: {len(found)} traces")
+    return found

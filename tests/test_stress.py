@@ -22,15 +22,102 @@ def test_listing_gives_the_channel_devices_with_their_sizes():
     assert (first.width, first.length) == (1e-6, 5e-7)
     assert (first.cell, first.group) == ("bias_splitter", "xinput")
     assert (found[1].cell, found[1].group) == ("current_dac", "xunit.xunit")
-    assert (found[2].cell, found[2].group) == ("stim_core", "xbridge")
-    shifter = stress.Device("n.xchannel.xcore.x8.nsg13_hv_pmos", "hv_pmos", "vdda", "xchannel.xcore.xmirror_xshift_drain_in",
-                            "xchannel.xcore.xmirror_on", "vdda", 2e-6, 4e-7)
-    mirror = stress.Device("n.xchannel.xcore.x168.nsg13_hv_nmos", "hv_nmos", "0", "xchannel.xcore.gate",
-                           "xchannel.xcore.b", "0", 10e-6, 3e-6)
-    assert (shifter.group, mirror.group) == ("xmirror.xshift", "core")
+    assert stress.short(first) and not stress.short(found[1]) and stress.short(found[2])
     drawn_later = stress.Device("n.xchannel.xdac.xshift3.xoutn.nsg13_hv_nmos", "hv_nmos", "a", "b", "0", "0", 1e-6, 4.5e-7)
     assert (drawn_later.cell, drawn_later.group) == ("level_shifter", "xoutn")
-    assert stress.short(first) and not stress.short(found[1]) and stress.short(found[2])
+
+
+# Lines of a flat extraction of stim_channel: a bridge switch, a shifter device whose output net
+# takes its parent's name, a DAC dummy pair on an unnamed net, a monitor inverter on ok and okb
+# alone, a device tied off, and a resistor and capacitors with their own nodes.
+FLAT = """\
+  1050 : n.xchannel.x3.nsg13_hv_pmos elec_r xchannel.xcore_xbridge_gate_top_r vdda vdda xchannel.x3:sg13g2_hv_pmos_psp w=    1.000000000000000e-05     l=    4.000000000000000e-07
+   925 : n.xchannel.x8.nsg13_hv_nmos xchannel.xcore_xbridge_gate_top_r xchannel.xcore_xbridge_xshift2_outb 0 0 xchannel.x8:sg13g2_hv_nmos_psp w=1e-06 l=4.5e-07
+  1050 : n.xchannel.x0.nsg13_hv_pmos xchannel.net_140_234_9 vdda vdda vdda xchannel.x0:sg13g2_hv_pmos_psp w=1e-06 l=1e-05
+  1050 : n.xchannel.x326.nsg13_hv_pmos vdda xchannel.ib_dac xchannel.net_140_234_9 vdda xchannel.x326:sg13g2_hv_pmos_psp w=1e-06 l=1e-06
+  1050 : n.xchannel.x527.nsg13_hv_pmos xchannel.ok xchannel.okb vdda vdda xchannel.x527:sg13g2_hv_pmos_psp w=6e-06 l=6e-07
+   925 : n.xchannel.x46.nsg13_hv_nmos 0 0 0 0 xchannel.x46:sg13g2_hv_nmos_psp w=1e-05 l=3e-06
+  1355 : r.xchannel.x317.r1 xchannel.xcore_m4g xchannel.x317.1 r=55m
+  4167 : c.xchannel.cw0 xchannel.a bias_en 3.568e-17
+  6841 : r.xchannel.rfloat0 xchannel.net_112_67_172_84_m3 0 1e15
+   218 : n.xbuf_bias.x1.nsg13_lv_nmos bias_en net1 0 0 xbuf_bias.x1:sg13g2_lv_nmos_psp w=1e-06 l=1.3e-07
+"""
+
+
+def test_flat_extraction_places_each_device_by_its_nets():
+    found = {device.name.split(".")[2]: device for device in stress.devices(FLAT)}
+    assert set(found) == {"x3", "x8", "x0", "x326", "x527", "x46"}
+    places = {name: (device.cell, device.group) for name, device in found.items()}
+    assert places == {"x3": ("stim_core", "xbridge"), "x8": ("stim_core", "xbridge.xshift"),
+                      "x0": ("current_dac", "dummies"), "x326": ("current_dac", "dummies"),
+                      "x527": ("vddl_monitor", "own"), "x46": ("stim_channel", "tied off")}
+
+
+def test_flat_device_with_no_place_fails():
+    lonely = "  1050 : n.xchannel.x9.nsg13_hv_pmos xchannel.net_1_2_9 vdda vdda vdda x:sg13g2_hv_pmos_psp w=1e-06 l=1e-05\n"
+    with pytest.raises(StressError):
+        stress.devices(lonely)
+
+
+def test_nodes_of_every_element_but_kit_inner_nodes():
+    found = stress.nodes(FLAT)
+    assert "xchannel.net_112_67_172_84_m3" in found and "xchannel.a" in found and "bias_en" in found
+    assert "xchannel.xcore_m4g" in found and "xchannel.x317.1" not in found
+    assert "0" not in found and "net1" not in found
+
+
+def test_net_place_reads_the_flattened_path():
+    assert stress.net_place("xchannel.xdac_xshift5_drain_in") == ("current_dac", "xshift")
+    assert stress.net_place("xchannel.xcore_b") == ("stim_core", "own")
+    assert stress.net_place("xchannel.ib_dac") is None
+    assert stress.net_place("xchannel.xnothing_out") is None
+
+
+def _excursion_traces():
+    """vdda at 3.6 V; node a 1.0 V above it for 2 us, node b -1.2 V for 40 ns then -0.9 V for 1 us,
+    node c at -0.6 V throughout."""
+    time = np.arange(0, 10e-6, 10e-9)
+    a = np.where((time >= 2e-6) & (time < 4e-6), 4.6, 3.0)
+    b = np.where((time >= 5e-6) & (time < 5.04e-6), -1.2, 0.0)
+    b = np.where((time >= 6e-6) & (time < 7e-6), -0.9, b)
+    return time, {"axis": time, "v(vdda)": np.full_like(time, 3.6), "v(a)": a, "v(b)": b,
+                  "v(c)": np.full_like(time, -0.6)}
+
+
+def test_nodes_beyond_a_rail_with_peak_and_duration():
+    time, traces = _excursion_traces()
+    found = {row["node"]: row for row in stress.excursions(time, traces, ["v(a)", "v(b)", "v(c)"])}
+    assert set(found) == {"a", "b"}
+    assert found["a"]["side"] == "above vdda"
+    assert found["a"]["peak_v"] == pytest.approx(4.6) and found["a"]["beyond_v"] == pytest.approx(1.0)
+    assert found["a"]["duration_us"] == pytest.approx(1.99, abs=0.011)
+    assert found["a"]["start_us"] == pytest.approx(2.0, abs=0.011)
+    # the deepest point is the short dip, the duration that of the longer stretch
+    assert found["b"]["side"] == "below vss"
+    assert found["b"]["peak_v"] == pytest.approx(-1.2) and found["b"]["beyond_v"] == pytest.approx(1.2)
+    assert found["b"]["duration_us"] == pytest.approx(0.99, abs=0.011)
+
+
+def test_short_excursion_is_left_out():
+    time, traces = _excursion_traces()
+    traces["v(b)"] = np.where((time >= 5e-6) & (time < 5.04e-6), -1.2, 0.0)
+    assert stress.excursions(time, traces, ["v(b)"]) == []
+
+
+def test_excursion_rows_round_trip_and_garbled_fail(tmp_path):
+    time, traces = _excursion_traces()
+    rows = [dict(row, raw="stress", floating="no") for row in stress.excursions(time, traces, ["v(a)", "v(b)"])]
+    path = tmp_path / "nodes.csv"
+    stress.write_excursions(rows, path)
+    assert [row["node"] for row in stress.read_excursions(path)] == ["a", "b"]
+    with pytest.raises(StressError):
+        stress.read_excursions(tmp_path / "none.csv")
+    path.write_text(path.read_text().replace("4.6", "high"))
+    with pytest.raises(StressError):
+        stress.read_excursions(path)
+    path.write_text("node,peak\n")
+    with pytest.raises(StressError):
+        stress.read_excursions(path)
 
 
 @pytest.mark.parametrize("listing", [
@@ -48,7 +135,7 @@ def test_save_lines_hold_every_terminal_and_current():
     lines = stress.saves(stress.devices(LISTING)).splitlines()
     vectors = " ".join(line.removeprefix("save ") for line in lines).split()
     assert "v(xchannel.xdac.gate)" in vectors and "v(vdda)" in vectors and "0" not in vectors
-    assert "@n.xchannel.xcore.x3.nsg13_hv_pmos[ids]" in vectors
+    assert "@n.xchannel.xdac.xunit12.xunit.nsg13_hv_pmos[ids]" in vectors
     assert all(line.startswith("save ") for line in lines)
 
 
@@ -157,3 +244,19 @@ def test_rows_without_a_figure_fail(tmp_path):
     path.write_text(",".join(stress.FIELDS) + "\nstim_core,xbridge,n.x,hv_nmos,1,0.45,3.6,nan?,1,0,0,3.6,1\n")
     with pytest.raises(StressError):
         stress.read_rows(path)
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_excursion_table_keeps_the_worst_run_in_either_order(deep_first):
+    base = {"node": "xchannel.xmonitor_chain6", "side": "below vss", "floating": "no"}
+    deep = ("fast_hot stress_powerup", [dict(base, peak_v=-8.1, beyond_v=8.1, duration_us=20.0, start_us=25.0,
+                                              raw="stress1")])
+    shallow = ("fast_hot stress_pulse", [dict(base, peak_v=-1.0, beyond_v=1.0, duration_us=60.0, start_us=30.0,
+                                              raw="stress")])
+    runs = dict([deep, shallow] if deep_first else [shallow, deep])
+    line = [row for row in stress.excursion_table(runs).splitlines() if "xmonitor_chain6" in row][0]
+    assert "| -8.10 |" in line and "| 60.00 |" in line and "stress_powerup vdda first" in line
+
+
+def test_no_excursion_says_so():
+    assert stress.excursion_table({"fast_hot stress_pulse": []}).startswith("No node")

@@ -9,7 +9,7 @@ python3 -m benches.runs.stress table RUN_FOLDER...      tables of the design not
 import csv
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +36,18 @@ HOLD = 50e-9
 CELLS = {"xmonitor": "vddl_monitor", "xbias": "bias_splitter", "xdac": "current_dac", "xcore": "stim_core"}
 SAVES_A_LINE = 40
 
+# Nets between the blocks, each taken as the block that it feeds. A device of the flat extraction
+# whose nets are all of this kind or unnamed goes with the block of its neighbours on an unnamed net.
+FEEDS = {"ib_dac": ("current_dac", "dummies"), "ib_mirror": ("stim_core", "xmirror"),
+         "ib_amp": ("stim_core", "xamp"), "a": ("stim_core", "xmirror"),
+         "ok": ("vddl_monitor", "own"), "okb": ("vddl_monitor", "own")}
+SUPPLIES = {"0", "vdda", "vddl"}
+
+# RAIL EXCURSIONS
+# A node counts where it stays more than RAIL_MARGIN above vdda or below vss for more than RAIL_TIME.
+RAIL_MARGIN = 0.7
+RAIL_TIME = 50e-9
+
 
 class StressError(ValueError):
     """A listing or a run that cannot give the device figures."""
@@ -44,6 +56,20 @@ class StressError(ValueError):
 # LISTING
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s(.*)$")
 KIND = re.compile(r"sg13g2_(hv|lv)_(nmos|pmos)_psp")
+
+
+def net_place(net):
+    """Block and group that a flat net's name gives (xchannel.xcore_xbridge_xshift3_out gives
+    stim_core and xbridge.xshift), else None."""
+    tokens = net.split(".")[-1].split("_")
+    path = []
+    for token in tokens[:-1]:
+        if not re.fullmatch(r"x[a-z]+\d*", token):
+            break
+        path.append("xshift" if token.startswith("xshift") else re.sub(r"\d+$", "", token))
+    if not path or path[0] not in CELLS:
+        return None
+    return CELLS[path[0]], ".".join(path[1:]) or "own"
 
 
 @dataclass(frozen=True)
@@ -56,29 +82,68 @@ class Device:
     bulk: str
     width: float
     length: float
+    place: tuple = None  # block and group of a device in a flat extraction, from its nets
+
+    @property
+    def flat(self):
+        return self.name.split(".")[2] not in CELLS
 
     @property
     def cell(self):
         """The block, with the schematic blocks' level shifters counted as one cell of their own."""
+        if self.flat:
+            return (self.place or self.placed())[0]
         parts = self.name.split(".")
         if any(part.startswith("xshift") for part in parts[3:-2]):
             return "level_shifter"
-        return CELLS.get(parts[2], parts[2])
+        return CELLS[parts[2]]
 
     @property
     def group(self):
-        """The instance path below the cell with array numbers dropped; for the flat extracted
-        core, the block that names the gate's net."""
+        """The instance path below the cell with array numbers dropped; in a flat extraction, the
+        path that the device's nets name."""
+        if self.flat:
+            return (self.place or self.placed())[1]
         parts = self.name.split(".")[3:-1]
-        if self.cell == "stim_core" and all(re.fullmatch(r"x\d+", part) for part in parts):
-            for net in (self.gate, self.drain, self.source):
-                block = re.match(r"(x[a-z]+)_(xshift)?", net.split(".")[-1])
-                if block:
-                    return block[1] + (".xshift" if block[2] else "")
-            return "core"
         if self.cell == "level_shifter":
             return parts[-1]
         return ".".join(re.sub(r"(?<=[a-z])\d+$", "", part) for part in parts)
+
+    def placed(self):
+        """Block and group by the nets alone: the place named most often among gate, drain and
+        source, the gate's first on a tie, then a net between blocks, else None."""
+        places = [net_place(net) for net in (self.gate, self.drain, self.source)]
+        named = [place for place in places if place]
+        if named:
+            return max(named, key=named.count)
+        for net in (self.gate, self.drain, self.source):
+            leaf = net.split(".")[-1]
+            if leaf in FEEDS:
+                return FEEDS[leaf]
+        return None
+
+
+def place_devices(found):
+    """Devices of a flat extraction with their block and group; one with no named net takes the
+    place of a neighbour on an unnamed net, and one with its nets all on supplies is tied off."""
+    places = {device.name: device.placed() for device in found}
+    neighbours = {}
+    for device in found:
+        if places[device.name]:
+            for net in (device.drain, device.source):
+                neighbours.setdefault(net, places[device.name])
+    placed = []
+    for device in found:
+        place = places[device.name]
+        if place is None:
+            inner = [net for net in (device.drain, device.source) if net.split(".")[-1] not in SUPPLIES]
+            place = next((neighbours[net] for net in inner if net in neighbours), None)
+        if place is None:
+            if any(net.split(".")[-1] not in SUPPLIES for net in (device.drain, device.gate, device.source)):
+                raise StressError(f"{device.name}: no block for its nets")
+            place = ("stim_channel", "tied off")
+        placed.append(replace(device, place=place))
+    return placed
 
 
 def _parameter(text, name, line):
@@ -108,7 +173,28 @@ def devices(listing, top="xchannel"):
     names = [device.name for device in found]
     if len(set(names)) != len(names):
         raise StressError("a device is listed twice")
+    if all(device.flat for device in found):
+        found = place_devices(found)
     return found
+
+
+FLOATING = re.compile(r"^\s*\d+\s*:\s*r\.\S+\.rfloat\d+\s+(\S+)", re.M)
+ELEMENT = re.compile(r"^\s*\d+\s*:\s*[rcn]\.(\S+)\s+(\S+)\s+(\S+)")
+
+
+def nodes(listing, top="xchannel"):
+    """Every node of the resistors, capacitors and MOS devices under the top instance, the
+    ground left out."""
+    found = set()
+    for line in listing.splitlines():
+        match = ELEMENT.match(line)
+        if match and match[1].startswith(f"{top}."):
+            # a numbered node is inside a kit device's own subcircuit (the MIM's plate behind its
+            # series resistance), which ngspice does not save by name
+            found.update(node for node in match.group(2, 3) if node != "0" and not node.split(".")[-1].isdigit())
+    for device in devices(listing, top):
+        found.update(node for node in (device.drain, device.gate, device.source, device.bulk) if node != "0")
+    return sorted(found)
 
 
 def voltage(node):
@@ -119,11 +205,11 @@ def current(device):
     return f"@{device.name}[ids]"
 
 
-def saves(found):
-    """save lines for every terminal node and drain current of the devices."""
-    nodes = sorted({voltage(node) for device in found for node in (device.drain, device.gate, device.source, device.bulk)}
-                   - {"0"})
-    vectors = nodes + [current(device) for device in found]
+def saves(found, others=()):
+    """save lines for every terminal node and drain current of the devices, and the other nodes."""
+    terminals = {node for device in found for node in (device.drain, device.gate, device.source, device.bulk)}
+    vectors = sorted({voltage(node) for node in terminals.union(others)} - {"0"})
+    vectors += [current(device) for device in found]
     return "\n".join("save " + " ".join(vectors[place:place + SAVES_A_LINE])
                      for place in range(0, len(vectors), SAVES_A_LINE))
 
@@ -161,7 +247,7 @@ def stress_control(deck, save_lines, name):
 
 def stress_decks(listing):
     found = devices(listing)
-    lines = saves(found)
+    lines = saves(found, nodes(listing))
     pulse = variants.PULSE_BENCH.read_text()
     loss = variants.deck("vddl_loss", variants.RUNS["vddl_loss"], pulse)
     decks = {
@@ -229,6 +315,30 @@ def device_figures(device, traces):
     }
 
 
+def excursions(time, traces, names, hold=RAIL_TIME, margin=RAIL_MARGIN):
+    """Nodes that stay more than margin above vdda or below vss for more than hold: each with its
+    side, its peak voltage, its longest such stretch and when that stretch starts."""
+    supply = traces["v(vdda)"]
+    found = []
+    for name in names:
+        level = traces[name]
+        for side, beyond, excess in (("above vdda", level > supply + margin, level - supply),
+                                     ("below vss", level < -margin, -level)):
+            if not np.any(beyond):
+                continue
+            edges = np.diff(np.concatenate(([0], beyond.astype(int), [0])))
+            starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+            lengths = time[stops] - time[starts]
+            longest_stretch = int(np.argmax(lengths))
+            if lengths[longest_stretch] <= hold:
+                continue
+            worst = int(np.argmax(np.where(beyond, excess, -np.inf)))
+            found.append({"node": name[2:-1], "side": side, "peak_v": float(level[worst]),
+                          "beyond_v": float(excess[worst]), "duration_us": float(lengths[longest_stretch]) * 1e6,
+                          "start_us": float(time[starts[longest_stretch]]) * 1e6})
+    return found
+
+
 def combine(first, second):
     """Figures of two runs of one device: the larger of each, and the time above the rating added."""
     return {name: first[name] + second[name] if name == "over_rating_us" else max(first[name], second[name])
@@ -244,26 +354,35 @@ FIELDS = ["cell", "group", "device", "kind", "w_um", "l_um"] + FIGURES
 
 
 def run_figures(folder):
-    """Per-device figures of a stress run folder, from its listing and its raw files."""
+    """Per-device figures of a stress run folder, from its listing and its raw files, and the
+    nodes beyond a rail in each raw file."""
     folder = Path(folder)
     listing = folder / "listing.txt"
     if not listing.is_file():
         raise StressError(f"{listing}: not written")
-    found = devices(listing.read_text(errors="replace"))
+    text = listing.read_text(errors="replace")
+    found = devices(text)
     raws = sorted(folder.glob("stress*.raw"))
     if not raws:
         raise StressError(f"{folder}: no stress raw file")
-    names = sorted({voltage(node) for device in found for node in (device.drain, device.gate, device.source,
-                                                                     device.bulk)} - {"0"})
-    names += [f"i({current(device)})" for device in found]
+    voltages = sorted({voltage(node) for node in nodes(text)} - {"0"})
+    names = voltages + [f"i({current(device)})" for device in found]
     rows = {}
+    beyond = []
     for path in raws:
         traces = raw.load(path, names)
         for device in found:
             figures = device_figures(device, traces)
             rows[device.name] = combine(rows[device.name], figures) if device.name in rows else figures
-    return [{"cell": device.cell, "group": device.group, "device": device.name, "kind": device.kind,
-             "w_um": device.width * 1e6, "l_um": device.length * 1e6, **rows[device.name]} for device in found]
+        beyond += [dict(row, raw=path.stem) for row in excursions(traces["axis"], traces, voltages)]
+    # signoff ties a net that reaches no device to ground through 1e15 Ohm, as rfloat
+    floating = set(FLOATING.findall(text))
+    for row in beyond:
+        row["floating"] = "yes" if row["node"] in floating else "no"
+    devices_rows = [{"cell": device.cell, "group": device.group, "device": device.name, "kind": device.kind,
+                     "w_um": device.width * 1e6, "l_um": device.length * 1e6, **rows[device.name]}
+                    for device in found]
+    return devices_rows, beyond
 
 
 def summary(rows):
@@ -305,6 +424,39 @@ def read_rows(path):
         for row in rows:
             for name in FIELDS[4:]:
                 row[name] = float(row[name])
+    except ValueError as error:
+        raise StressError(f"{path}: {error}") from None
+    return rows
+
+
+EXCURSION_FIELDS = ["node", "side", "peak_v", "beyond_v", "duration_us", "start_us", "raw", "floating"]
+
+
+def write_excursions(rows, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, EXCURSION_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_excursions(path):
+    """Rows of a nodes.csv; a file with no rows is a run with no node beyond a rail."""
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"{path}: not written")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != EXCURSION_FIELDS:
+            raise StressError(f"{path}: header {reader.fieldnames}")
+        rows = list(reader)
+    try:
+        for row in rows:
+            if row["floating"] not in ("yes", "no"):
+                raise ValueError(f"floating is {row['floating']!r}")
+            for name in ("peak_v", "beyond_v", "duration_us", "start_us"):
+                row[name] = float(row[name])
+                if not np.isfinite(row[name]):
+                    raise ValueError(f"{name} is {row[name]}")
     except ValueError as error:
         raise StressError(f"{path}: {error}") from None
     return rows
@@ -373,6 +525,50 @@ def device_list(rows, chosen):
     return "\n".join(lines)
 
 
+# CAUSES OF THE NODES BEYOND A RAIL
+# matched against the node's name, first match first
+CAUSES = [
+]
+RAW_LABELS = {"stress": "", "stress1": " vdda first", "stress2": " vddl first"}
+
+
+def cause_of(node):
+    for pattern, cause in CAUSES:
+        if re.search(pattern, node):
+            return cause
+    return "not explained"
+
+
+def excursion_table(runs):
+    """Each node beyond a rail, worst over the runs, and the floating wire pieces summed up in one line."""
+    worst = {}
+    for label, rows in runs.items():
+        for row in rows:
+            row = dict(row, run=label + RAW_LABELS.get(row["raw"], " " + row["raw"]))
+            key = (row["node"], row["side"])
+            kept = worst.get(key)
+            if kept is None or row["beyond_v"] > kept["beyond_v"]:
+                worst[key] = dict(row, duration_us=max(row["duration_us"], kept["duration_us"] if kept else 0.0))
+            else:
+                kept["duration_us"] = max(kept["duration_us"], row["duration_us"])
+    wired = sorted((row for row in worst.values() if row["floating"] != "yes"), key=lambda row: -row["beyond_v"])
+    floating = [row for row in worst.values() if row["floating"] == "yes"]
+    lines = ["| Node | Side | Peak (V) | Longest stretch (us) | Starts (us) | Run | Cause |",
+             "|---|---|---|---|---|---|---|"]
+    for row in wired:
+        lines.append(f"| {row['node'].removeprefix('xchannel.')} | {row['side']} | {row['peak_v']:.2f} | "
+                     f"{row['duration_us']:.2f} | {row['start_us']:.2f} | {row['run']} | {cause_of(row['node'])} |")
+    if floating:
+        low = min(row["peak_v"] for row in floating)
+        high = max(row["peak_v"] for row in floating)
+        lines.append(f"| {len(floating)} floating wire pieces | {', '.join(sorted({row['side'] for row in floating}))} | "
+                     f"{low:.2f} to {high:.2f} | up to {max(row['duration_us'] for row in floating):.2f} | | "
+                     f"{', '.join(sorted({row['run'] for row in floating}))} | {cause_of('floating')} |")
+    if len(lines) == 2:
+        return "No node passes a rail by more than 0.7 V for more than 50 ns."
+    return "\n".join(lines)
+
+
 def tables(folders):
     runs = {f"{Path(folder).parent.name} {Path(folder).name}": read_rows(Path(folder) / "devices.csv")
             for folder in folders}
@@ -394,6 +590,10 @@ def tables(folders):
         parts.append(device_list(rows, is_short_and_stressed))
     parts.append("Bare peaks, before the 50 ns hold: gate " + f"{max(row['vgs_peak'] for row in hv):.2f} V, drain-source "
                  f"{max(row['vds_peak'] for row in hv):.2f} V.")
+    beyond = {f"{Path(folder).parent.name} {Path(folder).name}": read_excursions(Path(folder) / "nodes.csv")
+              for folder in folders}
+    parts.append(f"Nodes more than {RAIL_MARGIN} V beyond a rail for more than {RAIL_TIME * 1e9:.0f} ns:")
+    parts.append(excursion_table(beyond))
     return "\n\n".join(parts)
 
 
@@ -415,9 +615,11 @@ def main(argv):
                     raise StressError(f"{listing}: not written")
                 post.print_figures({"devices": [len(devices(listing.read_text(errors="replace")))]})
                 return 0
-            rows = run_figures(folder)
+            rows, beyond = run_figures(folder)
             write_rows(rows, folder / "devices.csv")
-            post.print_figures(summary(rows))
+            write_excursions(beyond, folder / "nodes.csv")
+            post.print_figures(dict(summary(rows), nodes_beyond_rail=[len(beyond)],
+                                    worst_beyond_rail_v=[max((row["beyond_v"] for row in beyond), default=0.0)]))
             return 0
         if len(argv) >= 3 and argv[1] == "table":
             print(tables(argv[2:]))

@@ -33,6 +33,11 @@ RUNS = {
         "code": 63, "widths": (50, 10, 50, 20), "stop": 130e-6,
         "vddl_fall": CATHODIC_START + 25e-6,
     },
+    "vddl_slow_loss": {
+        "title": "code 63, 50/10/50 us, vddl falling to 0 V over 200 us from 25 us into the cathodic phase",
+        "code": 63, "widths": (50, 10, 50, 20), "stop": 280e-6,
+        "vddl_fall": CATHODIC_START + 25e-6, "fall_time": 200e-6,
+    },
     "long_pulse": {
         "title": "code 63, 470/10/470 us",
         "code": 63, "widths": (470, 10, 470, 20),
@@ -175,7 +180,7 @@ def deck(name, run, bench):
     if "vddl_fall" in run:
         # The reset falls with vddl, as a power-on reset on vddl holds it, so the sequencer drives
         # nothing into the unpowered buffers.
-        fall = f"{run['vddl_fall']:.4g} {{vddl}} {run['vddl_fall'] + 1e-6:.4g} 0"
+        fall = f"{run['vddl_fall']:.4g} {{vddl}} {run['vddl_fall'] + run.get('fall_time', 1e-6):.4g} 0"
         replacements += [
             (r"Vddl vddl 0 \{vddl\}\n", f"Vddl vddl 0 PWL(0 {{vddl}} {fall})\n"),
             (r"(Vrst rst_src 0 PWL\(0 0 1\.2u 0 1\.21u \{vddl\})\)\n", r"\g<1> " + fall + ")\n"),
@@ -253,6 +258,54 @@ def vddl_loss(traces):
     }
 
 
+# SLOW LOSS OF VDDL
+FULL_SCALE_CURRENT = 252e-6
+STOPPED_SHARE = 0.01
+PROGRAMMED_PHASE = 50e-6
+
+
+def phases(time, current, share=STOPPED_SHARE):
+    """Start, end and sign of every stretch in which the load current stays above share of full
+    scale in one direction."""
+    found = []
+    for sign in (1, -1):
+        above = sign * current > share * FULL_SCALE_CURRENT
+        edges = np.diff(np.concatenate(([0], above.astype(int), [0])))
+        starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+        found += [(float(time[start]), float(time[stop]), sign) for start, stop in zip(starts, stops)]
+    return sorted(found)
+
+
+def slow_loss(traces, programmed=PROGRAMMED_PHASE):
+    """vddl at which the load current last falls below 1% of full scale, the longest phase and
+    the load charge from the start of the vddl fall to the end of the run."""
+    time, current, logic = traces["axis"], traces["i(vload)"], traces["v(vddl)"]
+    # 1 mV below its value, since 1% of a slow fall is 2 us late
+    level = np.max(logic) - 1e-3
+    falling = np.nonzero(logic < level)[0]
+    if falling.size == 0 or time[falling[0]] < CATHODIC_START:
+        raise measure.MeasureError("vddl does not fall during the cathodic phase")
+    start = float(time[falling[0]])
+    found = phases(time, current)
+    if not found:
+        raise measure.MeasureError("no phase in the run")
+    if found[-1][1] >= time[-1]:
+        raise measure.MeasureError(f"the load current is still above {STOPPED_SHARE:.0%} of full scale at the end of the run")
+    last_stop = max(stop for _, stop, _ in found)
+    index = min(int(np.searchsorted(time, last_stop)) + 1, len(time) - 1)
+    lengths = [stop - begin for begin, stop, _ in found]
+    after = measure.charge(time, current, start, float(time[-1]))
+    return {
+        "vddl_at_stop_v": [float(logic[index])],
+        "stop_after_fall_us": [(float(time[index]) - start) * 1e6],
+        "longest_phase_us": [max(lengths) * 1e6],
+        "longest_over_programmed_us": [(max(lengths) - programmed) * 1e6],
+        "phases": [len(found)],
+        "after_loss_pc": [after * 1e12],
+        "after_loss_pct": [100.0 * abs(after) / measure.FULL_SCALE_CHARGE],
+    }
+
+
 def pulse_run(traces):
     figures = post.pulse_figures(traces["axis"], traces["i(vload)"], traces["v(bot_w)"], traces["v(bot_r)"],
                                  traces["v(short_w)"])
@@ -296,7 +349,8 @@ def main(argv):
         return 0
     names = ["i(vload)", "v(bot_w)", "v(bot_r)", "v(short_w)", "v(elec_w)", "v(elec_r)", "v(vdda)", "v(vddl)"]
     traces = raw.load(folder / "pulse.raw", names)
-    post.print_figures(vddl_loss(traces) if argv[2] == "vddl_loss" else pulse_run(traces))
+    figures = {"vddl_loss": vddl_loss, "vddl_slow_loss": slow_loss}.get(argv[2], pulse_run)(traces)
+    post.print_figures(figures)
     return 0
 
 
