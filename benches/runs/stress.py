@@ -528,8 +528,15 @@ def device_list(rows, chosen):
 # CAUSES OF THE NODES BEYOND A RAIL
 # matched against the node's name, first match first
 CAUSES = [
+    (r"xmonitor_chain\d+$", "inner node of the vddl monitor's pull chain, which floats while the chain is off; the next "
+                            "chain device draws its drain's share of its channel charge from it as it turns on"),
+    (r"(^|_)inb$|^vddl$|^comp_hit$", "logic node at vddl while vdda is still down, vddl first"),
+    (r"^elec_[wr]$", "electrode above vdda late in a long phase, as the phase limits allow"),
+    (r"^floating$", "M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's "
+                    "gate line"),
 ]
 RAW_LABELS = {"stress": "", "stress1": " vdda first", "stress2": " vddl first"}
+GROUPED = 3
 
 
 def cause_of(node):
@@ -551,19 +558,25 @@ def excursion_table(runs):
                 worst[key] = dict(row, duration_us=max(row["duration_us"], kept["duration_us"] if kept else 0.0))
             else:
                 kept["duration_us"] = max(kept["duration_us"], row["duration_us"])
-    wired = sorted((row for row in worst.values() if row["floating"] != "yes"), key=lambda row: -row["beyond_v"])
-    floating = [row for row in worst.values() if row["floating"] == "yes"]
+    # nodes of one cause, side and run go on one line once there are more than GROUPED of them
+    kinds = {}
+    for row in worst.values():
+        cause = cause_of("floating" if row["floating"] == "yes" else row["node"])
+        kinds.setdefault((cause, row["side"], row["run"]), []).append(row)
     lines = ["| Node | Side | Peak (V) | Longest stretch (us) | Starts (us) | Run | Cause |",
              "|---|---|---|---|---|---|---|"]
-    for row in wired:
-        lines.append(f"| {row['node'].removeprefix('xchannel.')} | {row['side']} | {row['peak_v']:.2f} | "
-                     f"{row['duration_us']:.2f} | {row['start_us']:.2f} | {row['run']} | {cause_of(row['node'])} |")
-    if floating:
-        low = min(row["peak_v"] for row in floating)
-        high = max(row["peak_v"] for row in floating)
-        lines.append(f"| {len(floating)} floating wire pieces | {', '.join(sorted({row['side'] for row in floating}))} | "
-                     f"{low:.2f} to {high:.2f} | up to {max(row['duration_us'] for row in floating):.2f} | | "
-                     f"{', '.join(sorted({row['run'] for row in floating}))} | {cause_of('floating')} |")
+    for (cause, side, run), rows in sorted(kinds.items(), key=lambda item: -max(row["beyond_v"] for row in item[1])):
+        rows.sort(key=lambda row: -row["beyond_v"])
+        if len(rows) <= GROUPED or cause == "not explained":
+            lines += [f"| {row['node'].removeprefix('xchannel.')} | {side} | {row['peak_v']:.2f} | "
+                      f"{row['duration_us']:.2f} | {row['start_us']:.2f} | {run} | {cause} |" for row in rows]
+            continue
+        names = ", ".join(row["node"].removeprefix("xchannel.") for row in rows[:2])
+        peaks = sorted(row["peak_v"] for row in rows)
+        starts = [row["start_us"] for row in rows]
+        lines.append(f"| {len(rows)} nodes ({names} and others) | {side} | {peaks[0]:.2f} to {peaks[-1]:.2f} | "
+                     f"up to {max(row['duration_us'] for row in rows):.2f} | {min(starts):.2f} to {max(starts):.2f} | "
+                     f"{run} | {cause} |")
     if len(lines) == 2:
         return "No node passes a rail by more than 0.7 V for more than 50 ns."
     return "\n".join(lines)
