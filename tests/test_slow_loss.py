@@ -26,6 +26,7 @@ def test_phase_that_outlasts_its_width():
     # the rest of the cathodic phase and the whole anodic phase, from 1 mV into the fall (0.185 us)
     expected = (-252e-6 * (25e-6 - 0.185e-6) + 252e-6 * 62.6e-6) * 1e12
     assert figures["after_loss_pc"] == pytest.approx([expected], rel=2e-3)
+    assert figures["net_charge_pc"] == pytest.approx([252e-6 * 12.6e-6 * 1e12], rel=2e-3)
 
 
 def test_normal_phases_stop_where_the_sequencer_ends_them():

@@ -303,6 +303,7 @@ def slow_loss(traces, programmed=PROGRAMMED_PHASE):
         "phases": [len(found)],
         "after_loss_pc": [after * 1e12],
         "after_loss_pct": [100.0 * abs(after) / measure.FULL_SCALE_CHARGE],
+        "net_charge_pc": [measure.charge(time, current, float(time[0]), float(time[-1])) * 1e12],
     }
 
 
