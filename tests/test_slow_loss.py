@@ -63,3 +63,13 @@ def test_missing_trace_fails():
     del traces["i(vload)"]
     with pytest.raises(KeyError):
         slow_loss(traces)
+
+
+@pytest.mark.parametrize("width, stop", [(10e-9, 151.5e-6), (200e-9, 170.2e-6)])
+def test_edge_spike_is_not_conduction(width, stop):
+    """A 10 ns spike at 170 us is a switch edge; 200 ns of current there is conduction."""
+    traces = _run(151.5e-6)
+    time = traces["axis"]
+    traces["i(vload)"] = np.where((time >= 170e-6) & (time < 170e-6 + width), 11e-6, traces["i(vload)"])
+    figures = slow_loss(traces)
+    assert figures["stop_after_fall_us"] == pytest.approx([(stop - FALL - 0.185e-6) * 1e6], abs=0.02)

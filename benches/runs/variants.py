@@ -262,6 +262,9 @@ def vddl_loss(traces):
 FULL_SCALE_CURRENT = 252e-6
 STOPPED_SHARE = 0.01
 PROGRAMMED_PHASE = 50e-6
+# A switch edge throws the load current past 1% for a few nanoseconds, so a stretch counts as
+# conduction once it lasts this long, the stress runs' hold time.
+LEAST_STRETCH = 50e-9
 
 
 def phases(time, current, share=STOPPED_SHARE):
@@ -286,7 +289,7 @@ def slow_loss(traces, programmed=PROGRAMMED_PHASE):
     if falling.size == 0 or time[falling[0]] < CATHODIC_START:
         raise measure.MeasureError("vddl does not fall during the cathodic phase")
     start = float(time[falling[0]])
-    found = phases(time, current)
+    found = [phase for phase in phases(time, current) if phase[1] - phase[0] >= LEAST_STRETCH]
     if not found:
         raise measure.MeasureError("no phase in the run")
     if found[-1][1] >= time[-1]:

@@ -76,27 +76,31 @@ Cathodic current is drawn out of elec_w.
 | Temperature | 0 | 85 | C |
 
 These are the limits to which the channel was simulated, not limits found by stressing it, and
-nothing beyond them was simulated. Within them the channel goes past the kit's own figures for
-the hv MOS, which the kit's process specification rates for at most 3.3 V from gate to source at
-27 C, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above
-5.3 V:
+nothing beyond them was simulated. The figures below come from the stress runs on the drawn
+channel (`make stress` at 848c4d8, circuits and layout of daba7ac, every block from stim_channel's
+extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
+vdda at 3.6 V. Within these limits the channel goes past the kit's own figures for the hv MOS,
+which the kit's process specification rates for at most 3.3 V from gate to source at 27 C, at
+gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above 5.3 V:
 - Every gate that swings rail to rail sees vdda from gate to source, so above 3.3 V of vdda the
-  channel runs beyond the kit's gate rating. In the stress runs (`make stress`: the pulse,
-  power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with vdda at 3.6 V,
-  extracted core, rest schematic, run before the DAC, splitter and monitor were drawn and not
-  yet rerun on the drawn channel) 295 of the 571 hv devices saw 3.60 V for as long as their
-  state held, up to the whole 160 us run. They are the level shifters' outputs and loads, the
-  bridge switches and their drivers, the enable and pull-down switches, the DAC's steering and
-  dump switches and the vddl monitor's inverters.
-- 253 of the 571 hv devices are shorter than the rated length (170 NMOS at 0.45 um, 16 NMOS at
-  0.5 um and 67 PMOS at 0.4 um), and 185 of them are among the gates that see 3.60 V. None of
-  them conducts steadily (more than 1 uA for more than 10 us) with more than 1.5 V from drain to
-  source.
-- Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.62 V for about 230 ns
+  channel runs beyond the kit's gate rating. 349 of the 694 hv devices saw 3.60 V for as long as
+  their state held, up to the whole 160 us run. They are the level shifters' outputs and loads,
+  the bridge switches and their drivers, the enable and pull-down switches, the DAC's steering and
+  dump switches and the inverters of the vddl and compliance monitors.
+- 266 of the 694 hv devices are shorter than the rated length (192 NMOS at 0.45 um and 74 PMOS
+  at 0.4 um, in the level shifters, the bridge and the mirror's and amplifier's enable switches),
+  and 180 of them are among the gates that see 3.60 V. None of them conducts steadily (more than
+  1 uA for more than 10 us) with more than 1.5 V from drain to source.
+- Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.44 V for about 90 ns
   across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
-  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the vddl monitor's pull
-  chain fell to -8.1 V, putting up to 10.8 V across a chain device. This is not yet settled as
-  real or an artefact of the model and stands open.
+  5.3 V breakdown. In the power-up at fast_hot the inner nodes of the vddl monitor's pull chain
+  fell to -6.73 V for up to 2.5 us, putting up to 9.74 V across a chain device. This is a fault of
+  the present monitor, with a remedy that holds the nodes above -0.36 V on the schematic (design
+  notes, pull chain below ground). Until the monitor carries it, the power-up stands as a breach
+  of the drain rating.
+- No node other than those chain nodes and the DAC's unit nodes passes a rail by more than 0.7 V
+  for more than 50 ns, apart from the logic nodes at vddl while vdda is still down (vddl first)
+  and some floating M3 pieces of the DAC array, which reach no device.
 
 ## Operating conditions
 
