@@ -1027,3 +1027,304 @@ xmu=0.1. The 20 ns and 5 ns edges and the trapezoidal run got through (the 10 ns
 run to the end). The deck now takes 20 ns edges, the smallest change, and ran through at the
 other three corners by hand too. As with the wake bench, the stall follows the source edges and
 the integration, not the circuit.
+
+## Device stress on the drawn channel
+
+`make stress` now takes the whole channel from stim_channel's flat extraction, as the channel
+benches do, so every leaf is drawn. The listing gives 730 MOS devices (694 hv). A flat device has no
+instance path, so benches/runs/stress.py places it by its nets: the block and group that most of its
+gate, drain and source names carry, then a net between blocks (ib_dac to the DAC's dummies,
+ib_mirror and `a` to the mirror, ib_amp to the amplifier, ok and okb to the monitor), then a
+neighbour on an unnamed net. The 19 devices with every terminal on vss are listed as tied off. A
+block's own devices go under "own", and the level shifters stay with their block, so these groups
+are coarser than the schematic ones of the first stress run. The runs also save every node of the
+extraction, and the post lists each node that stays more than 0.7 V above vdda or below vss for more
+than 50 ns.
+
+Every figure below is the worst over stress_pulse, stress_powerup and stress_vddl_loss at fast_hot
+and stress_pulse at slow_cold with vdda at 3.6 V, from the circuits and layout of daba7ac, with the
+stress scripts of 848c4d8 (the tables from `python3 -m benches.runs.stress table`). They replace the
+figures of the first stress run above.
+
+| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) | Above 3.3 V (us) | Steady, over 1.5 V (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) | Above 3.3 V (us) | Steady, over 1.5 V (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_splitter | own | hv_nmos | 1/10 | 1 | 1.99 | 1.99 | 1.99 | 0.0 | 1.0 |
+| bias_splitter | own | hv_nmos | 1.2/0.6 | 3 | 3.60 | 3.60 | 3.60 | 67.5 | 0.0 |
+| bias_splitter | own | hv_nmos | 2/1 | 12 | 1.86 | 3.86 | 1.99 | 0.0 | 0.8 |
+| bias_splitter | own | hv_nmos | 2/10 | 1 | 2.23 | 3.60 | 2.23 | 0.0 | 145.7 |
+| bias_splitter | own | hv_nmos | 2/20 | 12 | 2.23 | 0.91 | 2.23 | 0.0 | 0.0 |
+| bias_splitter | own | hv_pmos | 1/0.5 | 1 | 3.60 | 3.37 | 3.60 | 67.5 | 0.0 |
+| bias_splitter | own | hv_pmos | 1/10 | 2 | 3.37 | 3.60 | 3.37 | 0.3 | 147.0 |
+| bias_splitter | xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| bias_splitter | xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| current_dac | dummies | hv_pmos | 1/1 | 40 | 3.47 | 3.59 | 3.47 | 1.0 | 0.0 |
+| current_dac | dummies | hv_pmos | 1/10 | 40 | 0.06 | 3.59 | 0.00 | 0.0 | 0.0 |
+| current_dac | own | hv_nmos | 1/0.6 | 12 | 3.60 | 3.59 | 3.60 | 109.1 | 0.0 |
+| current_dac | own | hv_pmos | 1/0.5 | 1 | 3.60 | 1.83 | 3.60 | 67.5 | 0.0 |
+| current_dac | own | hv_pmos | 1/1 | 65 | 3.59 | 3.59 | 3.47 | 4.6 | 1.9 |
+| current_dac | own | hv_pmos | 1/10 | 65 | 1.83 | 4.44 | 1.83 | 0.0 | 0.6 |
+| current_dac | xshift | hv_nmos | 1/0.45 | 21 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_nmos | 4/0.45 | 42 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_pmos | 0.3/2 | 14 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_pmos | 2/0.4 | 14 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | lv_nmos | 0.3/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| current_dac | xshift | lv_pmos | 0.6/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 2/20 | 2 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 4/10 | 1 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 10/3 | 16 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_core | own | hv_nmos | 10/1 | 4 | 1.06 | 2.75 | 1.21 | 0.0 | 54.7 |
+| stim_core | own | hv_nmos | 10/3 | 9 | 1.28 | 2.57 | 1.28 | 0.0 | 0.3 |
+| stim_core | own | hv_pmos | 0.3/2 | 1 | 3.60 | 0.29 | 3.60 | 99.6 | 0.0 |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 | 3.60 | 1.23 | 3.60 | 99.5 | 0.0 |
+| stim_core | xamp | hv_nmos | 1/14 | 1 | 1.23 | 1.23 | 1.23 | 0.0 | 0.0 |
+| stim_core | xamp | hv_nmos | 2/16 | 10 | 1.08 | 3.38 | 1.08 | 0.0 | 53.1 |
+| stim_core | xamp | hv_nmos | 4/1 | 2 | 1.10 | 3.40 | 1.23 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 1/0.4 | 2 | 1.52 | 3.61 | 3.60 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 1/14 | 1 | 1.71 | 1.71 | 1.71 | 0.0 | 53.1 |
+| stim_core | xamp | hv_pmos | 2/0.4 | 1 | 2.42 | 3.60 | 3.60 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 2/4 | 8 | 2.50 | 2.50 | 2.50 | 0.0 | 54.6 |
+| stim_core | xamp | hv_pmos | 2/8 | 4 | 1.43 | 0.93 | 1.43 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 4/1 | 2 | 1.32 | 3.51 | 1.71 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 10/1.6 | 14 | 2.40 | 1.44 | 2.40 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 | 3.60 | 3.60 | 3.60 | 150.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 | 3.60 | 3.75 | 3.60 | 9.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 5/0.45 | 8 | 2.87 | 3.75 | 3.60 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 | 3.60 | 3.71 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 | 3.60 | 3.60 | 3.60 | 125.0 | 0.0 |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 | 3.60 | 3.93 | 3.60 | 57.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 | 3.60 | 3.79 | 3.60 | 55.0 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 42 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | lv_nmos | 0.3/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge.xshift | lv_pmos | 0.6/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance | hv_nmos | 0.3/0.6 | 2 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+| stim_core | xcompliance | hv_nmos | 0.3/20 | 1 | 1.32 | 2.65 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance | hv_pmos | 0.3/0.6 | 1 | 3.60 | 0.29 | 3.60 | 99.5 | 0.0 |
+| stim_core | xcompliance | hv_pmos | 1/0.6 | 1 | 3.60 | 1.32 | 3.60 | 62.7 | 0.0 |
+| stim_core | xcompliance.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 | 3.60 | 2.87 | 3.60 | 99.5 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/2.5 | 1 | 0.92 | 0.35 | 0.92 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 4/1 | 3 | 0.77 | 1.98 | 0.92 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 4/10 | 29 | 0.67 | 2.57 | 0.67 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 1/0.4 | 3 | 1.58 | 3.62 | 3.60 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 4/10 | 5 | 2.70 | 2.70 | 2.70 | 0.0 | 55.0 |
+| stim_core | xmirror | hv_pmos | 4.04/10 | 1 | 2.70 | 2.29 | 2.70 | 0.0 | 55.0 |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_nmos | 1.2/0.6 | 1 | 1.32 | 3.60 | 1.32 | 0.0 | 0.9 |
+| vddl_monitor | own | hv_nmos | 1.4/0.6 | 2 | 3.60 | 3.60 | 3.60 | 160.0 | 0.1 |
+| vddl_monitor | own | hv_nmos | 2.7/0.6 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.0 |
+| vddl_monitor | own | hv_pmos | 0.3/2 | 1 | 3.60 | 2.16 | 3.60 | 61.3 | 0.0 |
+| vddl_monitor | own | hv_pmos | 0.3/20 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.2 |
+| vddl_monitor | own | hv_pmos | 0.3/100 | 8 | 2.10 | 9.74 | 2.10 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 0.5/0.6 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.7 |
+| vddl_monitor | own | hv_pmos | 3/0.6 | 1 | 3.60 | 3.60 | 3.60 | 62.8 | 0.0 |
+| vddl_monitor | own | hv_pmos | 3/3 | 1 | 2.10 | 0.00 | 2.10 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 6/0.6 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+
+Gates above 3.3 V, 349 of the 694 hv devices (180 of them among the 266 that are under the rated
+length):
+
+| Cell | Group | Type | W/L (um) | Devices above 3.3 V | Gate (V) | Above 3.3 V (us) | Under rated length |
+|---|---|---|---|---|---|---|---|
+| bias_splitter | own | hv_nmos | 1.2/0.6 | 2 of 3 | 3.60 | 67.5 | no |
+| bias_splitter | own | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | no |
+| bias_splitter | own | hv_pmos | 1/10 | 2 of 2 | 3.37 | 0.3 | no |
+| bias_splitter | xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 147.0 | yes |
+| bias_splitter | xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 147.0 | yes |
+| bias_splitter | xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 147.0 | no |
+| bias_splitter | xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 147.0 | yes |
+| current_dac | dummies | hv_pmos | 1/1 | 40 of 40 | 3.47 | 1.0 | no |
+| current_dac | own | hv_nmos | 1/0.6 | 12 of 12 | 3.60 | 109.1 | no |
+| current_dac | own | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.5 | no |
+| current_dac | own | hv_pmos | 1/1 | 63 of 65 | 3.59 | 4.6 | no |
+| current_dac | xshift | hv_nmos | 1/0.45 | 21 of 21 | 3.60 | 147.0 | yes |
+| current_dac | xshift | hv_nmos | 4/0.45 | 14 of 42 | 3.60 | 147.0 | yes |
+| current_dac | xshift | hv_pmos | 0.3/2 | 14 of 14 | 3.60 | 147.0 | no |
+| current_dac | xshift | hv_pmos | 2/0.4 | 14 of 14 | 3.60 | 147.0 | yes |
+| stim_core | own | hv_pmos | 0.3/2 | 1 of 1 | 3.60 | 99.6 | no |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 99.5 | yes |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 of 8 | 3.60 | 150.5 | yes |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 of 8 | 3.60 | 9.5 | yes |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 of 4 | 3.60 | 157.5 | yes |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 of 4 | 3.60 | 125.0 | yes |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 of 8 | 3.60 | 57.5 | yes |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 of 12 | 3.60 | 55.0 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 of 21 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 14 of 42 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 of 14 | 3.60 | 157.5 | no |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 of 14 | 3.60 | 157.5 | yes |
+| stim_core | xcompliance | hv_nmos | 0.3/0.6 | 1 of 2 | 3.60 | 160.0 | no |
+| stim_core | xcompliance | hv_pmos | 0.3/0.6 | 1 of 1 | 3.60 | 99.5 | no |
+| stim_core | xcompliance | hv_pmos | 1/0.6 | 1 of 1 | 3.60 | 62.7 | no |
+| stim_core | xcompliance.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xcompliance.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xcompliance.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xcompliance.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 of 7 | 3.60 | 99.5 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| vddl_monitor | own | hv_nmos | 1.4/0.6 | 2 of 2 | 3.60 | 160.0 | no |
+| vddl_monitor | own | hv_nmos | 2.7/0.6 | 1 of 1 | 3.60 | 62.8 | no |
+| vddl_monitor | own | hv_pmos | 0.3/2 | 1 of 1 | 3.60 | 61.3 | no |
+| vddl_monitor | own | hv_pmos | 0.3/20 | 1 of 1 | 3.60 | 62.8 | no |
+| vddl_monitor | own | hv_pmos | 0.5/0.6 | 1 of 1 | 3.60 | 160.0 | no |
+| vddl_monitor | own | hv_pmos | 3/0.6 | 1 of 1 | 3.60 | 62.8 | no |
+| vddl_monitor | own | hv_pmos | 6/0.6 | 1 of 1 | 3.60 | 160.0 | no |
+
+No device under the rated length conducts steadily with more than 1.5 V across it. The bare peaks
+before the 50 ns hold are 4.58 V from gate to source and 9.86 V from drain to source, the latter in
+the monitor's chain.
+
+Nodes more than 0.7 V beyond a rail for more than 50 ns:
+
+| Node | Side | Peak (V) | Longest stretch (us) | Starts (us) | Run | Cause |
+|---|---|---|---|---|---|---|
+| 6 nodes (xmonitor_chain6, xmonitor_chain7 and others) | below vss | -6.73 to -1.79 | up to 2.50 | 25.49 to 38.24 | stress_powerup fast_hot vdda first | inner node of the vddl monitor's pull chain, which floats while the chain is off; the next chain device draws its drain's share of its channel charge from it as it turns on |
+| 50 nodes (net_85_67_256_84_m3, net_72_17_235_84_m3 and others) | below vss | -1.55 to -1.52 | up to 59.75 | 36.90 to 36.91 | stress_pulse fast_hot | M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's gate line |
+| 20 nodes (vddl, xcore_xcompliance_xshift_inb and others) | above vdda | 1.32 to 1.32 | up to 16.41 | 6.30 to 6.30 | stress_powerup fast_hot vddl first | logic node at vddl while vdda is still down, vddl first |
+| 63 nodes (net_72_5_171_9, net_126_5_255_9 and others) | below vss | -1.00 to -1.00 | up to 0.09 | 4.77 to 4.77 | stress_pulse slow_cold_vdd_3.6 | node between a DAC unit's source device and its cascode, at 0 V in standby; the DAC gate line falling at the bias enable pulls it down through the source device's gate until that device turns on |
+
+Notes on the list:
+- The chain nodes are the finding of the first stress run, shallower on the drawn monitor (-6.73 V
+  against -8.1 V) because the wire adds capacitance to them. Their cause and a remedy are in the
+  next section. They put 9.74 V across a chain device for about 1 us, above the 5.3 V breakdown.
+- The DAC's unit nodes sit at 0 V in standby with both unit devices off. At the bias enable the DAC
+  gate line falls from vdda, and each node follows it through its source device's gate to -1.00 V
+  for about 90 ns, until that device turns on and lifts it. This is the -1.2 V dip of the first
+  stress run, now shorter and shallower. It puts 4.44 V across the source device.
+- The 50 floating pieces are M3 in the current_dac array that reach no device (signoff ties each to
+  vss through 1e15 Ohm). The DAC's own extraction has 50 of them, in four columns 13.5 um apart and
+  rows 7 um apart, each coupled mostly to the gate line (about 0.48 fF). They fall with the gate
+  line at the bias enable, to between -1.3 and -1.55 V, and stay near -0.9 V, since nothing else
+  holds them. No device sees it, but the layout script of current_dac should tie them or leave them
+  out.
+- In the vddl-first power-up the logic nodes stand at vddl for about 16 us while vdda is still 0.
+  They are vddl itself, comp_hit and the output of each level shifter's input inverter. This is the
+  supply order, not a fault.
+- No electrode passes vdda by 0.7 V in these runs. The long-phase runs, which are not part of the
+  stress runs, hold an electrode up to 0.26 V above vdda.
+
+Failures on the way to these runs:
+- The first posts stopped on v(xchannel.x317.1), the plate of the amplifier's MIM capacitor behind
+  its series resistance, which ngspice does not save by that name. Numbered nodes inside a kit
+  device's own subcircuit are now left out of the node list.
+- The first table split the floating M3 pieces and the vddl-first logic nodes into one line each (70
+  lines). Nodes of one cause, side and run now share a line once there are more than three of them.
+
+## Pull chain below ground
+
+The stress power-up put the inner nodes of the vddl monitor's pull chain (eight 0.3/100 um hv PMOS
+in series, gates on `reservoir`) far below ground. `make monitor-powerup` reproduces it on the
+schematic. Its deck (benches/runs/monitor_powerup.sp) ramps the supplies as the power-up bench does,
+either one first, with the project's vddl_monitor loaded by the channel's 18 level shifters. Beside
+it are three copies of the monitor as it stands at daba7ac, each defined in the deck: one with
+ammeters on both sides of chain7, one with the remedy below, and one with the chain in the kit's
+non-quasi-static model (rfmode=1). The deck reruns unchanged on whatever circuits/vddl_monitor.sp
+holds, and its post prints the lowest node inside each instance.
+
+| Corner | vdda first (V) | vddl first (V) | Chain in the non-quasi-static model (V) | Chain nodes clamped (V) |
+|---|---|---|---|---|
+| tt | -9.04 | -6.71 | -2.08 | -0.46 |
+| slow_cold | -9.24 | -6.17 | -1.47 | -0.52 |
+| slow_hot | -7.84 | -6.38 | -2.11 | -0.43 |
+| fast_hot | -8.06 | -6.77 | -2.41 | -0.36 |
+
+The first two columns are the lowest node inside the project's vddl_monitor in each supply order,
+and the last two the lowest inside each copy over both orders (schematic, `make monitor-powerup` at
+this section's commit).
+
+The chain is off while the store holds `reservoir` at vdda. It turns on from the top, where xpull8's
+source is vdda, once vdda passes the reservoir by a threshold (vddl first, with the reservoir held
+near 2.1 V) or once the reservoir falls to vddl plus a threshold as vddl comes up (vdda first). Each
+device has about 171 fF of gate-to-channel capacitance (the model's cox), while an inner node has
+about 0.15 fF of its own (the charge that left chain7 over the voltage it fell), from two 0.1 um2
+junctions and the overlap of an off neighbour. As a device inverts, the quasi-static PSP model takes
+its drain's share of the new channel charge from its drain, which is the next inner node down. In
+the probed copy at fast_hot (vdda first), from the start of the run to chain7's lowest point (-7.41
+V), xpull8 took 1.46 fC out of chain7 through its drain, and only 0.07 fC of that was channel
+current. The rest is its drain's share of its own channel charge. xpull7's source gave 1.53 fC back
+as its capacitances discharged. The node has nothing to give but the capacitance of xpull7, so it
+falls until xpull8's channel current catches up. The dip then walks down the chain one node at a
+time (chain7 at 25 us, chain1 at 42 us, vdda first) as each device turns on.
+
+Silicon fills a 100 um channel from its source over a transit time that we estimate at a few
+microseconds (L squared over mobility times overdrive), and a p+ diffusion that sits below the
+channel cannot feed it. The non-quasi-static model, which lets the channel fill from its source,
+still pulls the nodes to between -1.47 and -2.41 V. We therefore expect silicon to dip less than
+the quasi-static model shows, but still past the 0.7 V margin. On the drawn
+channel the wire capacitance of the chain nodes makes the dip shallower (-6.73 V at fast_hot in the
+stress power-up, against -8.06 V here).
+
+The remedy is a defined level for the seven inner nodes. In the clamped copy an hv NMOS of 0.3/0.6
+um, with its gate and its other diffusion on vss, sits at each inner node. It is off while the node
+is above ground, so the chain's current and the reservoir's level are unchanged (chain1 within 0.4
+mV, reservoir 1.8091 V against 1.8092 V at the end of the fast_hot run), and it holds the node
+within a threshold of vss while the next device turns on (-0.30 to -0.52 V over the four corners).
+The clamps need a p-substrate place beside the chain's n-well. Cutting the coupling instead would
+take a chain with no inner diffusions (one long gate), or by our estimate a few hundred fF on each
+inner node, since the node must supply about 0.4 of a device's 171 fF times its overdrive. The
+monitor that replaces this one should either clamp its chain nodes this way or avoid floating series
+diffusions, and be rerun with `make monitor-powerup`.
+
+## Slow loss of vddl
+
+`make vddl-slow-loss` runs the pulse bench's code-63, 50/10/50 us pulse on the extracted channel
+with vddl falling from its corner value to 0 V over 200 us, from 25 us into the cathodic phase (66.5
+us), at slow_cold and fast_hot. As in `make vddl-loss`, the sequencer's reset falls with vddl. The
+post (benches/runs/variants.py) finds each phase as a stretch of load current above 1% of full scale
+in one direction, lasting at least 50 ns, since a switch edge throws the current past 1% for a few
+nanoseconds. The design requires that no phase outlasts its programmed width and that the current is
+below 1% of full scale before vddl reaches 0.65 V. runs/recorded.toml holds both as rows, with 0.1
+us over the 50 us width for the switch edges (a normal phase measured 50.002 us at fast_hot).
+
+This is the before case, with the monitor of daba7ac (stim_channel extracted, sequencer co-
+simulated, run with the scripts of this section's commit):
+
+| Figure | slow_cold | fast_hot | Required |
+|---|---|---|---|
+| vddl when the load current last falls below 1% of full scale (V) | 0.553 | 0.759 | 0.65 or more |
+| Longest phase (us) | 62.61 (anodic) | 50.00 | 50.1 or less |
+| Load charge from the start of the fall to the end of the run (pC) | 9,559 | 6,369 | |
+| Net load charge over the run (pC) | 3,185 | -0.08 | |
+
+At slow_cold the sequencer ended the anodic phase at 151.5 us with vddl at 0.62 V, but the shifters
+no longer followed their inputs and held the phase on until 164.1 us, with vddl at 0.553 V. The
+phase ran 62.6 us and left 3.18 nC on the electrodes, 25% of the phase charge, as the review found.
+At fast_hot vddl is still 0.76 V when the anodic phase ends, above the band in which the shifters
+hold, so both phases run their 50 us and the net charge is nil. Both rows fail at slow_cold and pass
+at fast_hot. The run is to be repeated on the new monitor.
+
+The first post took the last sample above 1% of full scale, which at fast_hot was an 11 uA spike of
+under a nanosecond at 166.5 us, when vddl crossed the sequencer's reset threshold (half the corner's
+vddl, 0.66 V). The 50 ns rule above leaves such spikes out, and the normal end of the anodic phase
+(0.759 V) is the figure.
