@@ -77,8 +77,8 @@ Cathodic current is drawn out of elec_w.
 
 These are the limits to which the channel was simulated, not limits found by stressing it, and
 nothing beyond them was simulated. The figures below come from the stress runs on the drawn
-channel (`make stress` at 848c4d8, circuits and layout of daba7ac, every block from stim_channel's
-extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
+channel (`make stress` with the scripts of 8ae7974, circuits and layout of daba7ac, every block
+from stim_channel's extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
 vdda at 3.6 V. Within these limits the channel goes past the kit's own figures for the hv MOS,
 which the kit's process specification rates for at most 3.3 V from gate to source at 27 C, at
 gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above 5.3 V:
@@ -632,3 +632,10 @@ The vddl monitor opens every switch when the logic supply falls. In the recorded
 passed 105.9 pC after the fall began, 0.84% of the full-scale phase charge, and the load current
 was below 1% of full scale 0.42 us after the fall began. Almost all of that charge flows while
 vddl ramps down to the monitor's trip point of about 0.6 V.
+
+A slow loss is not yet handled. In the recorded run of `make vddl-slow-loss` (the same pulse on
+the drawn channel, vddl falling to 0 V over 200 us from 25 us into the cathodic phase), the
+anodic phase at slow_cold ran 62.6 us instead of 50 us and left 3.18 nC on the electrodes,
+because the level shifters stop following their inputs before the monitor's ok falls (0.553 V).
+At fast_hot both phases ran their 50 us. The vddl monitor is being redesigned to trip above the
+shifters' hold level.
