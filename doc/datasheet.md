@@ -636,6 +636,6 @@ vddl ramps down to the monitor's trip point of about 0.6 V.
 A slow loss is not yet handled. In the recorded run of `make vddl-slow-loss` (the same pulse on
 the drawn channel, vddl falling to 0 V over 200 us from 25 us into the cathodic phase), the
 anodic phase at slow_cold ran 62.6 us instead of 50 us and left 3.18 nC on the electrodes,
-because the level shifters stop following their inputs before the monitor's ok falls (0.553 V).
-At fast_hot both phases ran their 50 us. The vddl monitor is being redesigned to trip above the
-shifters' hold level.
+because the level shifters stop following their inputs while the monitor's ok is still high, and
+the current stopped only at 0.553 V of vddl. At fast_hot both phases ran their 50 us. The
+monitor's trip must move above the shifters' hold level before a slow loss is safe.
