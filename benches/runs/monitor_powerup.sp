@@ -1,4 +1,4 @@
-Gorvane monitor power-up: vddl_monitor on its schematic beside two copies of it, either supply first
+Gorvane monitor power-up: vddl_monitor on its schematic beside three copies of it, either supply first
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -133,9 +133,10 @@ foreach order 1 2
     alter @vddl[pwl] = [ 0 0 1u 0 11u $&logic ]
     alter @vdda[pwl] = [ 0 0 21u 0 31u $&analog ]
   end
+  * Every node is saved because the post searches all the nets inside each monitor, whatever
+  * names the monitor's next design gives them. ngspice takes no wildcard in a save.
   save all
-  save @n.xprobe.xpull8.nsg13_hv_pmos[ids] @n.xprobe.xpull8.nsg13_hv_pmos[cgd] @n.xprobe.xpull8.nsg13_hv_pmos[cgg]
-  save @n.xprobe.xpull8.nsg13_hv_pmos[cdd]
+  save @n.xprobe.xpull8.nsg13_hv_pmos[ids]
   tran 20n 81u 0 10n
   if $order = 1
     write monitor1.raw
