@@ -144,8 +144,8 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 
 fast_hot (ff, 3.6 V, 85 C), with vddl at 1.2, 1.08, 1.08 and 1.32 V. Rows that are not met, and
 parts that are not built yet, are listed in `signoff/pending`.
 
-The recorded runs outside CI (crossings, loss of vddl, a long pulse, a short gap and the
-long-phase limits) are make targets on `runs/recorded.toml`; their figures are in
+The recorded runs outside CI (crossings, fast and slow losses of vddl, a long pulse, a short gap,
+the long-phase limits, device stress and the vddl monitor's power-up) are make targets on `runs/recorded.toml`; their figures are in
 `doc/design_notes.md`. A pulse must keep Q1/C - I2 R at or below 0.19 to 0.26 V, depending on the
 second phase's current (the datasheet's table), where Q1 is the first phase's charge, I2 the
 second phase's current, C the double layer and R the access resistance, besides the limit of
@@ -178,8 +178,8 @@ Other targets: `make layout` draws every cell into `build/gds` and the channel's
 `doc/headroom_tt_slow_hot.png`, `make long-train` runs the model's long train and renders
 `doc/long_train_tt.png`, `make model-spread` prints the model's spread over the mismatch samples
 beside the transfer bench's from a sign-off run, and `make recorded` runs the long recorded runs
-(`make crossings`, `vddl-loss`, `long-pulse`, `short-gap`, `long-phase`, `transfer-reference`,
-`stress`).
+(`make crossings`, `vddl-loss`, `vddl-slow-loss`, `monitor-powerup`, `long-pulse`, `short-gap`,
+`long-phase`, `long-phase-asym`, `transfer-reference`, `stress`).
 
 ## Tools
 
