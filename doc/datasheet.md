@@ -77,8 +77,8 @@ Cathodic current is drawn out of elec_w.
 
 These are the limits to which the channel was simulated, not limits found by stressing it, and
 nothing beyond them was simulated. The figures below come from the stress runs on the drawn
-channel (`make stress` with the scripts of 8ae7974, circuits and layout of daba7ac, every block
-from stim_channel's extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
+channel (`make stress` at 07493b8, circuits and layout of daba7ac, every block from
+stim_channel's extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
 vdda at 3.6 V. Within these limits the channel goes past the kit's own figures for the hv MOS,
 which the kit's process specification rates for at most 3.3 V from gate to source at 27 C, at
 gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above 5.3 V:

@@ -1042,12 +1042,11 @@ extraction, and the post lists each node that stays more than 0.7 V above vdda o
 than 50 ns.
 
 Every figure below is the worst over stress_pulse, stress_powerup and stress_vddl_loss at fast_hot
-and stress_pulse at slow_cold with vdda at 3.6 V, from the circuits and layout of daba7ac. The decks
-were written by the stress scripts of 848c4d8, and the posts and tables come from those of 8ae7974
-(`python3 -m benches.runs.stress table`). The first `make stress` stopped when the posts of the
-fast_hot pulse and power-up failed (see below), so those two posts were rerun by hand on their runs,
-and the slow_cold run was started by hand with the target's own command. They replace the figures of
-the first stress run above.
+and stress_pulse at slow_cold with vdda at 3.6 V, from the circuits and layout of daba7ac. The first
+`make stress` stopped when the posts of the fast_hot pulse and power-up failed (see below). After
+the fixes, `make stress` at 07493b8 ran through and printed the tables below, identical to those of
+the first runs with their posts rerun by hand. They replace the figures of the first stress run
+above.
 
 | Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) | Above 3.3 V (us) | Steady, over 1.5 V (us) |
 |---|---|---|---|---|---|---|---|---|---|
