@@ -528,11 +528,11 @@ def device_list(rows, chosen):
 # CAUSES OF THE NODES BEYOND A RAIL
 # matched against the node's name, first match first
 CAUSES = [
-    (r"xmonitor_chain\d+$", "inner node of the vddl monitor's pull chain, which floats while the chain is off; the next "
-                            "chain device draws its drain's share of its channel charge from it as it turns on"),
+    (r"xmonitor_chain\d+$", "inner node of the vddl monitor's pull chain, left floating while the chain is off, which gives "
+                            "the next chain device its drain's share of channel charge as that device turns on"),
     (r"\.net_[\d_]+_9$|xdac_xunit\d+_drain$", "node between a DAC unit's source device and its cascode, at 0 V in "
-                                              "standby; the DAC gate line falling at the bias enable pulls it down "
-                                              "through the source device's gate until that device turns on"),
+                                              "standby and pulled down through the source device's gate by the DAC "
+                                              "gate line falling at the bias enable, until that device turns on"),
     (r"(^|_)inb$|^vddl$|^comp_hit$", "logic node at vddl while vdda is still down, vddl first"),
     (r"^elec_[wr]$", "electrode above vdda late in a long phase, as the phase limits allow"),
     (r"^floating$", "M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's "

@@ -1207,14 +1207,15 @@ No device under the rated length conducts steadily with more than 1.5 V across i
 before the 50 ns hold are 4.58 V from gate to source and 9.86 V from drain to source, the latter in
 the monitor's chain.
 
-Nodes more than 0.7 V beyond a rail for more than 50 ns:
+Nodes more than 0.7 V beyond a rail for more than 50 ns (the table step rerun on the same run
+folders once the causes were reworded, with the same figures):
 
 | Node | Side | Peak (V) | Longest stretch (us) | Starts (us) | Run | Cause |
 |---|---|---|---|---|---|---|
-| 6 nodes (xmonitor_chain6, xmonitor_chain7 and others) | below vss | -6.73 to -1.79 | up to 2.50 | 25.49 to 38.24 | stress_powerup fast_hot vdda first | inner node of the vddl monitor's pull chain, which floats while the chain is off; the next chain device draws its drain's share of its channel charge from it as it turns on |
+| 6 nodes (xmonitor_chain6, xmonitor_chain7 and others) | below vss | -6.73 to -1.79 | up to 2.50 | 25.49 to 38.24 | stress_powerup fast_hot vdda first | inner node of the vddl monitor's pull chain, left floating while the chain is off, which gives the next chain device its drain's share of channel charge as that device turns on |
 | 50 nodes (net_85_67_256_84_m3, net_72_17_235_84_m3 and others) | below vss | -1.55 to -1.52 | up to 59.75 | 36.90 to 36.91 | stress_pulse fast_hot | M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's gate line |
 | 20 nodes (vddl, xcore_xcompliance_xshift_inb and others) | above vdda | 1.32 to 1.32 | up to 16.41 | 6.30 to 6.30 | stress_powerup fast_hot vddl first | logic node at vddl while vdda is still down, vddl first |
-| 63 nodes (net_72_5_171_9, net_126_5_255_9 and others) | below vss | -1.00 to -1.00 | up to 0.09 | 4.77 to 4.77 | stress_pulse slow_cold_vdd_3.6 | node between a DAC unit's source device and its cascode, at 0 V in standby; the DAC gate line falling at the bias enable pulls it down through the source device's gate until that device turns on |
+| 63 nodes (net_72_5_171_9, net_126_5_255_9 and others) | below vss | -1.00 to -1.00 | up to 0.09 | 4.77 to 4.77 | stress_pulse slow_cold_vdd_3.6 | node between a DAC unit's source device and its cascode, at 0 V in standby and pulled down through the source device's gate by the DAC gate line falling at the bias enable, until that device turns on |
 
 Notes on the list:
 - The chain nodes are the finding of the first stress run, shallower on the drawn monitor (-6.73 V
