@@ -1263,8 +1263,8 @@ holds, and its post prints the lowest node inside each instance.
 | fast_hot | -8.06 | -6.77 | -2.41 | -0.36 |
 
 The first two columns are the lowest node inside the project's vddl_monitor in each supply order,
-and the last two the lowest inside each copy over both orders (schematic, `make monitor-powerup` at
-this section's commit).
+and the last two the lowest inside each copy over both orders (schematic, `make monitor-powerup`
+with the deck of 848c4d8, and fast_hot again with the deck of 345f418, which gave the same figures).
 
 The chain is off while the store holds `reservoir` at vdda. It turns on from the top, where xpull8's
 source is vdda, once vdda passes the reservoir by a threshold (vddl first, with the reservoir held
@@ -1283,10 +1283,10 @@ time (chain7 at 25 us, chain1 at 42 us, vdda first) as each device turns on.
 Silicon fills a 100 um channel from its source over a transit time that we estimate at a few
 microseconds (L squared over mobility times overdrive), and a p+ diffusion that sits below the
 channel cannot feed it. The non-quasi-static model, which lets the channel fill from its source,
-still pulls the nodes to between -1.47 and -2.41 V. We therefore expect silicon to dip less than
-the quasi-static model shows, but still past the 0.7 V margin. On the drawn
-channel the wire capacitance of the chain nodes makes the dip shallower (-6.73 V at fast_hot in the
-stress power-up, against -8.06 V here).
+still pulls the nodes to between -1.47 and -2.41 V. We therefore expect silicon to dip less than the
+quasi-static model shows, but still past the 0.7 V margin. On the drawn channel the wire capacitance
+of the chain nodes makes the dip shallower (-6.73 V at fast_hot in the stress power-up, against
+-8.06 V here).
 
 The remedy is a defined level for the seven inner nodes. In the clamped copy an hv NMOS of 0.3/0.6
 um, with its gate and its other diffusion on vss, sits at each inner node. It is off while the node
@@ -1310,8 +1310,8 @@ nanoseconds. The design requires that no phase outlasts its programmed width and
 below 1% of full scale before vddl reaches 0.65 V. runs/recorded.toml holds both as rows, with 0.1
 us over the 50 us width for the switch edges (a normal phase measured 50.002 us at fast_hot).
 
-This is the before case, with the monitor of daba7ac (stim_channel extracted, sequencer co-
-simulated, run with the scripts of this section's commit):
+This is the before case, with the monitor of daba7ac (stim_channel extracted, sequencer
+co-simulated, decks written at 848c4d8 and figures from the post of b4bc88b):
 
 | Figure | slow_cold | fast_hot | Required |
 |---|---|---|---|
@@ -1322,10 +1322,11 @@ simulated, run with the scripts of this section's commit):
 
 At slow_cold the sequencer ended the anodic phase at 151.5 us with vddl at 0.62 V, but the shifters
 no longer followed their inputs and held the phase on until 164.1 us, with vddl at 0.553 V. The
-phase ran 62.6 us and left 3.18 nC on the electrodes, 25% of the phase charge, as the review found.
-At fast_hot vddl is still 0.76 V when the anodic phase ends, above the band in which the shifters
-hold, so both phases run their 50 us and the net charge is nil. Both rows fail at slow_cold and pass
-at fast_hot. The run is to be repeated on the new monitor.
+phase ran 62.6 us and left 3.18 nC on the electrodes, 25% of the phase charge, as the design review
+found (review of the drawn channel's margins, G1). At fast_hot vddl is still 0.76 V when the anodic
+phase ends, above the band in which the shifters hold, so both phases run their 50 us and the net
+charge is nil. Both rows fail at slow_cold and pass at fast_hot. The run is to be repeated on the
+new monitor.
 
 The first post took the last sample above 1% of full scale, which at fast_hot was an 11 uA spike of
 under a nanosecond at 166.5 us, when vddl crossed the sequencer's reset threshold (half the corner's
