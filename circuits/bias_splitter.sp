@@ -7,10 +7,11 @@ xshift en ok okb enable disable vdda vddl vss level_shifter
 * series switch: open, it lets the pin rise to vdda so the reference stops. At the rated
 * 0.6 um it is widened to keep its on-resistance.
 xinput iref enable gate vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* 80 um2 gate: each copy sets a block bias, and the DAC copy sets full scale
-xdiode tail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 320 um2 gate, with the same W/L as the 4/20 um copies: the DAC copy sets full scale, and at
+* 80 um2 this pair alone spread it by 0.64% one sigma
+xdiode tail gate vss vss sg13_hv_nmos w=8u l=40u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * short and wide: low gate drive, so the sinks keep about 0.35 V under them
-xcascode gate cascode tail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcascode gate cascode tail vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CASCODE BIAS
 * Start-up needs no extra branch. While the cascode line is low, the reference lifts gate
@@ -22,8 +23,9 @@ xpsource cascode pgate vdda vdda sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p 
 xlevel cascode cascode vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUTS
-xdacsink dactail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdaccascode ib_dac cascode dactail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the diode's own size, placed common-centroid with it
+xdacsink dactail gate vss vss sg13_hv_nmos w=8u l=40u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdaccascode ib_dac cascode dactail vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmirrorsink1 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmirrorsink2 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmirrorcascode1 ib_mirror cascode mirrortail vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -141,14 +141,17 @@ def table(path, columns):
 
 
 # BLOCK RUNS
-def dac_run(folder, environment):
-    deck = write_deck("dac.sp", folder / "dac", environment)
-    names = ["dac_zero"] + [f"dac_bit{bit}" for bit in range(6)]
+def dac_run(folder, environment, template="dac.sp", feed="splitter_copy"):
+    """DAC current at code 0, each bit group's current above it, and the current that feeds ib."""
+    deck = write_deck(template, folder / Path(template).stem, environment)
+    names = ["dac_zero", feed] + [f"dac_bit{bit}" for bit in range(6)]
     found = printed(run_deck(deck), names, deck.name)
     groups = [found[f"dac_bit{bit}"] - found["dac_zero"] for bit in range(6)]
     if min(groups) <= 0:
         raise BenchError(f"DAC group currents {groups} are not all positive")
-    return found["dac_zero"], groups
+    if found[feed] <= 0:
+        raise BenchError(f"{deck.name}: the DAC's feed is {found[feed]} A, not positive")
+    return found["dac_zero"], groups, found[feed]
 
 
 def sink_run(folder, environment):
@@ -249,7 +252,7 @@ def main():
     try:
         environment = settings()
         folder = Path(environment["SIGNOFF_DIR"])
-        zero, groups = dac_run(folder, environment)
+        zero, groups, _ = dac_run(folder, environment)
         sink = sink_run(folder, environment)
         parameters = model.Parameters(
             corner=environment["SIGNOFF_CORNER"], vdda=environment["SIGNOFF_VDD"], dac_groups=tuple(groups),

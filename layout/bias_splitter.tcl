@@ -1,50 +1,57 @@
 # BIAS SPLITTER
-# The 20 um sinks form one column of rows, each a half sink (2/20 um) with a half cascode
-# (2/1 um) beside it. The input diode (D) and the DAC copy (C) sit at the centre as D C C D,
-# the mirror (M) and amplifier (A) copies around them as M A M A ... A M A M, and a dummy
-# sink closes each end. Every row's sink source runs left to the vss trunk, and its tail and
-# output run right over M4 trunks. The cascode bias, the off-state pull-downs, the PMOS
-# pair and the enable's level shifter are stacked above the column.
+# The sinks form one column of rows, each a quarter or half sink with a 2/1 um cascode
+# finger beside it, and every sink's source at the same left edge. The input diode (D) and the
+# DAC copy (C), 2/40 um quarters, sit at the centre as D C C D D C C D between two 40 um
+# dummies. The mirror (M) and amplifier (A) copies, 2/20 um halves, lie around them as
+# M A M A ... A M A M, and a 20 um dummy closes each end. Every row's sink source runs left to
+# the vss trunk, and its tail and output run right over M4 trunks. The cascode bias, the
+# off-state pull-downs, the PMOS pair and the enable's level shifter are stacked above the
+# column.
 
 proc draw_bias_splitter {} {
     cellname create bias_splitter
     load bias_splitter
 
-    set dac_copy_length 20
+    set dac_copy_length 40
+    set diode_length 40
     set sink_length 20
+    set lengths [dict create D $diode_length C $dac_copy_length M $sink_length A $sink_length \
+        dummy $sink_length end $diode_length]
+    set sink_left 3.81
     set sink_x 14.0
-    set cascode_x 30.5
+    set cascode_x 50.5
     set vss_x 1.2
-    set right 41.5
-    set cell_top 106.0
+    set right 61.5
+    set cell_top 130.0
 
     # trunks on M4
-    set tails {D 25.5 C 26.5 M 27.5 A 28.5}
-    set outputs {D 32.5 C 33.5 M 34.5 A 35.5}
-    set gate_x 32.5
-    set cascode_bus 36.5
-    set pgate_x 37.5
-    set enable_x 38.5
-    set disable_x 39.5
-    set vss_right 40.5
+    set tails {D 45.5 C 46.5 M 47.5 A 48.5}
+    set outputs {D 52.5 C 53.5 M 54.5 A 55.5}
+    set gate_x 52.5
+    set cascode_bus 56.5
+    set pgate_x 57.5
+    set enable_x 58.5
+    set disable_x 59.5
+    set vss_right 60.5
 
     # SINK COLUMN
-    # xdiode, xdacsink, xmirrorsink1/2 and xampsink1/2 as halves of 2/20 um, each with a half
-    # of its cascode, 2/1 um; LVS merges the halves
-    set order {dummy M A M A D C C D A M A M dummy}
+    # xdiode and xdacsink as quarters of 2/40 um, xmirrorsink1/2 and xampsink1/2 as halves of
+    # 2/20 um, each with a 2/1 um finger of its cascode; LVS merges the parallel fingers
+    set order {dummy M A M A end D C C D D C C D end A M A M dummy}
     set count [dict create D 0 C 0 M 0 A 0]
     set row_0 5.0
     set pitch 4.0
     for {set r 0} {$r < [llength $order]} {incr r} {
         set kind [lindex $order $r]
         set y [expr {$row_0 + $pitch * $r}]
-        set length [expr {$kind eq "C" ? $dac_copy_length : $sink_length}]
-        if {$kind eq "dummy"} {
-            set sink [mos sink_dummy_$r sg13_hv_nmos $sink_x $y 2 $length 1]
+        set length [dict get $lengths $kind]
+        set centre [expr {$sink_left + ($length + 0.38) / 2.0}]
+        if {$kind in {dummy end}} {
+            set sink [mos sink_dummy_$r sg13_hv_nmos $centre $y 2 $length 1]
             via 2 [strip $sink 0] $y 1 2
             via 2 [strip $sink 1] $y 1 2
             hwire m3 $y $vss_x [strip $sink 1]
-            set bar_x [expr {$sink_x - $length / 2.0 + 0.5}]
+            set bar_x [expr {$centre - $length / 2.0 + 0.5}]
             via 2 $bar_x [gate $sink bottom]
             hwire m3 [gate $sink bottom] $vss_x $bar_x
             via 3 $vss_x $y
@@ -53,7 +60,7 @@ proc draw_bias_splitter {} {
         }
         set half [dict get $count $kind]
         dict incr count $kind
-        set sink [mos sink_${kind}_$half sg13_hv_nmos $sink_x $y 2 $length 1]
+        set sink [mos sink_${kind}_$half sg13_hv_nmos $centre $y 2 $length 1]
         set cascode [mos cascode_${kind}_$half sg13_hv_nmos $cascode_x $y 2 1 1]
 
         # source to the vss trunk
@@ -62,7 +69,7 @@ proc draw_bias_splitter {} {
         via 3 $vss_x $y
 
         # gate from the bottom bar, under the cascode, to the gate trunk
-        set bar_x [expr {$sink_x + $length / 2.0 - 0.5}]
+        set bar_x [expr {$centre + $length / 2.0 - 0.5}]
         via 2 $bar_x [gate $sink bottom]
         hwire m3 [gate $sink bottom] $bar_x $gate_x
         via 3 $gate_x [gate $sink bottom]
@@ -94,11 +101,11 @@ proc draw_bias_splitter {} {
     # xcopy 2/10, xlevel 1/10, then xgateoff, xcascodeoff and xinput at 1.2/0.6 um. The short
     # gates take their via 1 um off the bar, clear of the strips.
     set upper {}
-    foreach {name w l y} {copy 2 10 62.0 level 1 10 65.5 gateoff 1.2 0.6 68.5 cascodeoff 1.2 0.6 72.0 input 1.2 0.6 75.5} {
+    foreach {name w l y} {copy 2 10 86.0 level 1 10 89.5 gateoff 1.2 0.6 92.5 cascodeoff 1.2 0.6 96.0 input 1.2 0.6 99.5} {
         dict set upper $name [mos $name sg13_hv_nmos $sink_x $y $w $l 1]
     }
     # PMOS: xpdiode and xpsource 1/10, xpgateoff 1/0.5 um
-    foreach {name l y} {pdiode 10 84.0 psource 10 87.0 pgateoff 0.5 90.0} {
+    foreach {name l y} {pdiode 10 108.0 psource 10 111.0 pgateoff 0.5 114.0} {
         dict set upper $name [mos $name sg13_hv_pmos $sink_x $y 1 $l 1]
     }
 
@@ -143,7 +150,7 @@ proc draw_bias_splitter {} {
     # ENABLE
     # level shifter at the top left: in (en) and out/outb leave its bottom edge on M2
     set shift_x 0.0
-    set shift_y 95.0
+    set shift_y 119.0
     place_shifter $shift_x $shift_y
     set shifter_pins {}
     foreach name {in out outb} {
@@ -173,22 +180,22 @@ proc draw_bias_splitter {} {
     vwire m4 $vss_x 0.3 [dict get $upper cascodeoff y]
 
     # TIES AND RAILS
-    ring ptap $vss_x 1.0 $vss_right 78.5
-    ring ntap $vss_x 81.5 25.0 92.0
+    ring ptap $vss_x 1.0 $vss_right 102.5
+    ring ntap $vss_x 105.5 25.0 116.0
     rect m3 0.0 0.0 $right 2.0
     rect m3 0.0 [expr {$cell_top - 1.2}] $right $cell_top
-    foreach x {6.0 12.0 18.0 24.0 30.0 36.0} {
+    foreach x {6.0 12.0 18.0 24.0 30.0 36.0 42.0 48.0 54.0} {
         stack $x 1.0 1 3
     }
     via 3 $vss_x 1.0
-    foreach y {3.0 31.0 59.0} {
+    foreach y {3.0 31.0 59.0 83.0} {
         stack $vss_x $y 1 4
     }
 
     # vdda: the PMOS trunk, the well ring and the shifter's rail
     set vdda_top [expr {$cell_top - 0.3}]
-    vwire m4 $vss_x 81.5 $vdda_top
-    stack $vss_x 81.5 1 4
+    vwire m4 $vss_x 105.5 $vdda_top
+    stack $vss_x 105.5 1 4
     via 3 $vss_x $vdda_top
     foreach x {4.0 9.0 14.0} {
         stack $x $vdda_top 1 3

@@ -332,12 +332,20 @@ def test_sweep_adds_the_source_and_the_dac(tmp_path, monkeypatch):
     deck = tmp_path / "ratio" / "ratio.sp"
     deck.parent.mkdir()
     source = np.array([0.0, 1e-6, 2e-6])
-    np.savetxt(deck.parent / "ratio.txt", np.column_stack([source, np.full(3, -1e-13), source, 8 * source + 1e-6]))
+    node_a, node_b = np.array([0.15, 0.15, 0.15]), np.array([0.1500, 0.1502, 0.1507])
+    np.savetxt(deck.parent / "ratio.txt", np.column_stack([source, np.full(3, -1e-13), source, 8 * source + 1e-6,
+                                                           source, node_a, source, node_b]))
     monkeypatch.setattr(model_mismatch, "write_deck", lambda *arguments: deck)
     monkeypatch.setattr(model_mismatch, "run_deck", lambda path: "")
-    inputs, outputs = model_mismatch.sink_sweep(tmp_path, {})
+    inputs, outputs, offsets = model_mismatch.sink_sweep(tmp_path, {})
     assert inputs == pytest.approx(source - 1e-13, abs=1e-20)
     assert outputs == pytest.approx(8 * source + 1e-6, rel=1e-12)
+    assert offsets == pytest.approx([0.0, 0.2e-3, 0.7e-3], abs=1e-9)
+
+    # the four columns of the earlier sweep are refused
+    np.savetxt(deck.parent / "ratio.txt", np.column_stack([source, np.full(3, -1e-13), source, 8 * source + 1e-6]))
+    with pytest.raises(model_bench.BenchError):
+        model_mismatch.sink_sweep(tmp_path, {})
 
     (deck.parent / "ratio.txt").write_text("0 0 0\n1e-6 0 1e-6\n")
     with pytest.raises(model_bench.BenchError):
@@ -408,3 +416,35 @@ def test_long_phase_limit_follows_the_second_phase_current():
     assert model.long_phase_limit(32e-6) == pytest.approx(0.19)
     assert model.long_phase_limit(176e-6) == pytest.approx(0.24)
     assert model.long_phase_limit(300e-6) == pytest.approx(0.25)
+
+
+# DAC RUNS AND THE SHARES OF FULL SCALE
+def dac_log(feed_name="splitter_copy", feed=1.0e-6):
+    lines = ["dac_zero = 2.0e-10", f"{feed_name} = {feed}"]
+    lines += [f"dac_bit{bit} = {2.0e-10 + 0.5e-6 * 2 ** bit}" for bit in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_run_returns_groups_and_feed(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "write_deck", lambda template, folder, environment: folder / template)
+    monkeypatch.setattr(model_bench, "run_deck", lambda path: dac_log("reference", 0.98e-6))
+    zero, groups, feed = model_bench.dac_run(tmp_path, {}, "dac_reference.sp", "reference")
+    assert zero == pytest.approx(2.0e-10)
+    assert groups == pytest.approx([0.5e-6 * 2 ** bit for bit in range(6)], rel=1e-9)
+    assert feed == pytest.approx(0.98e-6)
+
+
+@pytest.mark.parametrize("log", [dac_log("reference"), dac_log(feed=-1e-6), dac_log().replace("dac_bit5", "dac_bitx")])
+def test_dac_run_without_its_feed_fails(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(model_bench, "write_deck", lambda template, folder, environment: folder / template)
+    monkeypatch.setattr(model_bench, "run_deck", lambda path: log)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dac_run(tmp_path, {})
+
+
+def test_full_scale_gain_divides_by_the_feed():
+    from gorvane import model_mismatch
+
+    groups = [0.5e-6 * 2 ** bit for bit in range(6)]
+    assert model_mismatch.full_scale_gain(0.0, groups, 1e-6) == pytest.approx(31.5)
+    assert model_mismatch.full_scale_gain(0.0, groups, 0.5e-6) == pytest.approx(63.0)

@@ -49,3 +49,43 @@ def test_missing_file_fails(tmp_path):
     assert spread.main(["spread", str(tmp_path / "absent.csv")]) == 1
     (tmp_path / "values.csv").write_text("row,where,value\ninl,tt,0.1\n")
     assert spread.main(["spread", str(tmp_path / "values.csv")]) == 1
+
+
+# SHARES OF FULL SCALE
+def share_rows(ratios, offsets):
+    return (rows("model_splitter_copy_samples", [0.99, 1.01, 1.00]) + rows("model_dac_gain_samples", [31.5, 31.5, 31.5])
+            + rows("model_dac_reference_gain_samples", [31.4, 31.6, 31.5]) + rows("model_sink_ratio_samples", ratios)
+            + rows("model_amp_offset_samples", offsets))
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_sink_split_takes_the_offset_share_by_its_slope(order):
+    # ratio = 8 x (1 + 0.005 x offset in mV) + a rest of +-0.004 that does not follow the offset
+    offsets = np.array([-1.0, 0.0, 1.0, -1.0, 0.0, 1.0])[order]
+    rest = np.array([0.004, -0.008, 0.004, -0.004, 0.008, -0.004])[order]
+    ratios = 8 * (1 + 0.005 * offsets) + rest
+    followed, remaining, slope = spread.sink_split(dict(zip("123456", ratios)), dict(zip("123456", offsets)))
+    assert slope == pytest.approx(0.005, rel=1e-9)
+    assert followed == pytest.approx(0.005 * np.std(offsets, ddof=1), rel=1e-9)
+    assert remaining == pytest.approx(np.sqrt(np.sum(rest ** 2) / 4) / 8, rel=1e-9)
+
+
+def test_shares_table_adds_the_three_shares():
+    lines = spread.shares_table(share_rows([7.9, 8.0, 8.1], [-0.5, 0.0, 0.6])).splitlines()
+    total = [line for line in lines if line.startswith("| Sum")][0]
+    expected = np.sqrt(0.01 ** 2 + 0.0 + (0.1 / 8) ** 2) * 100
+    assert f"| {expected:.3f} |" in total
+    assert "| 1.000 |" in [line for line in lines if line.startswith("| Splitter")][0]
+
+
+@pytest.mark.parametrize("offsets", [[0.2, 0.2, 0.2], [0.1, 0.2]])
+def test_offset_that_cannot_be_fitted_fails(offsets):
+    with pytest.raises(SpreadError):
+        spread.shares_table(share_rows([7.9, 8.0, 8.1], offsets))
+
+
+def test_shares_without_a_share_row_fail(tmp_path):
+    data = [row for row in share_rows([7.9, 8.0, 8.1], [-0.5, 0.0, 0.6]) if row["row"] != "model_dac_gain_samples"]
+    with pytest.raises(SpreadError):
+        spread.shares_table(data)
+    assert spread.main(["spread", "--shares", str(tmp_path / "absent.csv")]) == 1

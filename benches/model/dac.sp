@@ -26,7 +26,9 @@ Vshort_r short_r_src 0 0
 * BIAS AND DAC
 Xmonitor ok okb vddl vdda 0 vddl_monitor
 Xbias iref ib_dac ib_mirror ib_amp bias_en ok okb vdda vddl 0 bias_splitter
-Xdac out code0 code1 code2 code3 code4 code5 ib_dac bias_en ok okb vdda vddl 0 current_dac
+Xdac out code0 code1 code2 code3 code4 code5 dac_ib bias_en ok okb vdda vddl 0 current_dac
+* ammeter on the splitter's DAC copy
+Vsplit dac_ib ib_dac 0
 * stand-ins for the mirror's and the amplifier's PMOS inputs
 Xmirror_load ib_mirror ib_mirror vdda vdda sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xamp_load ib_amp ib_amp vdda vdda sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -48,6 +50,8 @@ set num_threads=1
 op
 let dac_zero = i(vnode)
 print dac_zero
+let splitter_copy = i(vsplit)
+print splitter_copy
 foreach bit 0 1 2 3 4 5
   alter vcode$bit dc = $&logic_high
   op

@@ -45,6 +45,6 @@ Vload elec_r elec_w {vdd - 1.0}
 set num_threads=1
 * a sixteenth of the DAC's unit a step, past full scale
 dc iin 0 33u 31.25n
-wrdata ratio.txt i(vdac) i(vload)
+wrdata ratio.txt i(vdac) i(vload) v(a) v(xcore.b)
 .endc
 .end
