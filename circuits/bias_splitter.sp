@@ -23,8 +23,9 @@ xpsource cascode pgate vdda vdda sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p 
 xlevel cascode cascode vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUTS
-* the diode's own size, placed common-centroid with it
-xdacsink dactail gate vss vss sg13_hv_nmos w=8u l=40u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 0.5% longer than the diode, placed common-centroid with it: full scale carries the
+* keep-alive's 0.94 uA on top of 63 units, and the shorter copy centred it 1.2 uA high
+xdacsink dactail gate vss vss sg13_hv_nmos w=8u l=40.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdaccascode ib_dac cascode dactail vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmirrorsink1 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmirrorsink2 mirrortail gate vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

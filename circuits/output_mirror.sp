@@ -36,16 +36,17 @@ xm3a fb cascode a vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xm3b fb cascode a vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * TRIODE PAIR M1 AND M2
-* 30 um2 units: threshold mismatch dominates below the triode edge
-xm1 a gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2a b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2b b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2c b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2d b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2e b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2f b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2g b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2h b gate vss vss sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 60 um2 units at twice the length of the first cut: the higher overdrive and area cut the
+* ratio's threshold share of full-scale spread from about 0.42% to 0.15%
+xm1 a gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2a b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2b b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2c b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2d b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2e b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2f b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2g b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2h b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * OUTPUT CASCODE M4
 * wide so that a railed gate keeps it under 50 mV at full scale

@@ -12,7 +12,7 @@ proc draw_bias_splitter {} {
     cellname create bias_splitter
     load bias_splitter
 
-    set dac_copy_length 40
+    set dac_copy_length 40.2
     set diode_length 40
     set sink_length 20
     set lengths [dict create D $diode_length C $dac_copy_length M $sink_length A $sink_length \

@@ -11,35 +11,40 @@ proc draw_output_mirror {} {
     load output_mirror
 
     set mid 87.0
-    set column_0 [expr {$mid + 11.0}]
-    set right [expr {$column_0 + 27.0}]
+    # the array's left edge stays put as the unit length changes
+    set unit_l 6
+    set unit_pitch [expr {$unit_l + 1.5}]
+    set unit_half [expr {($unit_l + 0.38) / 2.0}]
+    set edge [expr {$mid + 11.0}]
+    set column_0 [expr {$edge + $unit_half - 1.69}]
     set cell_top 67.2
 
     # TRIODE ARRAY
-    # xm1 and xm2a to xm2h, 10/3 um each; dummies of the same size
+    # xm1 and xm2a to xm2h, 10/6 um each; dummies of the same size
     set row_0 8.0
     set units {}
     set names {m2a m2b m2c m2d m1 m2e m2f m2g m2h}
     for {set r 0} {$r < 5} {incr r} {
         for {set c 0} {$c < 5} {incr c} {
-            set x [expr {$column_0 + 4.5 * $c}]
+            set x [expr {$column_0 + $unit_pitch * $c}]
             set y [expr {$row_0 + 12.5 * $r}]
             if {$r >= 1 && $r <= 3 && $c >= 1 && $c <= 3} {
                 set name [lindex $names [expr {3 * ($r - 1) + $c - 1}]]
             } else {
                 set name dummy_${r}_$c
             }
-            dict set units $r $c [mos $name sg13_hv_nmos $x $y 10 3 1]
+            dict set units $r $c [mos $name sg13_hv_nmos $x $y 10 $unit_l 1]
         }
     }
-    set star_x [expr {$column_0 + 22.5}]
-    set b_x [expr {$column_0 - 4.5}]
-    set gate_x [expr {$column_0 - 2.5}]
+    set star_x [expr {$column_0 + 4 * $unit_pitch + $unit_half + 2.81}]
+    set right [expr {$star_x + 4.5}]
+    set b_x [expr {$edge - 4.5}]
+    set gate_x [expr {$edge - 2.5}]
 
     # source lines, on every unit's source and both strips of each dummy
     for {set r 0} {$r < 5} {incr r} {
         set y [expr {$row_0 + 12.5 * $r}]
-        rect m3 [expr {$column_0 - 2.4}] [expr {$y + 1.0}] [expr {$star_x + 1.0}] [expr {$y + 4.0}]
+        rect m3 [expr {$edge - 2.4}] [expr {$y + 1.0}] [expr {$star_x + 1.0}] [expr {$y + 4.0}]
         for {set c 0} {$c < 5} {incr c} {
             set unit [dict get $units $r $c]
             via 2 [strip $unit 1] [expr {$y + 2.5}] 1 6
@@ -362,10 +367,11 @@ proc draw_output_mirror {} {
     # TIES AND RAILS
     ring ntap 0.9 51.5 71.8 65.8
     ring ptap 0.8 1.0 70.0 33.0
-    ring ptap [expr {$column_0 - 3.0}] 1.0 [expr {$star_x + 2.3}] 64.6
+    ring ptap [expr {$edge - 3.0}] 1.0 [expr {$star_x + 2.3}] 64.6
     rect m3 0.0 0.0 $right 2.0
     rect m3 0.0 65.2 $right $cell_top
-    foreach x [list 4.0 20.0 36.0 52.0 $column_0 [expr {$column_0 + 8.0}] [expr {$column_0 + 16.0}]] {
+    foreach x [list 4.0 20.0 36.0 52.0 $edge [expr {$edge + 8.0}] [expr {$edge + 16.0}] [expr {$edge + 24.0}] \
+            [expr {$edge + 32.0}]] {
         stack $x 1.0 1 3
     }
     foreach x {5.0 25.0 45.0 65.0} {
