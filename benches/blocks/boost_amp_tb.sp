@@ -22,11 +22,11 @@ xreference_resistor reference inp 0 rppd w=1u l=10u
 
 * OUTPUT CASCODE AND TRIODE SINK
 * M4 and the eight M2 units at full scale, from a separate supply
-vsink_gate sink_gate 0 1.1
+vsink_gate sink_gate 0 1.54
 vdrain drain_source 0 0.924
 vdrain_meter drain_source drain 0
 xm4 drain m4g sensed 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xm2 sensed sink_gate 0 0 sg13_hv_nmos w=80u l=3u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xm2 sensed sink_gate 0 0 sg13_hv_nmos w=80u l=6u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * DEVICE UNDER TEST
 * the loop is broken at the M4 gate by voltage and current injection

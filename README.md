@@ -203,7 +203,7 @@ after routing.
 | bias_splitter | cascoded NMOS input diode for the 1 uA reference, cascoded sinks of 1, 2 and 2 uA | input opened, gate lines at their off rails | yes |
 | dac_unit | 0.5 uA PMOS source (1/10 um) with its cascode | | yes, as a subcell |
 | current_dac | 63 units in binary groups and 2 reference units in a common-centroid array inside a ring of 40 dummies, each group steered to node A or to a dump load | gate line at vdda | yes |
-| output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink of 1.89 uA from 4/10 um units | gate node, M4 gate, nodes A and B and the output low | yes |
+| output_mirror | M1 and eight M2 units (10/6 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink of 1.89 uA from 4/10 um units | gate node, M4 gate, nodes A and B and the output low | yes |
 | boost_amp | folded cascode with a 60/1.6 um PMOS pair, 1.5 pF MIM to ground at its output | tail and folding currents cut, output low | yes |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing | yes, as a subcell |
 | vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | | yes |

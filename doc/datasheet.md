@@ -204,14 +204,14 @@ and is checked inside the cells that place it.
 |---|---|---|---|
 | level_shifter | 16.8 x 11.0 um | 185 um2 | |
 | h_bridge | 124.0 x 58.4 um | 7,243 um2 | each switch in its own guard ring |
-| output_mirror | 125.0 x 67.2 um | 8,400 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
+| output_mirror | 140.0 x 67.2 um | 9,408 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
 | boost_amp | 130.0 x 62.5 um | 8,125 um2 | input pair in an ABBA row with end dummies |
-| stim_core | 268.0 x 133.6 um | 35,805 um2 | A and B sense wires, one vss star point; the compliance monitor in free space under the amplifier |
+| stim_core | 283.0 x 133.6 um | 37,809 um2 | A and B sense wires, one vss star point; the compliance monitor in free space under the amplifier |
 | current_dac | 125.3 x 138.4 um | 17,337 um2 | 65 units in a common centroid, reference pair at the centre, ring of 40 dummies |
-| bias_splitter | 41.7 x 106.0 um | 4,420 um2 | diode and DAC copy interdigitated, D C C D, with the other copies around them |
+| bias_splitter | 61.7 x 130.0 um | 8,021 um2 | diode and DAC copy interdigitated, D C C D D C C D, with the other copies around them |
 | vddl_monitor | 108.0 x 73.9 um | 7,976 um2 | |
 | compliance_monitor | 43.0 x 42.3 um | 1,819 um2 | |
-| stim_channel | 338.9 x 306.3 um | 103,810 um2 | |
+| stim_channel | 358.9 x 306.3 um | 109,935 um2 | |
 
 stim_channel places stim_core along the bottom and the DAC above it, with the DAC output
 straight over node A. That wire is 13 um of M4 between two vss shields and carries no other

@@ -10,12 +10,12 @@ variable `LAYOUT_GDS` names another folder). Nothing drawn is committed.
 |---|---|
 | level_shifter | 16.8 x 11.0 |
 | h_bridge | 124.0 x 58.4 |
-| output_mirror | 125.0 x 67.2 |
+| output_mirror | 140.0 x 67.2 |
 | boost_amp | 130.0 x 62.5 |
 | compliance_monitor | 43.0 x 42.3 |
-| stim_core | 268.0 x 133.6 |
+| stim_core | 283.0 x 133.6 |
 | current_dac | 125.3 x 138.4 |
-| bias_splitter | 41.7 x 106.0 |
+| bias_splitter | 61.7 x 130.0 |
 | vddl_monitor | 108.0 x 73.9 |
 
 ![stim_core as drawn](stim_core_layout.png)
@@ -39,8 +39,8 @@ out, so the wiring between the leaves can be followed.
 ## Output mirror
 
 The triode array sits at the right edge, next to the amplifier. M1 is the centre of a 3 x 3
-block of M1 and the eight M2 units, inside a ring of sixteen dummies, all with vertical gates
-and the drain on the left. Every dummy has its gate, drain and source on vss, so LVS drops it.
+block of M1 and the eight M2 units (10/6 um each, 7.5 um apart), inside a ring of sixteen
+dummies, all with vertical gates and the drain on the left. Every dummy has its gate, drain and source on vss, so LVS drops it.
 
 - Each row has a source line and a drain line on M3, 3 um wide, over the unit bodies.
 - The source lines meet a 2 um M4 trunk on the right. The trunk's middle, at the M1 row, is
@@ -79,15 +79,20 @@ The compensation capacitor and the level shifter are on the right.
 
 ## Bias splitter
 
-The six 4/20 um sinks are drawn as twelve halves of 2/20 um, one a row, in a single column.
-Each row also holds half of that sink's cascode (2/1 um) beside the sink, so the sink's drain
-and the cascode's source share a short M3 link. LVS merges the halves of each device.
+The sinks are drawn one piece a row in a single column, every piece with its source at the
+same left edge. The input diode and the DAC copy (8/40 um) are four quarters of 2/40 um each,
+and the four 4/20 um copies are two halves of 2/20 um each. Each row also holds a 2/1 um finger
+of that sink's cascode beside the sink, so the sink's drain and the cascode's source share a
+short M3 link. LVS merges the pieces of each device.
 
 - The input diode (D) and the DAC copy (C), which together set full scale, sit at the centre
-  as D C C D. The mirror (M) and amplifier (A) copies surround them as M A M A and A M A M, so
-  all four share one centroid.
-- A dummy sink with its gate, drain and source on vss closes each end of the column. It drops
-  out of LVS.
+  as D C C D D C C D, with a 40 um dummy at each end of that group so that every quarter has a
+  long neighbour on both sides. The mirror (M) and amplifier (A) copies surround them as
+  M A M A and A M A M, so all four share one centroid.
+- The DAC copy is drawn 40.2 um long, which lowers its current by 0.5% against the diode and
+  centres full scale on 252 uA.
+- A 20 um dummy sink with its gate, drain and source on vss closes each end of the column. The
+  dummies drop out of LVS.
 - Every sink source runs left on its own M3 stub to a vss trunk on M4. The gates are taken
   from the bottom contact bars and run right, under the cascodes, to the gate trunk. The four
   tail nodes, the three outputs and the cascode line have M4 trunks of their own on the right.
@@ -275,6 +280,11 @@ widths and lengths. The kit's Magic extraction rules give 88 mOhm/sq for Metal2 
 (103 at the high corner) and 9 Ohm a cut for Via1 to Via4 (20 at the high corner). Currents
 are at full scale, 31.5 uA a unit. A shift of the M2 sources or drains against M1 is taken as
 that fraction of V_A (150 mV).
+
+The tables were worked for the 10/3 um triode units at a 4.5 um pitch. With the 10/6 um units
+at 7.5 um the row line from the farthest unit to the trunk is 25.3 um of 3 um M3, 0.74 Ohm
+(0.87), against the 0.48 Ohm below. The networks and the sense wires were not worked again for
+the wider array.
 
 Source side, from the units to the star point:
 
