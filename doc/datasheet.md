@@ -123,7 +123,7 @@ The figures below were simulated at four corners.
 
 ## Electrical characteristics
 
-Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel. Minimum and maximum are
+Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel, except the rows marked ef39d34 (see below). Minimum and maximum are
 taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
 mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
 mismatch.
@@ -137,14 +137,14 @@ mismatch.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | Full-scale current | code 63, 1.0 V headroom | 253.05 | 253.19 | 253.36 | uA | 244.44 to 259.56 | transfer | extracted channel | 4 corners |
-| Full-scale current | as above | 247.90 | 253.19 | 256.15 | uA | 244.44 to 259.56 | transfer | extracted channel | 30 samples |
+| Full-scale current | as above, ef39d34 | 248.34 | 251.88 | 255.52 | uA | 244.44 to 259.56, and 246.96 to 257.04 | transfer | extracted channel | 30 samples |
 | LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted channel | 4 corners |
 | Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted channel | 4 corners |
-| Output at code 0 | as above | 0.755 | 0.940 | 1.203 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
+| Output at code 0 | as above, ef39d34 | 0.618 | 0.937 | 1.161 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
 | Endpoint INL | magnitude, worst code | 0.0038 | 0.0054 | 0.0086 | LSB | | transfer | extracted channel | 4 corners |
-| Endpoint INL | as above | 0.019 | 0.0054 | 0.225 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
+| Endpoint INL | as above, ef39d34 | 0.021 | 0.0076 | 0.122 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
 | DNL | magnitude, worst step | 0.0046 | 0.0050 | 0.0056 | LSB | | transfer | extracted channel | 4 corners |
-| DNL | as above | 0.013 | 0.0050 | 0.114 | LSB | | transfer | extracted channel | 30 samples |
+| DNL | as above, ef39d34 | 0.015 | 0.0082 | 0.118 | LSB | | transfer | extracted channel | 30 samples |
 | Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted channel | 4 corners |
 | Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.4 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
 | Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.657 | 12.667 | nC | 12.222 to 12.978 | pulse | extracted channel | 4 corners |
@@ -158,6 +158,16 @@ mismatch.
 | Bias start-up to 1% | bias_en to the DAC gate line settled | 6.73 | 6.96 | 8.00 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
 | Charge through the load at power-up | either supply first, controls held in reset | 0.0060 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
 | Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
+
+The rows marked ef39d34 are from `signoff sim signoff/gorvane.toml transfer --corner tt -j 3` at
+that commit, on the extracted channel, after the splitter's diode and DAC copy and the sink's
+triode units were resized for the full-scale spread. Over its 30 samples full scale has a mean
+of 251.46 uA and a standard deviation of 1.62 uA (0.64%), and the worst sample (18, at 248.34
+uA) is 3.66 uA from 252 uA. The specification's 3% window lies 4.3 standard deviations below
+the mean and 5.0 above it. The
+other rows, full scale at the corners among them, are from the channel before the resizing,
+whose nominal full scale at tt was 253.19 uA. The same run gives 251.88 uA at tt without
+mismatch.
 
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
 on the power-up charge and on the level shifter margin are the project's own, and the others are

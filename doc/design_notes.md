@@ -1027,3 +1027,97 @@ xmu=0.1. The 20 ns and 5 ns edges and the trapezoidal run got through (the 10 ns
 run to the end). The deck now takes 20 ns edges, the smallest change, and ran through at the
 other three corners by hand too. As with the wake bench, the stall follows the source edges and
 the integration, not the circuit.
+
+## Full scale over mismatch
+
+Over the 30 samples full scale spread by 2.12 uA (0.84%) in the transfer bench and 2.59 uA
+(1.02%) in the model, so the 3% window sat under 3.5 standard deviations out. We want it four
+out, a standard deviation of at most 0.75% (1.9 uA), and aimed at about 0.65% because a
+30-sample standard deviation is itself uncertain by about 13%.
+
+Full scale is the splitter's DAC copy times the DAC's gain over its feed times the sink's ratio,
+so the three relative spreads add in squares. The model_mismatch bench now reports each of them
+for every sample:
+- splitter_copy_ua, the current of the DAC copy into the DAC's ib pin (an ammeter in the DAC
+  deck),
+- dac_gain, the DAC's full scale over that current, and dac_reference_gain, the same from a
+  second DAC deck fed 1 uA by the bench reference, with the splitter kept in the netlist so the
+  DAC draws the same values,
+- sink_ratio_code63, the sink's output over its input at full scale, and amp_offset_mv, node B
+  less node A there.
+
+The two DAC gains agree in every sample within 0.004%, so the DAC's share is its own. The
+amplifier's offset is split from the ratio by a straight-line fit of the ratio against the
+offset. The slope is the ratio's sensitivity to the offset, and the scatter about the line is
+M2 against M1. `python3 -m gorvane.spread --shares VALUES_CSV` prints the table from a run's
+values.csv.
+
+### Budget
+
+Predicted figures are worked from the kit's mismatch sections (sg13g2_moshv_mismatch.lib:
+hv NMOS 7 mV um of threshold and 0.5% um of mobility, hv PMOS 4.5 mV um and 0.4% um, 3 nm of
+width and length for both) and the transconductance over drain current at the full-scale
+operating point (tt, no mismatch, extracted blocks). A device's current spread is the root sum
+of squares of gm/Id times the threshold term, the mobility term, and dW/W. For M1 and M2 in
+triode the threshold term is divided by the overdrive less half of V_DS, which gm/Id gives
+directly. The offset's effect is its size times gds/Id of M2 at node B.
+
+| Share | Devices | Gate area | gm/Id | Predicted | Measured | Predicted | Measured |
+|---|---|---|---|---|---|---|---|
+| | | before / after | before / after | before | before | after | after |
+| Splitter copy | xdacsink against xdiode, hv NMOS | 80 / 320 um2 each | 5.59 / 5.60 /V | 0.64% | 0.76% | 0.33% | 0.37% |
+| DAC | reference pair against 63 units, 1/10 um hv PMOS | 10 um2 a unit | 3.31 /V | 0.41% | 0.35% | 0.41% | 0.38% |
+| Sink ratio less offset | M1 against eight M2 units, hv NMOS | 30 / 60 um2 a unit | 2.51 / 1.29 /V | 0.37% | 0.42% | 0.15% | 0.13% |
+| Amplifier offset | 60/1.6 um PMOS pair, 8/16 um folding sinks, 4/8 um PMOS mirror | 96, 128, 32 um2 a side | | 0.45% (0.83 mV) | 0.34% (0.70 mV) | 0.47% | 0.42% (0.80 mV) |
+| All four | root sum of squares | | | 0.96% | 0.99% | 0.72% | 0.69% |
+| Full scale | model | | | | 1.02% | | 0.67% |
+| Full scale | transfer bench, extracted channel | | | | 0.84% | | 0.64% |
+
+Measured figures are relative standard deviations over the 30 samples at tt of the
+model_mismatch bench (each block from its own extraction, `signoff sim signoff/gorvane.toml
+model_mismatch --corner tt -j 2`), before at 2ff8b2b and after on the circuits and layout of
+ef39d34. The transfer bench's rows are from the clean-clone CI run at bce005f (before) and from
+`signoff sim signoff/gorvane.toml transfer --corner tt -j 3` at ef39d34 (after). The offset's
+effect was worked with gds/Id of 5.41 /V before (from the triode equation) and 5.66 /V after
+(operating point), and the measured slope was 0.49% a mV before and 0.53% after. The DAC was
+not changed, and its two measured figures differ because the new device counts moved every
+later draw. The splitter's measured share before the change was 1.4 times the 30-sample
+uncertainty above its prediction, and the others lie within about one.
+
+### Changes
+
+- The splitter's input diode and DAC copy are now 8/40 um, four times the gate area at the
+  same W/L, each drawn as four 2/40 um quarters in the column's centre as D C C D D C C D
+  between two 40 um dummies. The mirror and amplifier copies stay at 4/20 um. The column grew
+  by six rows and by 20 um in width (bias_splitter 61.7 x 130.0 um).
+- The DAC copy is drawn 40.2 um long, 0.5% longer than the diode. Full scale carries the
+  keep-alive's 0.94 uA on top of the 63 units, which had put the nominal full scale 1.2 uA high
+  (253.19 uA at tt). It is now 251.88 uA at tt (transfer bench, extracted channel), and the
+  splitter's copy row reads 0.995 uA.
+- M1 and the eight M2 units are now 10/6 um. The doubled length halves W/L, so the overdrive
+  less half of V_DS doubles (gm/Id falls from 2.51 to 1.29 /V) and the area doubles, which
+  together cut the ratio's threshold share by about 2.8. The offset's effect rises by about 12%
+  (gds/Id of M2 from 5.4 to 5.66 /V). The array's pitch grew from 4.5 to 7.5 um, so
+  output_mirror is 15 um wider (140.0 x 67.2 um), and stim_core and stim_channel follow.
+
+We left the DAC's reference pair and the amplifier as they were. Four reference units would need
+2 uA from the splitter, another 400 kOhm level shift and two more places in the 13 x 5 array,
+and the amplifier's offset is set by its input pair and folding sinks, whose rows would grow by
+more than the cell's width.
+
+### Result
+
+The transfer bench over the 30 samples (tt, extracted channel, ef39d34) gives full scale from
+248.34 to 255.52 uA, a mean of 251.46 uA and a standard deviation of 1.62 uA (0.64%), so the
+2% row and the 3% row are both met, the worst sample (18) 1.38 uA inside the 2% window. Its INL
+is at most 0.122 LSB and code 0 lies from 0.618 to 1.161 uA. The model's 30 samples give 0.67%
+(1.70 uA). Both are under the 0.75% we wanted, and they also sit near the 0.72% that the kit's
+figures predict, so the margin rests partly on draws that fell below their predictions. The
+amplifier's offset, 0.42%, is now the largest share, with the DAC's reference pair at 0.38%.
+A further cut would start there.
+
+Runs made for the drawn cells on the circuits and layout of ef39d34: bias_splitter.toml and
+output_mirror.toml (each SIGNOFF PASS, DRC clean and LVS matched), stim_core.toml (SIGNOFF PASS,
+compliance at most 0.260 V at slow_hot against 0.257 V before, Rout at least 66.5 MOhm),
+boost_amp.toml with its M2 stand-in at 10/6 um, and stim_channel.toml for DRC, LVS and the LEF
+check alone (`--only drc,lvs,lef`, all passed). A draw with another seed was not run.
