@@ -1121,3 +1121,12 @@ output_mirror.toml (each SIGNOFF PASS, DRC clean and LVS matched), stim_core.tom
 compliance at most 0.260 V at slow_hot against 0.257 V before, Rout at least 66.5 MOhm),
 boost_amp.toml with its M2 stand-in at 10/6 um, and stim_channel.toml for DRC, LVS and the LEF
 check alone (`--only drc,lvs,lef`, all passed). A draw with another seed was not run.
+
+## Supply bench stalled at the bias wake
+
+With the enlarged splitter sinks and triode units (ef39d34), the supply bench stopped at tt with
+"timestep too small" on iref at 20.38 us, 0.38 us after bias_en rises. It used damped
+trapezoidal integration at xmu=0.3. At xmu=0.2 it ran through at all four corners (`signoff sim
+signoff/gorvane.toml supply`, extracted channel), with overhead 54.53 uA at tt (54.36 to 54.69 uA
+over the corners) and analog standby at most 20.8 nA at fast_hot, against 54.77 uA and 20.8 nA
+before the resizing. As with the earlier stalls, the stop follows the integration settings.
