@@ -573,6 +573,23 @@ The two differ where the blocks' runs leave something out:
 - The sink's ratio is read with a bench current into node A rather than through the DAC's own
   switches, which add only their leakage and capacitance at DC.
 
+### Full scale after the resizing
+
+The table above is from the channel before the splitter's diode and DAC copy and the sink's
+triode units were resized. On the circuits and layout of ef39d34 the two benches give:
+
+| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limits |
+|---|---|---|---|---|---|---|---|
+| Full-scale current (uA) | transfer bench, extracted channel | 30 | 251.46 | 1.62 | 248.34 | 18 | 244.44 to 259.56, and 246.96 to 257.04 |
+| Full-scale current (uA) | model, each block from its own extraction | 30 | 251.47 | 1.70 | 248.44 | 4 | 244.44 to 259.56 |
+| Output at code 0 (uA) | transfer bench, extracted channel | 30 | 0.922 | 0.137 | 0.618 | 26 | 0.5 to 1.5 |
+| Endpoint INL (LSB) | transfer bench, extracted channel | 30 | 0.063 | 0.027 | 0.122 | 13 | at most 0.6 |
+
+The transfer bench's rows are from `signoff sim signoff/gorvane.toml transfer --corner tt -j 3`
+and the model's from `signoff sim signoff/gorvane.toml model_mismatch --corner tt -j 2`, both at
+ef39d34. `python3 -m gorvane.spread --shares VALUES_CSV` splits the model's spread into the
+splitter's copy, the DAC's gain, the sink's ratio and the amplifier's offset.
+
 ## Phase limits
 
 Two limits bound the width of a phase at a given current. The recorded runs quoted here used the
