@@ -8,7 +8,7 @@ xshift en ok okb enable disable vdda vddl vss level_shifter
 * 0.6 um it is widened to keep its on-resistance.
 xinput iref enable gate vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * 320 um2 gate, with the same W/L as the 4/20 um copies: the DAC copy sets full scale, and at
-* 80 um2 this pair alone spread it by 0.64% one sigma
+* 80 um2 this pair alone spread it by about 0.7% one sigma
 xdiode tail gate vss vss sg13_hv_nmos w=8u l=40u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * short and wide: low gate drive, so the sinks keep about 0.35 V under them
 xcascode gate cascode tail vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

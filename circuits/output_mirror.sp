@@ -36,8 +36,8 @@ xm3a fb cascode a vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xm3b fb cascode a vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * TRIODE PAIR M1 AND M2
-* 60 um2 units at twice the length of the first cut: the higher overdrive and area cut the
-* ratio's threshold share of full-scale spread from about 0.42% to 0.15%
+* 60 um2 units, 6 um long rather than 3 um: the doubled overdrive and area cut the ratio's
+* share of full-scale spread from about 0.42% to 0.15%
 xm1 a gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm2a b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm2b b gate vss vss sg13_hv_nmos w=10u l=6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
