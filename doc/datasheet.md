@@ -127,7 +127,7 @@ The figures below were simulated at four corners.
 
 ## Electrical characteristics
 
-Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel. Minimum and maximum are
+Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel, except the rows marked ef39d34 (see below). Minimum and maximum are
 taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
 mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
 mismatch.
@@ -141,14 +141,14 @@ mismatch.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | Full-scale current | code 63, 1.0 V headroom | 253.05 | 253.19 | 253.36 | uA | 244.44 to 259.56 | transfer | extracted channel | 4 corners |
-| Full-scale current | as above | 247.90 | 253.19 | 256.15 | uA | 244.44 to 259.56 | transfer | extracted channel | 30 samples |
+| Full-scale current | as above, ef39d34 | 248.34 | 251.88 | 255.52 | uA | 244.44 to 259.56, and 246.96 to 257.04 | transfer | extracted channel | 30 samples |
 | LSB, endpoint | (I63 - I0) / 63 | 4.002 | 4.004 | 4.007 | uA | | transfer | extracted channel | 4 corners |
 | Output at code 0 | 1.0 V headroom | 0.887 | 0.940 | 0.978 | uA | | transfer | extracted channel | 4 corners |
-| Output at code 0 | as above | 0.755 | 0.940 | 1.203 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
+| Output at code 0 | as above, ef39d34 | 0.618 | 0.937 | 1.161 | uA | 0.5 to 1.5 | transfer | extracted channel | 30 samples |
 | Endpoint INL | magnitude, worst code | 0.0038 | 0.0054 | 0.0086 | LSB | | transfer | extracted channel | 4 corners |
-| Endpoint INL | as above | 0.019 | 0.0054 | 0.225 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
+| Endpoint INL | as above, ef39d34 | 0.021 | 0.0076 | 0.122 | LSB | at most 0.6 | transfer | extracted channel | 30 samples |
 | DNL | magnitude, worst step | 0.0046 | 0.0050 | 0.0056 | LSB | | transfer | extracted channel | 4 corners |
-| DNL | as above | 0.013 | 0.0050 | 0.114 | LSB | | transfer | extracted channel | 30 samples |
+| DNL | as above, ef39d34 | 0.015 | 0.0082 | 0.118 | LSB | | transfer | extracted channel | 30 samples |
 | Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted channel | 4 corners |
 | Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.4 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
 | Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.657 | 12.667 | nC | 12.222 to 12.978 | pulse | extracted channel | 4 corners |
@@ -162,6 +162,16 @@ mismatch.
 | Bias start-up to 1% | bias_en to the DAC gate line settled | 6.73 | 6.96 | 8.00 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
 | Charge through the load at power-up | either supply first, controls held in reset | 0.0060 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
 | Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
+
+The rows marked ef39d34 are from `signoff sim signoff/gorvane.toml transfer --corner tt -j 3` at
+that commit, on the extracted channel, after the splitter's diode and DAC copy and the sink's
+triode units were resized for the full-scale spread. Over its 30 samples full scale has a mean
+of 251.46 uA and a standard deviation of 1.62 uA (0.64%), and the worst sample (18, at 248.34
+uA) is 3.66 uA from 252 uA. The specification's 3% window lies 4.3 standard deviations below
+the mean and 5.0 above it. The
+other rows, full scale at the corners among them, are from the channel before the resizing,
+whose nominal full scale at tt was 253.19 uA. The same run gives 251.88 uA at tt without
+mismatch.
 
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
 on the power-up charge and on the level shifter margin are the project's own, and the others are
@@ -208,14 +218,14 @@ and is checked inside the cells that place it.
 |---|---|---|---|
 | level_shifter | 16.8 x 11.0 um | 185 um2 | |
 | h_bridge | 124.0 x 58.4 um | 7,243 um2 | each switch in its own guard ring |
-| output_mirror | 125.0 x 67.2 um | 8,400 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
+| output_mirror | 140.0 x 67.2 um | 9,408 um2 | M1 and eight M2 units in a 3 x 3 common centroid inside dummies, B sensed at the M2 drains |
 | boost_amp | 130.0 x 62.5 um | 8,125 um2 | input pair in an ABBA row with end dummies |
-| stim_core | 268.0 x 133.6 um | 35,805 um2 | A and B sense wires, one vss star point; the compliance monitor in free space under the amplifier |
+| stim_core | 283.0 x 133.6 um | 37,809 um2 | A and B sense wires, one vss star point; the compliance monitor in free space under the amplifier |
 | current_dac | 125.3 x 138.4 um | 17,337 um2 | 65 units in a common centroid, reference pair at the centre, ring of 40 dummies |
-| bias_splitter | 41.7 x 106.0 um | 4,420 um2 | diode and DAC copy interdigitated, D C C D, with the other copies around them |
+| bias_splitter | 61.7 x 130.0 um | 8,021 um2 | diode and DAC copy interdigitated, D C C D D C C D, with the other copies around them |
 | vddl_monitor | 108.0 x 73.9 um | 7,976 um2 | |
 | compliance_monitor | 43.0 x 42.3 um | 1,819 um2 | |
-| stim_channel | 338.9 x 306.3 um | 103,810 um2 | |
+| stim_channel | 358.9 x 306.3 um | 109,935 um2 | |
 
 stim_channel places stim_core along the bottom and the DAC above it, with the DAC output
 straight over node A. That wire is 13 um of M4 between two vss shields and carries no other
@@ -566,6 +576,23 @@ The two differ where the blocks' runs leave something out:
   codes slightly.
 - The sink's ratio is read with a bench current into node A rather than through the DAC's own
   switches, which add only their leakage and capacitance at DC.
+
+### Full scale after the resizing
+
+The table above is from the channel before the splitter's diode and DAC copy and the sink's
+triode units were resized. On the circuits and layout of ef39d34 the two benches give:
+
+| Figure | Source | Samples | Mean | Std. dev. | Worst | Sample | Limits |
+|---|---|---|---|---|---|---|---|
+| Full-scale current (uA) | transfer bench, extracted channel | 30 | 251.46 | 1.62 | 248.34 | 18 | 244.44 to 259.56, and 246.96 to 257.04 |
+| Full-scale current (uA) | model, each block from its own extraction | 30 | 251.47 | 1.70 | 248.44 | 4 | 244.44 to 259.56 |
+| Output at code 0 (uA) | transfer bench, extracted channel | 30 | 0.922 | 0.137 | 0.618 | 26 | 0.5 to 1.5 |
+| Endpoint INL (LSB) | transfer bench, extracted channel | 30 | 0.063 | 0.027 | 0.122 | 13 | at most 0.6 |
+
+The transfer bench's rows are from `signoff sim signoff/gorvane.toml transfer --corner tt -j 3`
+and the model's from `signoff sim signoff/gorvane.toml model_mismatch --corner tt -j 2`, both at
+ef39d34. `python3 -m gorvane.spread --shares VALUES_CSV` splits the model's spread into the
+splitter's copy, the DAC's gain, the sink's ratio and the amplifier's offset.
 
 ## Phase limits
 
