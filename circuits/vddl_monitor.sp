@@ -1,40 +1,47 @@
 .subckt vddl_monitor ok okb vddl vdda vss
 
 * DETECTOR
-* wide enough to hold sense against the reservoir; at the rated 0.6 um it is widened to keep
-* its strength
-xsense sense vddl vss vss sg13_hv_nmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* A weak copy of a level shifter's pull-down, gate at vddl against a load from vdda. Its current
+* density at the trip is about that of the shifter's 8/0.45 um pair at its hold level, so both
+* follow the hv NMOS threshold over process and temperature. The length sets the trip.
+xsense sense vddl vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* PULL-UP, 2 TO 10 NA
-* Gates on the reservoir, so the chain conducts while vddl holds the reservoir low and
-* turns off once the reservoir rises to vdda. A chain gated by vddl would instead refill
-* its channel from vdda for about 100 us after every loss of vddl.
-xpull1 reservoir reservoir chain1 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull2 chain1 reservoir chain2 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull3 chain2 reservoir chain3 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull4 chain3 reservoir chain4 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull5 chain4 reservoir chain5 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull6 chain5 reservoir chain6 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull7 chain6 reservoir chain7 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpull8 chain7 reservoir vdda vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* REFERENCE
+* The chain conducts whenever vdda is up, since its gates sit on vss, so every inner node has a
+* DC path to bias or vss and none is left floating. Its nodes never move with vddl, so its large
+* channel charge is never drawn through the detector.
+xdiode bias bias vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchain1 chain1 vss bias vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain2 chain2 vss chain1 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain3 chain3 vss chain2 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain4 chain4 vss chain3 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain5 chain5 vss chain4 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain6 chain6 vss chain5 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain7 chain7 vss chain6 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchain8 vss vss chain7 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* LOAD, 10 TO 24 NA
+* the diode's size, so the load copies the chain
+xmirror reservoir bias vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RESERVOIR
-* With vddl present the reservoir sits near vddl plus a threshold. A falling vddl opens
-* xrelease, which dumps the reservoir onto sense, so ok drops within tens of nanoseconds
-* rather than at the slew rate of a 10 nA pull-up.
+* With vddl present the reservoir sits a threshold above vddl. A falling vddl opens xrelease,
+* which dumps the reservoir onto sense, so ok falls within tens of nanoseconds of a fast loss
+* rather than at the slew rate of the load. xrelease and xhold sit in a well of their own on
+* reservoir, which keeps their threshold low.
 xrelease sense vddl reservoir reservoir sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* tied to vdda, so a vdda ramp without vddl lifts sense too
-xstore vdda reservoir vdda vdda sg13_hv_pmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* to vdda, so a vdda ramp without vddl lifts sense too
+xstore vdda reservoir vdda vdda sg13_hv_pmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * HOLD
-* latches sense at vdda once vddl is gone; weak, so vddl still wins below 0.8 V
-xhold sense okraw vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Shorts xrelease once okraw falls, which dumps the rest of the reservoir and latches sense
+* high. It passes only the load's current, so the detector overturns it at the level it trips.
+xhold sense okraw reservoir reservoir sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BUFFERS
-* rated lengths, 0.6 um for both types, with the widths scaled to keep each inverter's ratio
-* low threshold for an early trip
-xinv1n okraw sense vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* low threshold, so okraw falls as soon as the reservoir reaches sense
+xinv1n okraw sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinv2n okb okraw vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xinv2p okb okraw vdda vdda sg13_hv_pmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ok gates one series NMOS in every level shifter of the channel
