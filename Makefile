@@ -84,7 +84,7 @@ CROSSINGS := ss_cold_high,sf_cold_high,ff_hot_low,wcs_on_ff,bcs_on_ss
 BLOCK_BENCHES := bias_splitter current_dac output_mirror boost_amp h_bridge level_shifter
 RUN_CORES ?= 2
 
-.PHONY: run-decks crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress recorded
+.PHONY: run-decks crossings monitor-margin vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress recorded
 
 run-decks: rtl
 	test -s $(BUILD)/gds/stim_core.gds || $(MAKE) layout
@@ -92,6 +92,10 @@ run-decks: rtl
 
 crossings: run-decks
 	signoff sim $(RECORDED) $(BLOCK_BENCHES) wake --corner $(CROSSINGS) -j $(RUN_CORES) --out $(BUILD)/runs/crossings
+
+monitor-margin:
+	test -s $(BUILD)/gds/vddl_monitor.gds || $(MAKE) layout
+	signoff sim $(RECORDED) monitor_margin --corner ss_cold_high,sf_cold_high -j $(RUN_CORES) --out $(BUILD)/runs/monitor_margin
 
 vddl-loss: run-decks
 	signoff sim $(RECORDED) vddl_loss --corner slow_cold --out $(BUILD)/runs/vddl_loss
@@ -130,4 +134,4 @@ stress: run-decks
 	signoff sim $(RECORDED) stress_pulse --corner slow_cold --at vdd=3.6 --out $(STRESS)/slow_cold_high
 	python3 -m benches.runs.stress table $(STRESS)/fast_hot/spec/stress_*/fast_hot $(STRESS)/slow_cold_high/spec/stress_pulse/*
 
-recorded: crossings vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress
+recorded: crossings monitor-margin vddl-loss long-pulse short-gap long-phase long-phase-asym transfer-reference stress
