@@ -4,7 +4,7 @@
 * A weak copy of a level shifter's pull-down, gate at vddl against a load from vdda. Its current
 * density at the trip is about that of the shifter's 8/0.45 um pair at its hold level, so both
 * follow the hv NMOS threshold over process and temperature. The length sets the trip.
-xsense sense vddl vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsense sense vddl vss vss sg13_hv_nmos w=0.3u l=45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * REFERENCE
 * The chain conducts whenever vdda is up, since its gates sit on vss, so every inner node has a
