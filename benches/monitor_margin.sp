@@ -3,8 +3,8 @@ vddl monitor trip against the hold level of a level shifter on a slow fall of vd
 * SUPPLIES
 vsupply vdda 0 {vdd}
 * held at the corner's logic supply, then ramped to 0 V over 200 us (5.4 to 6.6 mV/us)
-vlogic vddl_src 0 pwl(0 {vddl} 20u {vddl} 220u 0 240u 0)
-rlogic vddl_src vddl 10
+* driven directly, as in the channel benches, since 10 Ohm to it stalled the buffers' edges
+vlogic vddl 0 pwl(0 {vddl} 20u {vddl} 220u 0 240u 0)
 
 * MONITOR, LOADED BY THE CHANNEL'S SEVENTEEN LEVEL SHIFTERS
 xmonitor ok okb vddl vdda 0 vddl_monitor
@@ -15,10 +15,10 @@ cwire_okb okb 0 20f
 
 * SHIFTER INPUT
 * An edge every microsecond, one clock cycle of the sequencer, through the channel's control
-* buffer on vddl. The clock swings to the starting vddl. A 1.2 V swing stalled sf at its second edge.
-vclock clock 0 pulse(0 {vddl} 10u 5n 5n 995n 2u)
-xclockbuf clockb clock vddl 0 sg13g2_inv_1
-xdrive in clockb vddl 0 sg13g2_buf_2
+* buffer on vddl. The clock swings to the starting vddl, since a 1.2 V swing stalled sf at its
+* second edge.
+vclock clock 0 pulse(0 {vddl} 10u 20n 20n 980n 2u)
+xdrive in clock vddl 0 sg13g2_buf_2
 
 * SHIFTER, ENABLED THROUGHOUT
 * ok is tied high here, since the monitor's own ok would force the shifter off at the trip.
