@@ -19,6 +19,16 @@ xchain5 chain5 vss chain4 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.10
 xchain6 chain6 vss chain5 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xchain7 chain7 vss chain6 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xchain8 vss vss chain7 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Each inner node gets a gate capacitor to vdda. Without them a node fell to -5 to -8 V for a few
+* microseconds as the device above it turned on during the vdda ramp, since its own capacitance
+* is about 1 fF against the charge that a 100 um channel takes as it inverts.
+xanchor1 vdda chain1 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor2 vdda chain2 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor3 vdda chain3 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor4 vdda chain4 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor5 vdda chain5 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor6 vdda chain6 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xanchor7 vdda chain7 vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOAD, 10 TO 24 NA
 * the diode's size, so the load copies the chain

@@ -171,6 +171,30 @@ proc draw_vddl_monitor {} {
     dict lappend spans bias $first_low
     hwire m3 $last_low [strip $row 0] $gate_trunk
     via 3 $gate_trunk $last_low
+    # ANCHORS
+    # xanchor1 to xanchor7, 2/2 um gate capacitors in a row under the chain, each gate reached
+    # from its join by an M3 stub between the rows and an M4 riser
+    set anchor_y 49.0
+    set anchor_xs {42.0 46.0 50.0 54.0 64.0 68.0 72.0}
+    for {set j 1} {$j <= 7} {incr j} {
+        set x [lindex $anchor_xs [expr {$j - 1}]]
+        set anchor [mos anchor$j sg13_hv_pmos $x $anchor_y 2 2 1]
+        via 2 [strip $anchor 0] $anchor_y
+        via 2 [strip $anchor 1] $anchor_y
+        gate_tab $anchor 0 bottom [expr {[gate $anchor bottom] - 0.2}] 0
+        set anchor_gate_y [expr {[gate $anchor top] + 1.0}]
+        gate_tab $anchor 0 top $anchor_gate_y
+        set side [expr {($j - 1) % 2 == 0 ? 1 : 0}]
+        set stub_y [expr {$chain_0 + $chain_pitch * ($j - 1) + 1.2}]
+        hwire m3 $stub_y [strip $row $side] $x
+        via 3 $x $stub_y
+        vwire m4 $x $anchor_gate_y $stub_y
+        via 3 $x $anchor_gate_y
+    }
+    # every anchor strip on vdda, through the pair's riser
+    hwire m3 $anchor_y $supply_x [strip $anchor 1]
+    via 3 $supply_x $anchor_y
+
     # the gate trunk is vss, taken straight down to the rail
     vwire m4 $gate_trunk 1.0 [gate $row top]
     via 3 $gate_trunk 1.0
