@@ -1027,3 +1027,112 @@ xmu=0.1. The 20 ns and 5 ns edges and the trapezoidal run got through (the 10 ns
 run to the end). The deck now takes 20 ns edges, the smallest change, and ran through at the
 other three corners by hand too. As with the wake bench, the stall follows the source edges and
 the integration, not the circuit.
+
+## vddl monitor against the level shifters
+
+The trip at 0.35 to 0.55 V sat inside the band where a level shifter no longer follows its input,
+so a phase that the sequencer ended could stay on. The monitor was redesigned so that ok falls at
+least 50 mV above the level at which the weakest shifter stops following, at every corner.
+
+### Design
+
+- The detector (xsense, 0.3/45 um hv NMOS, gate on vddl) is a weak copy of the shifter's
+  pull-down. At its trip it carries 10 to 24 nA, about the current density of the shifter's
+  8/0.45 um pair at its hold level, so both sit in moderate inversion and follow the hv NMOS
+  threshold over process and temperature.
+- Its load is a 1/4 um PMOS (xmirror) that copies a reference branch: a 1/4 um diode over eight
+  0.3/100 um PMOS in series with their gates on vss. The chain conducts whenever vdda is up, and
+  none of its nodes moves with vddl. An earlier cut with the chain itself as the load (next
+  section) showed why the copy is needed.
+- The reservoir, the release switch and the storage gate (now 5/5 um) work as before, so a fast
+  loss still dumps the reservoir onto sense.
+- The hold (xhold) now bypasses the release switch from the reservoir instead of pulling sense to
+  vdda. It passes only the mirror's current, so its current is limited to the load's by
+  construction and the detector overturns it near the level at which it tripped. It still
+  dumps the rest of the reservoir once okraw falls, which gives the trip its snap.
+- The reference chain is never switched off. Every inner node has a DC path through the
+  conducting chain whenever vdda is above about 1 V, with vddl present or not, and a 2/2 um gate
+  capacitor to vdda (xanchor1 to xanchor7) holds each node while the chain is still off at the
+  start of a power-up. The monitor has no other series stack.
+
+The monitor now draws current in both states: 19 to 46 nA with vddl present (reference and load)
+and 10 to 23 nA with vddl at 0 V (the reference alone). The old monitor drew 2 to 8 nA and nothing
+with vddl at 0 V.
+
+### Figures
+
+The monitor bench (`signoff run signoff/vddl_monitor.toml`, the monitor from its extraction,
+which also gave zero DRC errors and an LVS match) ramps vddl to 0 V over 200 us, back over 2 ms,
+then drops it in 1 us, returns it in 1 us and drops it in 100 ns. The margin bench
+(`monitor_margin` in signoff/gorvane.toml at the four corners and `make monitor-margin` at the two
+cold crossings) ramps vddl to 0 V over 200 us beside a level shifter whose input toggles every
+microsecond through a control buffer on vddl, with ok tied high and the bridge's load on its
+outputs. Its hold level is the vddl at the last input edge that the shifter followed. It ran on
+the monitor's layout before the anchors were added. The monitor bench gave the same trip to
+0.1 mV before and after.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | ss_cold_high | sf_cold_high |
+|---|---|---|---|---|---|---|
+| Trip, margin bench, extracted monitor | 0.812 V | 0.816 V | 0.734 V | 0.766 V | 0.907 V | 0.921 V |
+| Shifter hold level, same run, schematic shifter | 0.630 V | 0.729 V | 0.653 V | 0.508 V | 0.729 V | 0.686 V |
+| Margin, same run | 182 mV | 87 mV | 81 mV | 258 mV | 178 mV | 235 mV |
+| Return on the 2 ms ramp, monitor bench, extracted | 0.895 V | 0.902 V | 0.825 V | 0.852 V | | |
+| Monitor current, vddl present, same run | 32.6 nA | 19.1 nA | 19.4 nA | 46.5 nA | | |
+| Monitor current 24 to 34 us after a loss, same run | 16.5 nA | 9.7 nA | 9.8 nA | 23.4 nA | | |
+| ok falls after the start of a 1 us loss, same run | 374 ns | 380 ns | 433 ns | 402 ns | | |
+| ok falls after the start of a 100 ns loss, same run | 76 ns | 78 ns | 90 ns | 79 ns | | |
+| ok rises after the start of a 1 us return, same run | 4.5 us | 7.8 us | 6.4 us | 3.2 us | | |
+| Channel standby, vddl present, supply bench, extracted channel | 38.5 nA | 24.4 nA | 25.0 nA | 59.2 nA | | |
+| Channel standby, vddl at 0 V, same run | 22.8 nA | 15.4 nA | 15.8 nA | 34.0 nA | | |
+
+The supply bench ran on the channel drawn before the anchors were added, which carry no DC
+current. Its overhead was 54.6 to 55.0 uA, as before.
+
+`make vddl-loss` (slow_cold, extracted channel, drawn before the anchors) passed 94.4 pC after the
+fall began, 0.749% of the full-scale phase charge, against 0.84% with the old monitor. The load
+current fell below 1% of full scale 0.38 us after the fall began, against 0.42 us.
+
+The margin is least at the slow corners with vdda at 3.0 V (81 and 87 mV). The reference current
+grows with vdda, so the trip rises by about 90 mV from slow_cold to ss_cold_high, while the
+shifter's hold level did not move between 3.0 and 3.6 V. The replica tracks the NMOS threshold
+but not the vdda term, and the trip is set high enough for the 3.0 V corners.
+
+The monitor's 27 devices replace 20, so every mismatch sample of the channel draws other values
+for the blocks after the monitor in netlist order, and full scale per sample will move. The
+mismatch runs were not repeated here.
+
+### Failures on the way
+
+- The first cut used the always-on chain itself as the load. The chain's channel, some hundreds
+  of fF by estimate, then hung on the reservoir. After a loss it refilled through the chain for
+  tens of microseconds, and on return the detector had to drain it, so ok had not risen 30 us
+  after vddl returned at ss_cold_high. The same charge diluted the reservoir's dump, and on a
+  0.5 us loss ok fell 1.1 to 1.7 us after vddl crossed 0.9 V. The load became a mirror of a separate reference branch whose nodes never move.
+- A 0.3/100 um PMOS in the first inverter, meant to bound its current while sense climbs, put
+  30 um2 of gate on sense, and the dump lifted sense to only 0.6 V. It is now 0.3/2 um.
+- Doubling the diode to halve the load lowered the trip by 60 to 80 mV instead of raising it,
+  since a weaker load lets the detector win at lower vddl. The detector was lengthened instead.
+- On the 200 us ramp the return came 90 to 140 mV above the trip, because a few nA of difference
+  current must discharge the reservoir and sense. On a 2 ms ramp it comes 83 to 91 mV above the
+  trip on the extraction, and the return row is taken there. The longer ramp also let the storage gate grow from 3/3 to
+  5/5 um, which cut the delay after a 1 us loss from 400 to 270 ns on the schematic.
+- The extraction added 14 fF on sense, which lowered the trip by 15 to 20 mV and slowed the loss
+  by 100 to 130 ns. The buses were reordered to put sense between bias and okb, away from okraw
+  and vddl, the detector was moved next to the buses, and it was lengthened from 40 to 45 um.
+- DRC found a via3 and an M3 spacing fault between the release switch's drain track and the
+  first inverter's gate via on the sense bus. The release switch moved up by 0.5 um.
+- The margin bench stalled with "timestep too small" on vddl at a clock edge, at another corner
+  after each change: with gear integration (tt, slow_hot), with damped trapezoidal integration
+  (tt), with 20 ns clock edges added (slow_cold), with a 1 pF decoupling on vddl added
+  (ss_cold_high), and with the inverter before the control buffer removed (tt). All of these fed
+  vddl through 10 Ohm. It runs at all six corners with vddl driven directly as in the channel
+  benches, one control buffer, 20 ns clock edges and damped trapezoidal integration.
+- The monitor bench stalled at slow_cold with gear integration at the hold's snap with 20 ns
+  steps, and runs with 10 ns steps.
+- With its gates on vss the chain still let its inner nodes fall to -5 to -8 V for a few
+  microseconds during a power-up (monitor alone, schematic, fast_hot, vdda ramped over 5 us and
+  over 100 us). Each node fell as the device above it turned on, so the cause is the charge that
+  a 100 um channel takes as it inverts, against about 1 fF on the node. With the anchors no
+  inner node went below 0 V in either ramp. The same run showed reservoir at -1.4 V and sense at
+  -0.8 V when vdda fell to 0 V in 1 us with vddl present, coupled through the storage gate. The
+  stress runs ramp the supplies up only and have not been repeated on this monitor.
