@@ -206,7 +206,7 @@ after routing.
 | output_mirror | M1 and eight M2 units (10/3 um, triode), M3, M4, Ib of 2 uA, replica bias, return sink of 1.89 uA from 4/10 um units | gate node, M4 gate, nodes A and B and the output low | yes |
 | boost_amp | folded cascode with a 60/1.6 um PMOS pair, 1.5 pF MIM to ground at its output | tail and folding currents cut, output low | yes |
 | level_shifter | cross-coupled 1.2 V to 3.3 V shifter with buffered complementary outputs | forced off while vddl is missing | yes, as a subcell |
-| vddl_monitor | HV NMOS gated by vddl against a pull-up of about 10 nA | | yes |
+| vddl_monitor | 0.3/45 um HV NMOS gated by vddl, a weak copy of a shifter's pull-down, against 10 to 24 nA mirrored from an always-on reference chain | | yes |
 | h_bridge | 60/0.4 um PMOS top switches, 20/0.45 um bottom and 16/0.45 um shorting NMOS switches, drivers and shifters | every switch off | yes |
 | compliance_monitor | 0.3/2 um PMOS on the M4 gate against a 0.3/20 um current limit, comp_hit from an inverter on vddl | sensing path open, comp_hit low | yes |
 | stim_core | output_mirror, boost_amp, compliance_monitor and h_bridge; fb and gate are joined here | | yes |

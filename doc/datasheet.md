@@ -94,9 +94,11 @@ the hv MOS, which the kit's process specification rates for at most 3.3 V from g
   source.
 - Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.62 V for about 230 ns
   across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
-  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the vddl monitor's pull
-  chain fell to -8.1 V, putting up to 10.8 V across a chain device. This is not yet settled as
-  real or an artefact of the model and stands open.
+  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the old vddl monitor's
+  pull chain fell to -8.1 V, putting up to 10.8 V across a chain device. The redesigned monitor
+  gives each inner node of its chain a gate capacitor to vdda, and in a power-up of the monitor
+  alone (schematic, fast_hot) none of them went below 0 V. The stress runs have not been
+  repeated on it.
 
 ## Operating conditions
 
@@ -167,7 +169,9 @@ code-0 currents. The supply bench runs at every corner, although its overhead ro
 tt. The phase margins of all 64 cases lie between 67.0 and 89.0 deg.
 
 Each drawn cell also has a row of its own, run in the cell's configuration on its extraction
-with bench stand-ins for the blocks around it, in the same CI run.
+with bench stand-ins for the blocks around it, in the same CI run. The vddl_monitor rows are from
+the cell's own run after the monitor's redesign (`signoff run signoff/vddl_monitor.toml`), and the
+standby rows above predate that redesign. See Loss of the logic supply for the new figures.
 
 | Cell | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -176,7 +180,8 @@ with bench stand-ins for the blocks around it, in the same CI run.
 | h_bridge | top plus bottom switch drop at 252 uA | 37.2 | 39.1 | 57.6 | mV | at most 76 |
 | current_dac | mid-scale step error (bit 5 against bits 0 to 4), 30 samples | 0.002 | | 0.107 | LSB | at most 0.5 |
 | bias_splitter | DAC copy current | 1.0000 | 1.0003 | 1.0007 | uA | 0.985 to 1.015 |
-| vddl_monitor | vddl at which ok falls | 0.347 | 0.491 | 0.553 | V | 0.70 to 0.98, open |
+| vddl_monitor | vddl at which ok falls, 200 us ramp | 0.734 | 0.812 | 0.816 | V | 0.70 to 0.98 |
+| vddl_monitor | vddl at which ok rises again, 2 ms ramp | 0.825 | 0.895 | 0.902 | V | at most 0.98 |
 | compliance_monitor | supply current enabled | 0.10 | | 0.40 | uA | at most 1 |
 | compliance_monitor | comp_hit delay after the M4 gate crosses the threshold | 143 | | 347 | ns | at most 1,000 |
 
@@ -622,9 +627,35 @@ code. The counter alone limits codes 9 and below, and compliance limits codes 59
 
 ## Loss of the logic supply
 
-The vddl monitor opens every switch when the logic supply falls. In the recorded run of
-`make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted core, rest schematic), vddl fell to
-0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with it. The load
-passed 105.9 pC after the fall began, 0.84% of the full-scale phase charge, and the load current
-was below 1% of full scale 0.42 us after the fall began. Almost all of that charge flows while
-vddl ramps down to the monitor's trip point of about 0.6 V.
+The vddl monitor holds ok low, which forces every level shifter off, while the logic supply is
+missing. Its detector is a weak copy of a level shifter's pull-down, an hv NMOS with its gate on
+vddl, against a few nA copied from an always-on reference chain. Its trip therefore follows the
+level at which the shifters stop following their inputs, and sits above it, so ok falls while
+every shifter can still turn its switch off. A storage node dumps onto the detector when vddl
+falls fast, and a hold fed by the same copied current keeps ok low until vddl returns.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Trip | vddl at which ok falls, 200 us ramp to 0 V | 0.734 | 0.812 | 0.816 | V | 0.70 to 0.98 | monitor |
+| Return | vddl at which ok rises, 2 ms ramp from 0 V | 0.825 | 0.895 | 0.902 | V | at most 0.98 | monitor |
+| Margin over the shifters | trip less the last vddl at which a shifter with the bridge's load follows its input | 0.081 | 0.182 | 0.258 | V | at least 0.05 | monitor_margin |
+| Fall of ok on a fast loss | from the start of a 1 us fall of vddl | 374 | 374 | 433 | ns | | monitor |
+| Fall of ok on a fast loss | from the start of a 100 ns fall of vddl | 76 | 76 | 90 | ns | | monitor |
+| Rise of ok | from the start of a 1 us return of vddl | 3.2 | 4.5 | 7.8 | us | | monitor |
+| Monitor current | vddl present | 19.1 | 32.6 | 46.5 | nA | | monitor |
+| Monitor current | vddl at 0 V | 9.7 | 16.5 | 23.4 | nA | | monitor |
+| Analog standby current | STANDBY, vddl present | 24.4 | 38.5 | 59.2 | nA | at most 200 | supply |
+| Analog standby current | STANDBY, vddl at 0 V | 15.4 | 22.8 | 34.0 | nA | at most 200 | supply |
+
+The monitor figures are from the monitor's own extraction at the four corners. The margin comes
+from the monitor's extraction beside a schematic level shifter, and the standby rows from the
+whole channel's extraction. At the cold crossings with vdda at 3.6 V (`make monitor-margin`) the
+trip is 0.907 V (ss) and 0.921 V (sf), 178 and 235 mV above the shifter's hold level. The margin
+is least at the slow corners with vdda at 3.0 V, because the copied current, and with it the trip,
+rises with vdda while the shifters' hold level does not.
+
+In the recorded run of `make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted channel),
+vddl fell to 0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with
+it. The load passed 94.4 pC after the fall began, 0.75% of the full-scale phase charge, and the
+load current was below 1% of full scale 0.38 us after the fall began. Almost all of that charge
+flows while vddl ramps down to the monitor's trip.
