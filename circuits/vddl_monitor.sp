@@ -37,19 +37,15 @@ xmirror reservoir bias vdda vdda sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p p
 * RESERVOIR
 * With vddl present the reservoir sits a threshold above vddl. A falling vddl opens xrelease,
 * which dumps the reservoir onto sense, so ok falls within tens of nanoseconds of a fast loss
-* rather than at the slew rate of the load. xrelease and xhold sit in a well of their own on
-* reservoir, which keeps their threshold low.
+* rather than at the slew rate of the load. With vddl gone xrelease stays open and the load
+* holds sense at vdda. xrelease sits in a well of its own on reservoir, which keeps its
+* threshold low.
 xrelease sense vddl reservoir reservoir sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * to vdda, so a vdda ramp without vddl lifts sense too
 xstore vdda reservoir vdda vdda sg13_hv_pmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* HOLD
-* Shorts xrelease once okraw falls, which dumps the rest of the reservoir and latches sense
-* high. It passes only the load's current, so the detector overturns it at the level it trips.
-xhold sense okraw reservoir reservoir sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * BUFFERS
-* low threshold, so okraw falls as soon as the reservoir reaches sense
+* low threshold, so okraw falls as soon as the reservoir's charge reaches sense
 xinv1n okraw sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinv1p okraw sense vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xinv2n okb okraw vss vss sg13_hv_nmos w=1.4u l=0.6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u

@@ -1,7 +1,7 @@
 # VDDL MONITOR
 # The three inverters are stacked at the left, NMOS under PMOS, with their nets on M4 buses
-# beside them. The 45 um detector lies along the bottom in a tie ring of its own, and release
-# and hold share a well tied to reservoir. The reference chain runs in eight rows at the top,
+# beside them. The 45 um detector lies along the bottom in a tie ring of its own, and the
+# release switch has a well tied to reservoir. The reference chain runs in eight rows at the top,
 # joined end to end in a meander, with its gates on an M4 trunk down to the vss rail.
 
 proc draw_vddl_monitor {} {
@@ -117,10 +117,10 @@ proc draw_vddl_monitor {} {
     dict lappend spans bias $pair_y $pair_gate_y
     dict lappend spans reservoir $out_y
 
-    # RELEASE AND HOLD
-    # 0.3/2 um, in a well of their own tied to reservoir, every net leaving to the left on its
+    # RELEASE
+    # 0.3/2 um, in a well of its own tied to reservoir, every net leaving to the left on its
     # own track
-    foreach {name y gate_net} {release 13.0 vddl hold 17.5 okraw} {
+    foreach {name y gate_net} {release 13.0 vddl} {
         set x 30.0
         set device [mos $name sg13_hv_pmos $x $y 0.3 2 1 botc 0]
         set source_y [expr {$y - 0.8}]
@@ -141,7 +141,7 @@ proc draw_vddl_monitor {} {
         # the ring's left side meets the source track
         stack 26.0 $source_y 1 3
     }
-    ring ntap 26.0 10.0 34.0 20.6
+    ring ntap 26.0 10.0 34.0 16.0
 
     # REFERENCE CHAIN
     # xchain1 to xchain8, 0.3/100 um, in rows joined alternately at the right and left ends;
