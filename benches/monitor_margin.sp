@@ -33,8 +33,8 @@ cwire_out out 0 5f
 cwire_outb outb 0 5f
 
 * Gear integration stalled at tt and slow_hot on the buffers' edges ("timestep too small" on
-* vddl). Damped trapezoidal gets through.
-.options method=trap xmu=0.3
+* vddl), and trapezoidal at xmu=0.3 stalled sf_cold_high inside the buffer.
+.options method=trap xmu=0.1
 
 .control
 set num_threads=1
