@@ -180,8 +180,8 @@ standby rows above predate that redesign. See Loss of the logic supply for the n
 | h_bridge | top plus bottom switch drop at 252 uA | 37.2 | 39.1 | 57.6 | mV | at most 76 |
 | current_dac | mid-scale step error (bit 5 against bits 0 to 4), 30 samples | 0.002 | | 0.107 | LSB | at most 0.5 |
 | bias_splitter | DAC copy current | 1.0000 | 1.0003 | 1.0007 | uA | 0.985 to 1.015 |
-| vddl_monitor | vddl at which ok falls, 200 us ramp | 0.734 | 0.812 | 0.816 | V | 0.70 to 0.98 |
-| vddl_monitor | vddl at which ok rises again, 2 ms ramp | 0.825 | 0.895 | 0.902 | V | at most 0.98 |
+| vddl_monitor | vddl at which ok falls, 200 us ramp | 0.740 | 0.818 | 0.821 | V | 0.70 to 0.98 |
+| vddl_monitor | vddl at which ok rises again, 2 ms ramp | 0.816 | 0.887 | 0.891 | V | at most 0.98 |
 | compliance_monitor | supply current enabled | 0.10 | | 0.40 | uA | at most 1 |
 | compliance_monitor | comp_hit delay after the M4 gate crosses the threshold | 143 | | 347 | ns | at most 1,000 |
 
@@ -632,16 +632,16 @@ missing. Its detector is a weak copy of a level shifter's pull-down, an hv NMOS 
 vddl, against a few nA copied from an always-on reference chain. Its trip therefore follows the
 level at which the shifters stop following their inputs, and sits above it, so ok falls while
 every shifter can still turn its switch off. A storage node dumps onto the detector when vddl
-falls fast, and a hold fed by the same copied current keeps ok low until vddl returns.
+falls fast, and with vddl gone the copied current holds ok low until vddl returns.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Trip | vddl at which ok falls, 200 us ramp to 0 V | 0.734 | 0.812 | 0.816 | V | 0.70 to 0.98 | monitor |
-| Return | vddl at which ok rises, 2 ms ramp from 0 V | 0.825 | 0.895 | 0.902 | V | at most 0.98 | monitor |
-| Margin over the shifters | trip less the last vddl at which a shifter with the bridge's load follows its input | 0.081 | 0.182 | 0.258 | V | at least 0.05 | monitor_margin |
-| Fall of ok on a fast loss | from the start of a 1 us fall of vddl | 374 | 374 | 433 | ns | | monitor |
-| Fall of ok on a fast loss | from the start of a 100 ns fall of vddl | 76 | 76 | 90 | ns | | monitor |
-| Rise of ok | from the start of a 1 us return of vddl | 3.2 | 4.5 | 7.8 | us | | monitor |
+| Trip | vddl at which ok falls, 200 us ramp to 0 V | 0.740 | 0.818 | 0.821 | V | 0.70 to 0.98 | monitor |
+| Return | vddl at which ok rises, 2 ms ramp from 0 V | 0.816 | 0.887 | 0.891 | V | at most 0.98 | monitor |
+| Margin over the shifters | trip less the last vddl at which a shifter with the bridge's load follows its input | 0.087 | 0.188 | 0.265 | V | at least 0.05 | monitor_margin |
+| Fall of ok on a fast loss | from the start of a 1 us fall of vddl | 353 | 353 | 408 | ns | | monitor |
+| Fall of ok on a fast loss | from the start of a 100 ns fall of vddl | 72 | 72 | 85 | ns | | monitor |
+| Rise of ok | from the start of a 1 us return of vddl | 2.3 | 2.9 | 4.5 | us | | monitor |
 | Monitor current | vddl present | 19.1 | 32.6 | 46.5 | nA | | monitor |
 | Monitor current | vddl at 0 V | 9.7 | 16.5 | 23.4 | nA | | monitor |
 | Analog standby current | STANDBY, vddl present | 24.4 | 38.5 | 59.2 | nA | at most 200 | supply |
@@ -650,7 +650,7 @@ falls fast, and a hold fed by the same copied current keeps ok low until vddl re
 The monitor figures are from the monitor's own extraction at the four corners. The margin comes
 from the monitor's extraction beside a schematic level shifter, and the standby rows from the
 whole channel's extraction. At the cold crossings with vdda at 3.6 V (`make monitor-margin`) the
-trip is 0.907 V (ss) and 0.921 V (sf), 178 and 235 mV above the shifter's hold level. The margin
+trip is 0.914 V (ss) and 0.927 V (sf), 185 and 241 mV above the shifter's hold level. The margin
 is least at the slow corners with vdda at 3.0 V, because the copied current, and with it the trip,
 rises with vdda while the shifters' hold level does not.
 

@@ -1046,10 +1046,8 @@ least 50 mV above the level at which the weakest shifter stops following, at eve
   section) showed why the copy is needed.
 - The reservoir, the release switch and the storage gate (now 5/5 um) work as before, so a fast
   loss still dumps the reservoir onto sense.
-- The hold (xhold) now bypasses the release switch from the reservoir instead of pulling sense to
-  vdda. It passes only the mirror's current, so its current is limited to the load's by
-  construction and the detector overturns it near the level at which it tripped. It still
-  dumps the rest of the reservoir once okraw falls, which gives the trip its snap.
+- There is no hold. With vddl gone the release switch is fully on and the load holds sense at
+  vdda, and the only current that the detector must overturn when vddl returns is the load's.
 - The reference chain is never switched off. Every inner node has a DC path through the
   conducting chain whenever vdda is above about 1 V, with vddl present or not, and a 2/2 um gate
   capacitor to vdda (xanchor1 to xanchor7) holds each node while the chain is still off at the
@@ -1067,21 +1065,21 @@ then drops it in 1 us, returns it in 1 us and drops it in 100 ns. The margin ben
 (`monitor_margin` in signoff/gorvane.toml at the four corners and `make monitor-margin` at the two
 cold crossings) ramps vddl to 0 V over 200 us beside a level shifter whose input toggles every
 microsecond through a control buffer on vddl, with ok tied high and the bridge's load on its
-outputs. Its hold level is the vddl at the last input edge that the shifter followed. It ran on
-the monitor's layout before the anchors were added. The monitor bench gave the same trip to
-0.1 mV before and after.
+outputs. Its hold level is the vddl at the last input edge that the shifter followed. Both ran on
+the final monitor (commit after the hold's removal).
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | ss_cold_high | sf_cold_high |
 |---|---|---|---|---|---|---|
-| Trip, margin bench, extracted monitor | 0.812 V | 0.816 V | 0.734 V | 0.766 V | 0.907 V | 0.921 V |
+| Trip, margin bench, extracted monitor | 0.818 V | 0.821 V | 0.740 V | 0.773 V | 0.914 V | 0.927 V |
 | Shifter hold level, same run, schematic shifter | 0.630 V | 0.729 V | 0.653 V | 0.508 V | 0.729 V | 0.686 V |
-| Margin, same run | 182 mV | 87 mV | 81 mV | 258 mV | 178 mV | 235 mV |
-| Return on the 2 ms ramp, monitor bench, extracted | 0.895 V | 0.902 V | 0.825 V | 0.852 V | | |
+| Margin, same run | 188 mV | 92 mV | 87 mV | 265 mV | 185 mV | 241 mV |
+| Trip, monitor bench, extracted | 0.818 V | 0.821 V | 0.740 V | 0.773 V | | |
+| Return on the 2 ms ramp, same run | 0.887 V | 0.891 V | 0.816 V | 0.845 V | | |
 | Monitor current, vddl present, same run | 32.6 nA | 19.1 nA | 19.4 nA | 46.5 nA | | |
 | Monitor current 24 to 34 us after a loss, same run | 16.5 nA | 9.7 nA | 9.8 nA | 23.4 nA | | |
-| ok falls after the start of a 1 us loss, same run | 374 ns | 380 ns | 433 ns | 402 ns | | |
-| ok falls after the start of a 100 ns loss, same run | 76 ns | 78 ns | 90 ns | 79 ns | | |
-| ok rises after the start of a 1 us return, same run | 4.5 us | 7.8 us | 6.4 us | 3.2 us | | |
+| ok falls after the start of a 1 us loss, same run | 353 ns | 356 ns | 408 ns | 382 ns | | |
+| ok falls after the start of a 100 ns loss, same run | 72 ns | 73 ns | 85 ns | 75 ns | | |
+| ok rises after the start of a 1 us return, same run | 2.9 us | 4.5 us | 4.0 us | 2.3 us | | |
 | Channel standby, vddl present, supply bench, extracted channel | 38.5 nA | 24.4 nA | 25.0 nA | 59.2 nA | | |
 | Channel standby, vddl at 0 V, same run | 22.8 nA | 15.4 nA | 15.8 nA | 34.0 nA | | |
 
@@ -1092,12 +1090,12 @@ current. Its overhead was 54.6 to 55.0 uA, as before.
 fall began, 0.749% of the full-scale phase charge, against 0.84% with the old monitor. The load
 current fell below 1% of full scale 0.38 us after the fall began, against 0.42 us.
 
-The margin is least at the slow corners with vdda at 3.0 V (81 and 87 mV). The reference current
+The margin is least at the slow corners with vdda at 3.0 V (87 and 92 mV). The reference current
 grows with vdda, so the trip rises by about 90 mV from slow_cold to ss_cold_high, while the
 shifter's hold level did not move between 3.0 and 3.6 V. The replica tracks the NMOS threshold
 but not the vdda term, and the trip is set high enough for the 3.0 V corners.
 
-The monitor's 27 devices replace 20, so every mismatch sample of the channel draws other values
+The monitor's 26 devices replace 18, so every mismatch sample of the channel draws other values
 for the blocks after the monitor in netlist order, and full scale per sample will move. The
 mismatch runs were not repeated here.
 
@@ -1113,7 +1111,7 @@ mismatch runs were not repeated here.
 - Doubling the diode to halve the load lowered the trip by 60 to 80 mV instead of raising it,
   since a weaker load lets the detector win at lower vddl. The detector was lengthened instead.
 - On the 200 us ramp the return came 90 to 140 mV above the trip, because a few nA of difference
-  current must discharge the reservoir and sense. On a 2 ms ramp it comes 83 to 91 mV above the
+  current must discharge the reservoir and sense. On a 2 ms ramp it came 83 to 91 mV above the
   trip on the extraction, and the return row is taken there. The longer ramp also let the storage gate grow from 3/3 to
   5/5 um, which cut the delay after a 1 us loss from 400 to 270 ns on the schematic.
 - The extraction added 14 fF on sense, which lowered the trip by 15 to 20 mV and slowed the loss
@@ -1136,3 +1134,10 @@ mismatch runs were not repeated here.
   inner node went below 0 V in either ramp. The same run showed reservoir at -1.4 V and sense at
   -0.8 V when vdda fell to 0 V in 1 us with vddl present, coupled through the storage gate. The
   stress runs ramp the supplies up only and have not been repeated on this monitor.
+- The first drawn version kept a hold that bypassed the release switch from the reservoir, fed
+  only by the load. A DC sweep with sense held at 0.9 V gave the same balance with the hold on
+  and off (0.852 V at slow_cold, schematic), so it added no hysteresis, only the reservoir's
+  charge on sense as vddl returned. On the schematic at ss_cold_high ok rose 0.982 V on the 2 ms
+  ramp and 11.2 us after a 1 us return, against 0.973 V and 7.3 us without it, and the level
+  shifter bench at slow_cold with vdda at 3.6 V lost its fast-loss measure because ok had not yet
+  risen 9 us after vddl returned. The hold was removed.
