@@ -19,6 +19,8 @@ xchain5 chain5 vss chain4 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.10
 xchain6 chain6 vss chain5 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xchain7 chain7 vss chain6 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xchain8 vss vss chain7 vdda sg13_hv_pmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ANCHORS
 * Each inner node gets a gate capacitor to vdda. Without them a node fell to -5 to -8 V for a few
 * microseconds as the device above it turned on during the vdda ramp, since its own capacitance
 * is about 1 fF against the charge that a 100 um channel takes as it inverts.

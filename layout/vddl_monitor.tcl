@@ -2,7 +2,8 @@
 # The three inverters are stacked at the left, NMOS under PMOS, with their nets on M4 buses
 # beside them. The 45 um detector lies along the bottom in a tie ring of its own, and the
 # release switch has a well tied to reservoir. The reference chain runs in eight rows at the top,
-# joined end to end in a meander, with its gates on an M4 trunk down to the vss rail.
+# joined end to end in a meander, with its gates on an M4 trunk down to the vss rail, and the
+# anchors of its inner nodes sit in a row below it.
 
 proc draw_vddl_monitor {} {
     cellname create vddl_monitor
