@@ -656,6 +656,6 @@ rises with vdda while the shifters' hold level does not.
 
 In the recorded run of `make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted channel),
 vddl fell to 0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with
-it. The load passed 94.4 pC after the fall began, 0.75% of the full-scale phase charge, and the
-load current was below 1% of full scale 0.38 us after the fall began. Almost all of that charge
+it. The load passed 88.3 pC after the fall began, 0.70% of the full-scale phase charge, and the
+load current was below 1% of full scale 0.36 us after the fall began. Almost all of that charge
 flows while vddl ramps down to the monitor's trip.

@@ -1086,9 +1086,10 @@ the final monitor (commit after the hold's removal).
 The supply bench ran on the channel drawn before the anchors were added, which carry no DC
 current. Its overhead was 54.6 to 55.0 uA, as before.
 
-`make vddl-loss` (slow_cold, extracted channel, drawn before the anchors) passed 94.4 pC after the
-fall began, 0.749% of the full-scale phase charge, against 0.84% with the old monitor. The load
-current fell below 1% of full scale 0.38 us after the fall began, against 0.42 us.
+`make vddl-loss` (slow_cold, extracted channel, final monitor) passed 88.3 pC after the fall
+began, 0.70% of the full-scale phase charge, against 0.84% with the old monitor. The load current
+fell below 1% of full scale 0.36 us after the fall began, against 0.42 us. A run with the hold
+still in place gave 0.75% and 0.38 us.
 
 The margin is least at the slow corners with vdda at 3.0 V (87 and 92 mV). The reference current
 grows with vdda, so the trip rises by about 90 mV from slow_cold to ss_cold_high, while the
