@@ -30,7 +30,8 @@ Cload double_layer elec_r 100n
 
 * With the extracted core, gear integration stopped at tt 0.3 us after the phase starts with
 * "timestep too small". Damped trapezoidal gets through; plain trapezoidal rings on ammeters.
-.options method=trap xmu=0.3
+* xmu=0.3 stalled tt on iref at the phase edge once the vddl monitor was redesigned.
+.options method=trap xmu=0.1
 
 .control
 tran 20n 140u 0 50n

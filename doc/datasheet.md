@@ -644,8 +644,8 @@ falls fast, and with vddl gone the copied current holds ok low until vddl return
 | Rise of ok | from the start of a 1 us return of vddl | 2.3 | 2.9 | 4.5 | us | | monitor |
 | Monitor current | vddl present | 19.1 | 32.6 | 46.5 | nA | | monitor |
 | Monitor current | vddl at 0 V | 9.7 | 16.5 | 23.4 | nA | | monitor |
-| Analog standby current | STANDBY, vddl present | 24.4 | 38.5 | 59.2 | nA | at most 200 | supply |
-| Analog standby current | STANDBY, vddl at 0 V | 15.4 | 22.8 | 34.0 | nA | at most 200 | supply |
+| Analog standby current | STANDBY, vddl present | 24.5 | 38.6 | 59.4 | nA | at most 200 | supply |
+| Analog standby current | STANDBY, vddl at 0 V | 15.5 | 22.9 | 34.0 | nA | at most 200 | supply |
 
 The monitor figures are from the monitor's own extraction at the four corners. The margin comes
 from the monitor's extraction beside a schematic level shifter, and the standby rows from the

@@ -1080,11 +1080,10 @@ the final monitor (commit after the hold's removal).
 | ok falls after the start of a 1 us loss, same run | 353 ns | 356 ns | 408 ns | 382 ns | | |
 | ok falls after the start of a 100 ns loss, same run | 72 ns | 73 ns | 85 ns | 75 ns | | |
 | ok rises after the start of a 1 us return, same run | 2.9 us | 4.5 us | 4.0 us | 2.3 us | | |
-| Channel standby, vddl present, supply bench, extracted channel | 38.5 nA | 24.4 nA | 25.0 nA | 59.2 nA | | |
-| Channel standby, vddl at 0 V, same run | 22.8 nA | 15.4 nA | 15.8 nA | 34.0 nA | | |
+| Channel standby, vddl present, supply bench, extracted channel | 38.6 nA | 24.5 nA | 25.1 nA | 59.4 nA | | |
+| Channel standby, vddl at 0 V, same run | 22.9 nA | 15.5 nA | 15.9 nA | 34.0 nA | | |
 
-The supply bench ran on the channel drawn before the anchors were added, which carry no DC
-current. Its overhead was 54.6 to 55.0 uA, as before.
+The supply bench ran on the final channel. Its overhead was 54.6 to 55.0 uA, as before.
 
 `make vddl-loss` (slow_cold, extracted channel, final monitor) passed 88.3 pC after the fall
 began, 0.70% of the full-scale phase charge, against 0.84% with the old monitor. The load current
@@ -1142,3 +1141,6 @@ mismatch runs were not repeated here.
   ramp and 11.2 us after a 1 us return, against 0.973 V and 7.3 us without it, and the level
   shifter bench at slow_cold with vdda at 3.6 V lost its fast-loss measure because ok had not yet
   risen 9 us after vddl returned. The hold was removed.
+- The supply bench then stalled at tt with "timestep too small" on iref at the phase edge, with
+  trapezoidal integration at xmu=0.3, on the channel without the hold. xmu=0.1 and xmu=0.5 both
+  got through at tt, and the bench now takes xmu=0.1, with which all four corners ran.
