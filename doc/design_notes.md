@@ -1042,8 +1042,8 @@ least 50 mV above the level at which the weakest shifter stops following, at eve
   threshold over process and temperature.
 - Its load is a 1/4 um PMOS (xmirror) that copies a reference branch: a 1/4 um diode over eight
   0.3/100 um PMOS in series with their gates on vss. The chain conducts whenever vdda is up, and
-  none of its nodes moves with vddl. An earlier cut with the chain itself as the load (next
-  section) showed why the copy is needed.
+  none of its nodes moves with vddl. An earlier cut with the chain itself as the load (below)
+  showed why the copy is needed.
 - The reservoir, the release switch and the storage gate (now 5/5 um) work as before, so a fast
   loss still dumps the reservoir onto sense.
 - There is no hold. With vddl gone the release switch is fully on and the load holds sense at
@@ -1066,7 +1066,7 @@ then drops it in 1 us, returns it in 1 us and drops it in 100 ns. The margin ben
 cold crossings) ramps vddl to 0 V over 200 us beside a level shifter whose input toggles every
 microsecond through a control buffer on vddl, with ok tied high and the bridge's load on its
 outputs. Its hold level is the vddl at the last input edge that the shifter followed. Both ran on
-the final monitor (commit after the hold's removal).
+the final monitor, without the hold.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | ss_cold_high | sf_cold_high |
 |---|---|---|---|---|---|---|
@@ -1105,15 +1105,17 @@ mismatch runs were not repeated here.
   of fF by estimate, then hung on the reservoir. After a loss it refilled through the chain for
   tens of microseconds, and on return the detector had to drain it, so ok had not risen 30 us
   after vddl returned at ss_cold_high. The same charge diluted the reservoir's dump, and on a
-  0.5 us loss ok fell 1.1 to 1.7 us after vddl crossed 0.9 V. The load became a mirror of a separate reference branch whose nodes never move.
+  0.5 us loss ok fell 1.1 to 1.7 us after vddl crossed 0.9 V. The load became a mirror of a
+  separate reference branch whose nodes never move.
 - A 0.3/100 um PMOS in the first inverter, meant to bound its current while sense climbs, put
   30 um2 of gate on sense, and the dump lifted sense to only 0.6 V. It is now 0.3/2 um.
 - Doubling the diode to halve the load lowered the trip by 60 to 80 mV instead of raising it,
   since a weaker load lets the detector win at lower vddl. The detector was lengthened instead.
 - On the 200 us ramp the return came 90 to 140 mV above the trip, because a few nA of difference
   current must discharge the reservoir and sense. On a 2 ms ramp it came 83 to 91 mV above the
-  trip on the extraction, and the return row is taken there. The longer ramp also let the storage gate grow from 3/3 to
-  5/5 um, which cut the delay after a 1 us loss from 400 to 270 ns on the schematic.
+  trip on the extraction, and the return row is taken there. The longer ramp also let the
+  storage gate grow from 3/3 to 5/5 um, which cut the delay after a 1 us loss from 400 to 270 ns
+  on the schematic.
 - The extraction added 14 fF on sense, which lowered the trip by 15 to 20 mV and slowed the loss
   by 100 to 130 ns. The buses were reordered to put sense between bias and okb, away from okraw
   and vddl, the detector was moved next to the buses, and it was lengthened from 40 to 45 um.
@@ -1124,9 +1126,10 @@ mismatch runs were not repeated here.
   (tt), with 20 ns clock edges added (slow_cold), with a 1 pF decoupling on vddl added
   (ss_cold_high), and with the inverter before the control buffer removed (tt). All of these fed
   vddl through 10 Ohm. It runs at all six corners with vddl driven directly as in the channel
-  benches, one control buffer, 20 ns clock edges and damped trapezoidal integration.
-- The monitor bench stalled at slow_cold with gear integration at the hold's snap with 20 ns
-  steps, and runs with 10 ns steps.
+  benches, one control buffer, 20 ns clock edges and trapezoidal integration at xmu=0.1. At
+  xmu=0.3 it stalled sf_cold_high inside the buffer once the hold was gone.
+- In an early cut the monitor bench stalled at slow_cold with gear integration at the hold's
+  snap with 20 ns steps. It runs with 10 ns steps.
 - With its gates on vss the chain still let its inner nodes fall to -5 to -8 V for a few
   microseconds during a power-up (monitor alone, schematic, fast_hot, vdda ramped over 5 us and
   over 100 us). Each node fell as the device above it turned on, so the cause is the charge that
@@ -1144,3 +1147,8 @@ mismatch runs were not repeated here.
 - The supply bench then stalled at tt with "timestep too small" on iref at the phase edge, with
   trapezoidal integration at xmu=0.3, on the channel without the hold. xmu=0.1 and xmu=0.5 both
   got through at tt, and the bench now takes xmu=0.1, with which all four corners ran.
+
+The level shifter bench (`shifter` in signoff/gorvane.toml, slow_cold with vdda at 3.6 V, final
+monitor from its extraction) still gives a flip margin of 0.344 V. ok now falls during that
+bench's 1 us droop of vddl to 0.8 V, since the trip there is above 0.8 V. The old monitor rode
+through it.
