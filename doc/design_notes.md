@@ -1152,3 +1152,7 @@ The level shifter bench (`shifter` in signoff/gorvane.toml, slow_cold with vdda 
 monitor from its extraction) still gives a flip margin of 0.344 V. ok now falls during that
 bench's 1 us droop of vddl to 0.8 V, since the trip there is above 0.8 V. The old monitor rode
 through it.
+
+The power-up bench (`powerup`, extracted channel, final monitor) passed 0.0062 to 0.0070 pC
+through the load at fast_hot and 0.0061 to 0.0062 pC at slow_cold, in either supply order,
+against 12.6 pC.
