@@ -30,8 +30,9 @@ Cload double_layer elec_r 100n
 
 * With the extracted core, gear integration stopped at tt 0.3 us after the phase starts with
 * "timestep too small". Damped trapezoidal gets through; plain trapezoidal rings on ammeters.
-* xmu=0.3 stopped on iref at the bias wake once the splitter's sinks were enlarged.
-.options method=trap xmu=0.2
+* xmu=0.3 stalled on iref at the bias wake once the splitter's sinks were enlarged, and at tt at
+* the phase edge once the vddl monitor was redesigned.
+.options method=trap xmu=0.1
 
 * KLU runs this deck faster than Sparse, with the same figures
 .options klu

@@ -93,14 +93,14 @@ gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown a
   1 uA for more than 10 us) with more than 1.5 V from drain to source.
 - Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.44 V for about 90 ns
   across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
-  5.3 V breakdown. In the power-up at fast_hot the inner nodes of the vddl monitor's pull chain
-  fell to -6.73 V for up to 2.5 us, putting up to 9.74 V across a chain device. This is a fault of
-  the present monitor, with a remedy that holds the nodes above -0.36 V on the schematic (design
-  notes, pull chain below ground). Until the monitor carries it, the power-up stands as a breach
-  of the drain rating.
-- No node other than those chain nodes and the DAC's unit nodes passes a rail by more than 0.7 V
-  for more than 50 ns, apart from the logic nodes at vddl while vdda is still down (vddl first)
-  and some floating M3 pieces of the DAC array, which reach no device.
+  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the old vddl monitor's
+  pull chain fell to -8.1 V, putting up to 10.8 V across a chain device. The redesigned monitor
+  gives each inner node of its chain a gate capacitor to vdda, and in a power-up of the monitor
+  alone (schematic, fast_hot) none of them went below 0 V. The stress runs have not been
+  repeated on it.
+- No node other than the DAC's unit nodes passes a rail by more than 0.7 V for more than
+  50 ns, apart from the logic nodes at vddl while vdda is still down (vddl first) and some
+  floating M3 pieces of the DAC array, which reach no device.
 
 ## Operating conditions
 
@@ -181,7 +181,9 @@ code-0 currents. The supply bench runs at every corner, although its overhead ro
 tt. The phase margins of all 64 cases lie between 67.0 and 89.0 deg.
 
 Each drawn cell also has a row of its own, run in the cell's configuration on its extraction
-with bench stand-ins for the blocks around it, in the same CI run.
+with bench stand-ins for the blocks around it, in the same CI run. The vddl_monitor rows are from
+the cell's own run after the monitor's redesign (`signoff run signoff/vddl_monitor.toml`), and the
+standby rows above predate that redesign. See Loss of the logic supply for the new figures.
 
 | Cell | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -190,7 +192,8 @@ with bench stand-ins for the blocks around it, in the same CI run.
 | h_bridge | top plus bottom switch drop at 252 uA | 37.2 | 39.1 | 57.6 | mV | at most 76 |
 | current_dac | mid-scale step error (bit 5 against bits 0 to 4), 30 samples | 0.002 | | 0.107 | LSB | at most 0.5 |
 | bias_splitter | DAC copy current | 1.0000 | 1.0003 | 1.0007 | uA | 0.985 to 1.015 |
-| vddl_monitor | vddl at which ok falls | 0.347 | 0.491 | 0.553 | V | 0.70 to 0.98, open |
+| vddl_monitor | vddl at which ok falls, 200 us ramp | 0.740 | 0.818 | 0.821 | V | 0.70 to 0.98 |
+| vddl_monitor | vddl at which ok rises again, 2 ms ramp | 0.816 | 0.887 | 0.891 | V | at most 0.98 |
 | compliance_monitor | supply current enabled | 0.10 | | 0.40 | uA | at most 1 |
 | compliance_monitor | comp_hit delay after the M4 gate crosses the threshold | 143 | | 347 | ns | at most 1,000 |
 
@@ -653,12 +656,38 @@ code. The counter alone limits codes 9 and below, and compliance limits codes 59
 
 ## Loss of the logic supply
 
-The vddl monitor opens every switch when the logic supply falls. In the recorded run of
-`make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted core, rest schematic), vddl fell to
-0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with it. The load
-passed 105.9 pC after the fall began, 0.84% of the full-scale phase charge, and the load current
-was below 1% of full scale 0.42 us after the fall began. Almost all of that charge flows while
-vddl ramps down to the monitor's trip point of about 0.6 V.
+The vddl monitor holds ok low, which forces every level shifter off, while the logic supply is
+missing. Its detector is a weak copy of a level shifter's pull-down, an hv NMOS with its gate on
+vddl, against a few nA copied from an always-on reference chain. Its trip therefore follows the
+level at which the shifters stop following their inputs, and sits above it, so ok falls while
+every shifter can still turn its switch off. A storage node dumps onto the detector when vddl
+falls fast, and with vddl gone the copied current holds ok low until vddl returns.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Trip | vddl at which ok falls, 200 us ramp to 0 V | 0.740 | 0.818 | 0.821 | V | 0.70 to 0.98 | monitor |
+| Return | vddl at which ok rises, 2 ms ramp from 0 V | 0.816 | 0.887 | 0.891 | V | at most 0.98 | monitor |
+| Margin over the shifters | trip less the last vddl at which a shifter with the bridge's load follows its input | 0.087 | 0.188 | 0.265 | V | at least 0.05 | monitor_margin |
+| Fall of ok on a fast loss | from the start of a 1 us fall of vddl | 353 | 353 | 408 | ns | | monitor |
+| Fall of ok on a fast loss | from the start of a 100 ns fall of vddl | 72 | 72 | 85 | ns | | monitor |
+| Rise of ok | from the start of a 1 us return of vddl | 2.3 | 2.9 | 4.5 | us | | monitor |
+| Monitor current | vddl present | 19.1 | 32.6 | 46.5 | nA | | monitor |
+| Monitor current | vddl at 0 V | 9.7 | 16.5 | 23.4 | nA | | monitor |
+| Analog standby current | STANDBY, vddl present | 24.5 | 38.6 | 59.4 | nA | at most 200 | supply |
+| Analog standby current | STANDBY, vddl at 0 V | 15.5 | 22.9 | 34.0 | nA | at most 200 | supply |
+
+The monitor figures are from the monitor's own extraction at the four corners. The margin comes
+from the monitor's extraction beside a schematic level shifter, and the standby rows from the
+whole channel's extraction. At the cold crossings with vdda at 3.6 V (`make monitor-margin`) the
+trip is 0.914 V (ss) and 0.927 V (sf), 185 and 241 mV above the shifter's hold level. The margin
+is least at the slow corners with vdda at 3.0 V, because the copied current, and with it the trip,
+rises with vdda while the shifters' hold level does not.
+
+In the recorded run of `make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted channel),
+vddl fell to 0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with
+it. The load passed 88.3 pC after the fall began, 0.70% of the full-scale phase charge, and the
+load current was below 1% of full scale 0.36 us after the fall began. Almost all of that charge
+flows while vddl ramps down to the monitor's trip.
 
 A slow loss is not yet handled. In the recorded run of `make vddl-slow-loss` (the same pulse on
 the drawn channel, vddl falling to 0 V over 200 us from 25 us into the cathodic phase), the

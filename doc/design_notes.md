@@ -1435,3 +1435,132 @@ trapezoidal integration at xmu=0.3. At xmu=0.2 it ran through at all four corner
 signoff/gorvane.toml supply`, extracted channel), with overhead 54.53 uA at tt (54.36 to 54.69 uA
 over the corners) and analog standby at most 20.8 nA at fast_hot, against 54.77 uA and 20.8 nA
 before the resizing. As with the earlier stalls, the stop follows the integration settings.
+
+## vddl monitor against the level shifters
+
+The trip at 0.35 to 0.55 V sat inside the band where a level shifter no longer follows its input,
+so a phase that the sequencer ended could stay on. The monitor was redesigned so that ok falls at
+least 50 mV above the level at which the weakest shifter stops following, at every corner.
+
+### Design
+
+- The detector (xsense, 0.3/45 um hv NMOS, gate on vddl) is a weak copy of the shifter's
+  pull-down. At its trip it carries 10 to 24 nA, about the current density of the shifter's
+  8/0.45 um pair at its hold level, so both sit in moderate inversion and follow the hv NMOS
+  threshold over process and temperature.
+- Its load is a 1/4 um PMOS (xmirror) that copies a reference branch: a 1/4 um diode over eight
+  0.3/100 um PMOS in series with their gates on vss. The chain conducts whenever vdda is up, and
+  none of its nodes moves with vddl. An earlier cut with the chain itself as the load (below)
+  showed why the copy is needed.
+- The reservoir, the release switch and the storage gate (now 5/5 um) work as before, so a fast
+  loss still dumps the reservoir onto sense.
+- There is no hold. With vddl gone the release switch is fully on and the load holds sense at
+  vdda, and the only current that the detector must overturn when vddl returns is the load's.
+- The reference chain is never switched off. Every inner node has a DC path through the
+  conducting chain whenever vdda is above about 1 V, with vddl present or not, and a 2/2 um gate
+  capacitor to vdda (xanchor1 to xanchor7) holds each node while the chain is still off at the
+  start of a power-up. The monitor has no other series stack.
+
+The monitor now draws current in both states: 19 to 46 nA with vddl present (reference and load)
+and 10 to 23 nA with vddl at 0 V (the reference alone). The old monitor drew 2 to 8 nA and nothing
+with vddl at 0 V.
+
+### Figures
+
+The monitor bench (`signoff run signoff/vddl_monitor.toml`, the monitor from its extraction,
+which also gave zero DRC errors and an LVS match) ramps vddl to 0 V over 200 us, back over 2 ms,
+then drops it in 1 us, returns it in 1 us and drops it in 100 ns. The margin bench
+(`monitor_margin` in signoff/gorvane.toml at the four corners and `make monitor-margin` at the two
+cold crossings) ramps vddl to 0 V over 200 us beside a level shifter whose input toggles every
+microsecond through a control buffer on vddl, with ok tied high and the bridge's load on its
+outputs. Its hold level is the vddl at the last input edge that the shifter followed. Both ran on
+the final monitor, without the hold.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | ss_cold_high | sf_cold_high |
+|---|---|---|---|---|---|---|
+| Trip, margin bench, extracted monitor | 0.818 V | 0.821 V | 0.740 V | 0.773 V | 0.914 V | 0.927 V |
+| Shifter hold level, same run, schematic shifter | 0.630 V | 0.729 V | 0.653 V | 0.508 V | 0.729 V | 0.686 V |
+| Margin, same run | 188 mV | 92 mV | 87 mV | 265 mV | 185 mV | 241 mV |
+| Trip, monitor bench, extracted | 0.818 V | 0.821 V | 0.740 V | 0.773 V | | |
+| Return on the 2 ms ramp, same run | 0.887 V | 0.891 V | 0.816 V | 0.845 V | | |
+| Monitor current, vddl present, same run | 32.6 nA | 19.1 nA | 19.4 nA | 46.5 nA | | |
+| Monitor current 24 to 34 us after a loss, same run | 16.5 nA | 9.7 nA | 9.8 nA | 23.4 nA | | |
+| ok falls after the start of a 1 us loss, same run | 353 ns | 356 ns | 408 ns | 382 ns | | |
+| ok falls after the start of a 100 ns loss, same run | 72 ns | 73 ns | 85 ns | 75 ns | | |
+| ok rises after the start of a 1 us return, same run | 2.9 us | 4.5 us | 4.0 us | 2.3 us | | |
+| Channel standby, vddl present, supply bench, extracted channel | 38.6 nA | 24.5 nA | 25.1 nA | 59.4 nA | | |
+| Channel standby, vddl at 0 V, same run | 22.9 nA | 15.5 nA | 15.9 nA | 34.0 nA | | |
+
+The supply bench ran on the final channel. Its overhead was 54.6 to 55.0 uA, as before.
+
+`make vddl-loss` (slow_cold, extracted channel, final monitor) passed 88.3 pC after the fall
+began, 0.70% of the full-scale phase charge, against 0.84% with the old monitor. The load current
+fell below 1% of full scale 0.36 us after the fall began, against 0.42 us. A run with the hold
+still in place gave 0.75% and 0.38 us.
+
+The margin is least at the slow corners with vdda at 3.0 V (87 and 92 mV). The reference current
+grows with vdda, so the trip rises by about 90 mV from slow_cold to ss_cold_high, while the
+shifter's hold level did not move between 3.0 and 3.6 V. The replica tracks the NMOS threshold
+but not the vdda term, and the trip is set high enough for the 3.0 V corners.
+
+The monitor's 26 devices replace 18, so every mismatch sample of the channel draws other values
+for the blocks after the monitor in netlist order, and full scale per sample will move. The
+mismatch runs were not repeated here.
+
+### Failures on the way
+
+- The first cut used the always-on chain itself as the load. The chain's channel, some hundreds
+  of fF by estimate, then hung on the reservoir. After a loss it refilled through the chain for
+  tens of microseconds, and on return the detector had to drain it, so ok had not risen 30 us
+  after vddl returned at ss_cold_high. The same charge diluted the reservoir's dump, and on a
+  0.5 us loss ok fell 1.1 to 1.7 us after vddl crossed 0.9 V. The load became a mirror of a
+  separate reference branch whose nodes never move.
+- A 0.3/100 um PMOS in the first inverter, meant to bound its current while sense climbs, put
+  30 um2 of gate on sense, and the dump lifted sense to only 0.6 V. It is now 0.3/2 um.
+- Doubling the diode to halve the load lowered the trip by 60 to 80 mV instead of raising it,
+  since a weaker load lets the detector win at lower vddl. The detector was lengthened instead.
+- On the 200 us ramp the return came 90 to 140 mV above the trip, because a few nA of difference
+  current must discharge the reservoir and sense. On a 2 ms ramp it came 83 to 91 mV above the
+  trip on the extraction, and the return row is taken there. The longer ramp also let the
+  storage gate grow from 3/3 to 5/5 um, which cut the delay after a 1 us loss from 400 to 270 ns
+  on the schematic.
+- The extraction added 14 fF on sense, which lowered the trip by 15 to 20 mV and slowed the loss
+  by 100 to 130 ns. The buses were reordered to put sense between bias and okb, away from okraw
+  and vddl, the detector was moved next to the buses, and it was lengthened from 40 to 45 um.
+- DRC found a via3 and an M3 spacing fault between the release switch's drain track and the
+  first inverter's gate via on the sense bus. The release switch moved up by 0.5 um.
+- The margin bench stalled with "timestep too small" on vddl at a clock edge, at another corner
+  after each change: with gear integration (tt, slow_hot), with damped trapezoidal integration
+  (tt), with 20 ns clock edges added (slow_cold), with a 1 pF decoupling on vddl added
+  (ss_cold_high), and with the inverter before the control buffer removed (tt). All of these fed
+  vddl through 10 Ohm. It runs at all six corners with vddl driven directly as in the channel
+  benches, one control buffer, 20 ns clock edges and trapezoidal integration at xmu=0.1. At
+  xmu=0.3 it stalled sf_cold_high inside the buffer once the hold was gone.
+- In an early cut the monitor bench stalled at slow_cold with gear integration at the hold's
+  snap with 20 ns steps. It runs with 10 ns steps.
+- With its gates on vss the chain still let its inner nodes fall to -5 to -8 V for a few
+  microseconds during a power-up (monitor alone, schematic, fast_hot, vdda ramped over 5 us and
+  over 100 us). Each node fell as the device above it turned on, so the cause is the charge that
+  a 100 um channel takes as it inverts, against about 1 fF on the node. With the anchors no
+  inner node went below 0 V in either ramp. The same run showed reservoir at -1.4 V and sense at
+  -0.8 V when vdda fell to 0 V in 1 us with vddl present, coupled through the storage gate. The
+  stress runs ramp the supplies up only and have not been repeated on this monitor.
+- The first drawn version kept a hold that bypassed the release switch from the reservoir, fed
+  only by the load. A DC sweep with sense held at 0.9 V gave the same balance with the hold on
+  and off (0.852 V at slow_cold, schematic), so it added no hysteresis, only the reservoir's
+  charge on sense as vddl returned. On the schematic at ss_cold_high ok rose 0.982 V on the 2 ms
+  ramp and 11.2 us after a 1 us return, against 0.973 V and 7.3 us without it, and the level
+  shifter bench at slow_cold with vdda at 3.6 V lost its fast-loss measure because ok had not yet
+  risen 9 us after vddl returned. The hold was removed.
+- The supply bench then stalled at tt with "timestep too small" on iref at the phase edge, with
+  trapezoidal integration at xmu=0.3, on the channel without the hold. xmu=0.1 and xmu=0.5 both
+  got through at tt, and the bench now takes xmu=0.1, with which all four corners ran.
+
+The level shifter bench (`shifter` in signoff/gorvane.toml, slow_cold with vdda at 3.6 V, final
+monitor from its extraction) still gives a flip margin of 0.344 V. ok now falls during that
+bench's 1 us droop of vddl to 0.8 V, since the trip there is above 0.8 V. The old monitor rode
+through it.
+
+The power-up bench (`powerup`, extracted channel, final monitor) passed 0.0062 to 0.0070 pC
+through the load at fast_hot and 0.0061 to 0.0062 pC at slow_cold, in either supply order,
+against 12.6 pC.
