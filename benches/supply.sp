@@ -30,9 +30,10 @@ Cload double_layer elec_r 100n
 
 * With the extracted core, gear integration stopped at tt 0.3 us after the phase starts with
 * "timestep too small". Damped trapezoidal gets through; plain trapezoidal rings on ammeters.
-* xmu=0.3 stalled on iref at the bias wake once the splitter's sinks were enlarged, and at tt at
-* the phase edge once the vddl monitor was redesigned.
-.options method=trap xmu=0.1
+* xmu=0.3 stalled on iref once the splitter's sinks were enlarged and the vddl monitor
+* redesigned, and xmu=0.1 stalled at tt at the phase edge with both in; 0.2 and 0.05 ran every
+* corner with the same figures.
+.options method=trap xmu=0.2
 
 * KLU runs this deck faster than Sparse, with the same figures
 .options klu
