@@ -1122,6 +1122,14 @@ compliance at most 0.260 V at slow_hot against 0.257 V before, Rout at least 66.
 boost_amp.toml with its M2 stand-in at 10/6 um, and stim_channel.toml for DRC, LVS and the LEF
 check alone (`--only drc,lvs,lef`, all passed). A draw with another seed was not run.
 
+The triode units' doubled gate capacitance, charged over a wider swing (the gate now sits at
+1.54 V against about 1.1 V at full scale), slows the wake. The wake bench (`signoff sim
+signoff/gorvane.toml wake`, extracted leaves, rest schematic, ef39d34 with the supply fix) gives
+4.08 us at tt and 4.08 to 4.41 us over the other corners (slow_hot worst), against 2.41 to 2.69
+us before and the specification's 5 us. Bias start-up is 7.43 to 8.77 us (limit 30 us) and the
+code step 0.50 to 0.69 us (limit 5 us). The wake's margin is now 0.59 us, so any further
+lengthening of M1 and M2 must be weighed against it.
+
 ## Supply bench stalled at the bias wake
 
 With the enlarged splitter sinks and triode units (ef39d34), the supply bench stopped at tt with
