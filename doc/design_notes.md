@@ -1128,7 +1128,9 @@ signoff/gorvane.toml wake`, extracted leaves, rest schematic, ef39d34 with the s
 4.08 us at tt and 4.08 to 4.41 us over the other corners (slow_hot worst), against 2.41 to 2.69
 us before and the specification's 5 us. Bias start-up is 7.43 to 8.77 us (limit 30 us) and the
 code step 0.50 to 0.69 us (limit 5 us). The wake's margin is now 0.59 us, so any further
-lengthening of M1 and M2 must be weighed against it.
+lengthening of M1 and M2 must be weighed against it. The stability bench gives a least phase
+margin of 69.5 deg at tt and 70.6 deg at slow_cold over its 32 cases (67.1 to 67.8 deg before),
+and was not run at the other two corners.
 
 ## Supply bench stalled at the bias wake
 
