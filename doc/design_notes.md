@@ -1062,9 +1062,8 @@ of squares of gm/Id times the threshold term, the mobility term, and dW/W. For M
 triode the threshold term is divided by the overdrive less half of V_DS, which gm/Id gives
 directly. The offset's effect is its size times gds/Id of M2 at node B.
 
-| Share | Devices | Gate area | gm/Id | Predicted | Measured | Predicted | Measured |
+| Share | Devices | Gate area, before / after | gm/Id, before / after | Predicted before | Measured before | Predicted after | Measured after |
 |---|---|---|---|---|---|---|---|
-| | | before / after | before / after | before | before | after | after |
 | Splitter copy | xdacsink against xdiode, hv NMOS | 80 / 320 um2 each | 5.59 / 5.60 /V | 0.64% | 0.76% | 0.33% | 0.37% |
 | DAC | reference pair against 63 units, 1/10 um hv PMOS | 10 um2 a unit | 3.31 /V | 0.41% | 0.35% | 0.41% | 0.38% |
 | Sink ratio less offset | M1 against eight M2 units, hv NMOS | 30 / 60 um2 a unit | 2.51 / 1.29 /V | 0.37% | 0.42% | 0.15% | 0.13% |
