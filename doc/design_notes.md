@@ -1367,9 +1367,8 @@ of squares of gm/Id times the threshold term, the mobility term, and dW/W. For M
 triode the threshold term is divided by the overdrive less half of V_DS, which gm/Id gives
 directly. The offset's effect is its size times gds/Id of M2 at node B.
 
-| Share | Devices | Gate area | gm/Id | Predicted | Measured | Predicted | Measured |
+| Share | Devices | Gate area, before / after | gm/Id, before / after | Predicted before | Measured before | Predicted after | Measured after |
 |---|---|---|---|---|---|---|---|
-| | | before / after | before / after | before | before | after | after |
 | Splitter copy | xdacsink against xdiode, hv NMOS | 80 / 320 um2 each | 5.59 / 5.60 /V | 0.64% | 0.76% | 0.33% | 0.37% |
 | DAC | reference pair against 63 units, 1/10 um hv PMOS | 10 um2 a unit | 3.31 /V | 0.41% | 0.35% | 0.41% | 0.38% |
 | Sink ratio less offset | M1 against eight M2 units, hv NMOS | 30 / 60 um2 a unit | 2.51 / 1.29 /V | 0.37% | 0.42% | 0.15% | 0.13% |
@@ -1426,6 +1425,16 @@ output_mirror.toml (each SIGNOFF PASS, DRC clean and LVS matched), stim_core.tom
 compliance at most 0.260 V at slow_hot against 0.257 V before, Rout at least 66.5 MOhm),
 boost_amp.toml with its M2 stand-in at 10/6 um, and stim_channel.toml for DRC, LVS and the LEF
 check alone (`--only drc,lvs,lef`, all passed). A draw with another seed was not run.
+
+The triode units' doubled gate capacitance, charged over a wider swing (the gate now sits at
+1.54 V against about 1.1 V at full scale), slows the wake. The wake bench (`signoff sim
+signoff/gorvane.toml wake`, extracted leaves, rest schematic, ef39d34 with the supply fix) gives
+4.08 us at tt and 4.08 to 4.41 us over the other corners (slow_hot worst), against 2.41 to 2.69
+us before and the specification's 5 us. Bias start-up is 7.43 to 8.77 us (limit 30 us) and the
+code step 0.50 to 0.69 us (limit 5 us). The wake's margin is now 0.59 us, so any further
+lengthening of M1 and M2 must be weighed against it. The stability bench gives a least phase
+margin of 69.5 deg at tt and 70.6 deg at slow_cold over its 32 cases (67.1 to 67.8 deg before),
+and was not run at the other two corners.
 
 ## Supply bench stalled at the bias wake
 
