@@ -56,11 +56,6 @@ Vload elec_r elec_w {vdd - 1.0}
 * nanosecond into a code edge, at the input of a control buffer; trapezoidal gets through.
 .options method=trap
 
-* KLU and a looser truncation tolerance take about a third off the run. Each code is read settled
-* at the end of its slot, where the step size barely moves the reading. On the nominal run and six
-* mismatch samples at tt the figures stayed within 0.002 uA of full scale and 0.001 LSB of INL.
-.options klu trtol=20
-
 .control
 save i(vload) v(xchannel.xdac.on0) v(xchannel.xdac.on1) v(xchannel.xdac.on2) v(xchannel.xdac.on3) v(xchannel.xdac.on4) v(xchannel.xdac.on5)
 tran 10n 71u 0 50n

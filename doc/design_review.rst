@@ -8,8 +8,9 @@ that its benches do not run) together with the plan for the drawn core, and adde
 fourth reading covered the signed-off channel and the plan for the whole channel drawn, and
 added E1 to E4. A fifth reading worked concrete cases through the plan's pulse modes and
 compliance flag, and added F1 to F5 and the minor rows n1 to n4; a sixth, of the drawn channel,
-added F6 for the modes. Each row gives the failing case, how serious it is, what was changed, and
-the bench or run that now shows it.
+added F6 for the modes. A seventh reading, of the drawn channel's margins, added G1 to G3. Each
+row gives the failing case, how serious it is, what was changed, and the bench or run that now
+shows it.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,34 @@ the bench or run that now shows it.
      - minor
      - none; under 2 us of current, stated in the datasheet
      - datasheet, compliance flag
+   * - G1
+     - ok fell at 0.35 to 0.55 V of vddl, below the level at which a level shifter stops
+       following its input (about 0.74 V at ss, 0 C, 3.6 V), so on a slow loss of vddl a phase
+       that the sequencer had ended stayed on (62.6 us anodic phase, 3.18 nC left on the
+       electrodes, slow_cold)
+     - serious
+     - the detector is a weak copy of a shifter's pull-down (0.3/45 um hv NMOS on vddl) against
+       a few nA mirrored from an always-on reference chain, so its trip follows the shifters'
+       hold level; with vddl gone the release switch passes that current onto the detector and
+       holds ok low, and the detector overturns it at 0.82 to 0.89 V when vddl returns
+     - rows trip and return (monitor bench, drawn monitor) and monitor_margin (four corners);
+       `make monitor-margin` at ss_cold_high and sf_cold_high; `make vddl-slow-loss` at
+       slow_cold and fast_hot
+   * - G2
+     - Full scale over mismatch had a standard deviation of 1.05%, so the 3% window sat under
+       three standard deviations out, and no single resizing reached 0.75%
+     - minor
+     - a budget for each share, worked from the kit's mismatch figures and measured block by
+       block; the splitter's diode and DAC copy at 8/40 um in common centroid, M1 and M2 at
+       10/6 um
+     - row full_scale_2pct_samples and the shares rows of the model_mismatch bench (30 samples,
+       tt); the budget table in the design notes
+   * - G3
+     - In the stress power-up the inner nodes of the vddl monitor's pull chain fell to -8.1 V,
+       10.8 V across a device rated 5.3 V
+     - minor
+     - cause: each 0.3/100 um chain device forms about 171 fF of channel as it turns on, and the
+       model draws its share of that charge from inner nodes of about 0.15 fF; each inner node
+       of the new chain carries a 2/2 um gate capacitor to vdda
+     - `make monitor-powerup` (monitor alone, schematic, four corners, both supply orders) and
+       `make stress` on the drawn channel, with its list of nodes beyond a rail

@@ -1573,3 +1573,23 @@ through it.
 The power-up bench (`powerup`, extracted channel, final monitor) passed 0.0062 to 0.0070 pC
 through the load at fast_hot and 0.0061 to 0.0062 pC at slow_cold, in either supply order,
 against 12.6 pC.
+
+## Solver options of the channel benches
+
+To shorten CI we tried KLU in place of Sparse in the channel decks. At tt it gave the same
+figures as Sparse in the pulse, pulse_asym, compliance_run, supply, powerup and stability benches
+and the model's phase decks, and took about a tenth off each run (pulse bench, tt: 309 s against
+344 s on one core), so those decks now set `.options klu`. It was left out of three decks:
+- the core bench, whose output resistance at tt moved from 187.7 to 188.1 MOhm, because its
+  operating points converge along another path,
+- the wake bench, whose settling times moved by up to 0.2%,
+- the model's sink deck, because KLU breaks .noise.
+
+The transfer bench also took KLU with a truncation tolerance of 20, which cut its accepted points
+from 6,068 to 4,475 and the nominal run at tt from 280 to about 180 s, with full scale within
+0.002 uA and INL within 0.001 LSB of the old options at tt and in six mismatch samples. In the
+first clean-clone run with the resized splitter and the new vddl monitor, mismatch sample 6
+stopped at 5 us with "timestep too small" on iref at the bias wake. The same sample ran through
+with KLU alone, with the tolerance alone, with both and xmu=0.2, and with the old options, so the
+stall came from the pair together. The transfer bench went back to its old options, which had run
+all 30 samples of the resized splitter.
