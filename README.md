@@ -136,8 +136,8 @@ headroom, the pulse, the long-train drift and the core layout.
 
 ![Pulse bench at tt](doc/pulse_tt.png)
 
-The plot is from `make pulse` (pulse bench, tt, extracted core, made before the channel was drawn). The bypass wakes before each phase
-show as short spikes on the load current, and the floating elec_r rises above vdda during the gap.
+The plot is from `make pulse` (pulse bench, tt, extracted channel, circuits and layout of d8ac119).
+The bypass wakes before each phase show as short spikes on the load current, and the floating elec_r rises above vdda during the gap.
 Both are small against the residual-charge limit.
 
 The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C), slow_hot (ss, 3.0 V, 85 C) and

@@ -199,12 +199,13 @@ standby rows above predate that redesign. See Loss of the logic supply for the n
 
 ![Transfer bench at tt](transfer_tt.png)
 
-Transfer bench at 1.0 V headroom, tt, extracted core, rest schematic, from `make datasheet-plots`.
+Transfer bench at 1.0 V headroom, tt, extracted channel, from `make datasheet-plots` on the circuits
+and layout of d8ac119.
 
 ![Output current against headroom at tt and slow_hot](headroom_tt_slow_hot.png)
 
-Core bench at code 63, tt and slow_hot, extracted core, rest schematic, from
-`make datasheet-plots`, with the 1% compliance point marked.
+Core bench at code 63, tt and slow_hot, extracted channel, from `make datasheet-plots` on the
+circuits and layout of d8ac119, with the 1% compliance point marked.
 
 The transfer curve was not simulated over mismatch at corners other than tt, and compliance and
 output resistance were simulated at full scale only.
@@ -305,8 +306,8 @@ Special cases:
 
 ![Pulse bench at tt](pulse_tt.png)
 
-Pulse bench at code 63, 50/10/50 us, tt, extracted core, rest schematic, from `make pulse`. The
-whole channel runs with the sequencer RTL in co-simulation.
+Pulse bench at code 63, 50/10/50 us, tt, extracted channel, from `make pulse` on the circuits and
+layout of d8ac119. The whole channel runs with the sequencer RTL in co-simulation.
 
 ## Pulse modes
 
