@@ -690,9 +690,10 @@ it. The load passed 88.3 pC after the fall began, 0.70% of the full-scale phase 
 load current was below 1% of full scale 0.36 us after the fall began. Almost all of that charge
 flows while vddl ramps down to the monitor's trip.
 
-A slow loss is not yet handled. In the recorded run of `make vddl-slow-loss` (the same pulse on
-the drawn channel, vddl falling to 0 V over 200 us from 25 us into the cathodic phase), the
-anodic phase at slow_cold ran 62.6 us instead of 50 us and left 3.18 nC on the electrodes,
-because the level shifters stop following their inputs while the monitor's ok is still high, and
-the current stopped only at 0.553 V of vddl. At fast_hot both phases ran their 50 us. The
-monitor's trip must move above the shifters' hold level before a slow loss is safe.
+In the recorded run of `make vddl-slow-loss` (the same pulse on the extracted channel, vddl
+falling to 0 V over 200 us from 25 us into the cathodic phase, circuits of d8ac119), the load
+current stopped at 0.821 V of vddl at slow_cold and at 0.773 V at fast_hot, above the 0.65 V
+required, and no phase ran longer than its programmed 50 us (at most 49.995 us). At slow_cold the
+anodic phase was cut 12.7 us after it began and 9.3 nC stayed on the electrodes, because a
+channel without its logic supply cannot short them. A host that sees vddl sag should stop
+pulsing before it reaches 1.08 V.

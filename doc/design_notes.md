@@ -1299,6 +1299,14 @@ inner node, since the node must supply about 0.4 of a device's 171 fF times its 
 monitor that replaces this one should either clamp its chain nodes this way or avoid floating series
 diffusions, and be rerun with `make monitor-powerup`.
 
+The redesigned monitor keeps a chain of eight 0.3/100 um PMOS, now as an always-on reference with
+its gates on vss, and puts a 2/2 um gate capacitor to vdda on each of its seven inner nodes. Its
+chain turns on with vdda, and the capacitors carry the inner nodes up with vdda instead of leaving
+them to the channel charge. Rerun with `make monitor-powerup` on the circuits of d8ac119 (schematic,
+both supply orders), the lowest inner node was -0.012 mV at tt, -0.010 mV at slow_cold, -0.042 mV
+at slow_hot and -0.34 mV at fast_hot, so the chain's nodes stay at their DC level through the
+power-up and the clamps above were not needed.
+
 ## Slow loss of vddl
 
 `make vddl-slow-loss` runs the pulse bench's code-63, 50/10/50 us pulse on the extracted channel
@@ -1325,8 +1333,24 @@ no longer followed their inputs and held the phase on until 164.1 us, with vddl 
 phase ran 62.6 us and left 3.18 nC on the electrodes, 25% of the phase charge, as the design review
 found (review of the drawn channel's margins, G1). At fast_hot vddl is still 0.76 V when the anodic
 phase ends, above the band in which the shifters hold, so both phases run their 50 us and the net
-charge is nil. Both rows fail at slow_cold and pass at fast_hot. The run is to be repeated on the
-new monitor.
+charge is nil. Both rows fail at slow_cold and pass at fast_hot.
+
+With the redesigned monitor and the resized splitter and sink (circuits and layout of d8ac119,
+stim_channel extracted, the same decks and post), both rows are met at both corners:
+
+| Figure | slow_cold | fast_hot | Required |
+|---|---|---|---|
+| vddl when the load current last falls below 1% of full scale (V) | 0.821 | 0.773 | 0.65 or more |
+| Time from the start of the fall to that point (us) | 47.7 | 82.7 | |
+| Longest phase (us) | 49.995 | 49.994 | 50.1 or less |
+| Load charge from the start of the fall to the end of the run (pC) | -2,994 | 5,802 | |
+| Net load charge over the run (pC) | -9,338 | -535 | |
+
+ok now falls at the monitor's trip, above the level at which the shifters hold, so the switches
+open while the shifters still follow. At slow_cold this comes 12.7 us into the anodic phase, and
+at fast_hot 2.3 us before its end. A phase cut short in this way leaves the cathodic charge less
+the delivered anodic charge on the electrodes (9.3 nC at slow_cold), because without the logic
+supply the sequencer cannot run DEAD and SHORT. No phase ran longer than programmed.
 
 The first post took the last sample above 1% of full scale, which at fast_hot was an 11 uA spike of
 under a nanosecond at 166.5 us, when vddl crossed the sequencer's reset threshold (half the corner's
