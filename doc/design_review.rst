@@ -279,9 +279,10 @@ shows it.
        a few nA mirrored from an always-on reference chain, so its trip follows the shifters'
        hold level; with vddl gone the release switch passes that current onto the detector and
        holds ok low, and the detector overturns it at 0.82 to 0.89 V when vddl returns
-     - rows trip and return (monitor bench, drawn monitor) and monitor_margin (four corners);
-       `make monitor-margin` at ss_cold_high and sf_cold_high; `make vddl-slow-loss` at
-       slow_cold and fast_hot
+     - rows trip and return (monitor bench, drawn monitor: trip 0.740 to 0.821 V, return at
+       most 0.891 V) and monitor_margin (four corners, 87 to 265 mV); `make monitor-margin`
+       (185 mV at ss_cold_high, 241 mV at sf_cold_high); `make vddl-slow-loss` (current stopped
+       at 0.821 V of vddl at slow_cold and 0.773 V at fast_hot, longest phase 49.995 us)
    * - G2
      - Full scale over mismatch had a standard deviation of 1.05%, so the 3% window sat under
        three standard deviations out, and no single resizing reached 0.75%
@@ -298,5 +299,6 @@ shows it.
      - cause: each 0.3/100 um chain device forms about 171 fF of channel as it turns on, and the
        model draws its share of that charge from inner nodes of about 0.15 fF; each inner node
        of the new chain carries a 2/2 um gate capacitor to vdda
-     - `make monitor-powerup` (monitor alone, schematic, four corners, both supply orders) and
-       `make stress` on the drawn channel, with its list of nodes beyond a rail
+     - `make monitor-powerup` (monitor alone, schematic, four corners, both supply orders:
+       lowest inner node -0.34 mV) and `make stress` on the drawn channel, with its list of
+       nodes beyond a rail
