@@ -77,27 +77,28 @@ Cathodic current is drawn out of elec_w.
 
 These are the limits to which the channel was simulated, not limits found by stressing it, and
 nothing beyond them was simulated. The figures below come from the stress runs on the drawn
-channel (`make stress` at 07493b8, circuits and layout of daba7ac, every block from
-stim_channel's extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
+channel (`make stress` on the circuits and layout of d8ac119, every block from stim_channel's
+extraction): the pulse, power-up and vddl-loss benches at fast_hot and the pulse at slow_cold with
 vdda at 3.6 V. Within these limits the channel goes past the kit's own figures for the hv MOS,
 which the kit's process specification rates for at most 3.3 V from gate to source at 27 C, at
 gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), with drain breakdown above 5.3 V:
 - Every gate that swings rail to rail sees vdda from gate to source, so above 3.3 V of vdda the
-  channel runs beyond the kit's gate rating. 349 of the 694 hv devices saw 3.60 V for as long as
+  channel runs beyond the kit's gate rating. 349 of the 712 hv devices saw 3.60 V for as long as
   their state held, up to the whole 160 us run. They are the level shifters' outputs and loads,
   the bridge switches and their drivers, the enable and pull-down switches, the DAC's steering and
   dump switches and the inverters of the vddl and compliance monitors.
-- 266 of the 694 hv devices are shorter than the rated length (192 NMOS at 0.45 um and 74 PMOS
+- 266 of the 712 hv devices are shorter than the rated length (192 NMOS at 0.45 um and 74 PMOS
   at 0.4 um, in the level shifters, the bridge and the mirror's and amplifier's enable switches),
-  and 180 of them are among the gates that see 3.60 V. None of them conducts steadily (more than
+  and 181 of them are among the gates that see 3.60 V. None of them conducts steadily (more than
   1 uA for more than 10 us) with more than 1.5 V from drain to source.
 - Drain to source, the runs held at most 3.93 V (a bridge PMOS), and 4.44 V for about 90 ns
   across the DAC's unit sources at the bias enable at slow_cold with vdda 3.6 V, both under the
-  5.3 V breakdown. In the power-up at fast_hot the floating nodes of the old vddl monitor's
-  pull chain fell to -8.1 V, putting up to 10.8 V across a chain device. The redesigned monitor
-  gives each inner node of its chain a gate capacitor to vdda, and in a power-up of the monitor
-  alone (schematic, fast_hot) none of them went below 0 V. The stress runs have not been
-  repeated on it.
+  5.3 V breakdown. The vddl monitor's chain held at most 1.99 V. Its inner nodes, which fell to
+  -8.1 V in the power-up of the earlier monitor, each carry a gate capacitor to vdda and stay
+  within 0.4 mV of ground (`make monitor-powerup`, four corners).
+- Bare solver peaks shorter than 50 ns reached 4.58 V from gate to source and 11.71 V from drain
+  to source, at bias and phase edges taken in steps of 0.1 ns. They are kept apart from the
+  figures above and are not ratings.
 - No node other than the DAC's unit nodes passes a rail by more than 0.7 V for more than
   50 ns, apart from the logic nodes at vddl while vdda is still down (vddl first) and some
   floating M3 pieces of the DAC array, which reach no device.

@@ -1617,3 +1617,186 @@ stopped at 5 us with "timestep too small" on iref at the bias wake. The same sam
 with KLU alone, with the tolerance alone, with both and xmu=0.2, and with the old options, so the
 stall came from the pair together. The transfer bench went back to its old options, which had run
 all 30 samples of the resized splitter.
+
+## Device stress on the final channel
+
+`make stress` was rerun on the circuits and layout of d8ac119, with the redesigned vddl monitor,
+the resized splitter and the longer triode units, every block from stim_channel's extraction. The
+listing now holds 748 MOS devices (712 hv). The monitor's chain no longer passes a rail, and its
+devices held at most 1.99 V from drain to source. The worst drain-to-source figure is still the
+DAC's unit sources at the bias enable (4.44 V for about 90 ns at slow_cold with vdda at 3.6 V), and
+the three groups of nodes beyond a rail are the ones found in the earlier run: the floating M3
+pieces of the DAC array, the logic nodes while vdda is still down, and the DAC's unit nodes. The
+floating M3 pieces are coupled mostly to the DAC's gate line and reach no device. They pass no
+current, but metal left floating in the array should be tied to a rail or removed. We have not
+traced where they come from in layout/current_dac.tcl, and this is left open.
+
+Worst over stress_powerup fast_hot, stress_pulse fast_hot, stress_vddl_loss fast_hot, stress_pulse slow_cold_vdd_3.6:
+
+| Cell | Group | Type | W/L (um) | Devices | Gate (V) | Drain-source (V) | Gate-bulk (V) | Above 3.3 V (us) | Steady, over 1.5 V (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_splitter | own | hv_nmos | 1/10 | 1 | 1.97 | 1.97 | 1.97 | 0.0 | 1.1 |
+| bias_splitter | own | hv_nmos | 1.2/0.6 | 3 | 3.60 | 3.60 | 3.60 | 67.6 | 0.0 |
+| bias_splitter | own | hv_nmos | 2/1 | 16 | 1.81 | 3.87 | 1.97 | 0.0 | 1.0 |
+| bias_splitter | own | hv_nmos | 2/10 | 1 | 2.07 | 3.60 | 2.07 | 0.0 | 145.6 |
+| bias_splitter | own | hv_nmos | 2/20 | 8 | 2.07 | 0.91 | 2.07 | 0.0 | 0.0 |
+| bias_splitter | own | hv_nmos | 2/40 | 4 | 2.07 | 0.97 | 2.07 | 0.0 | 0.0 |
+| bias_splitter | own | hv_nmos | 2/40.2 | 4 | 2.07 | 0.91 | 2.07 | 0.0 | 0.0 |
+| bias_splitter | own | hv_pmos | 1/0.5 | 1 | 3.60 | 3.36 | 3.60 | 67.6 | 0.0 |
+| bias_splitter | own | hv_pmos | 1/10 | 2 | 3.36 | 3.60 | 3.36 | 0.2 | 147.0 |
+| bias_splitter | xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.69 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| bias_splitter | xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| bias_splitter | xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| current_dac | dummies | hv_pmos | 1/1 | 40 | 3.45 | 3.59 | 3.45 | 1.1 | 0.0 |
+| current_dac | dummies | hv_pmos | 1/10 | 40 | 0.06 | 3.59 | 0.00 | 0.0 | 0.0 |
+| current_dac | own | hv_nmos | 1/0.6 | 12 | 3.60 | 3.60 | 3.60 | 107.9 | 0.0 |
+| current_dac | own | hv_pmos | 1/0.5 | 1 | 3.60 | 1.84 | 3.60 | 67.6 | 0.0 |
+| current_dac | own | hv_pmos | 1/1 | 65 | 3.60 | 3.59 | 3.45 | 4.6 | 2.0 |
+| current_dac | own | hv_pmos | 1/10 | 65 | 1.84 | 4.44 | 1.84 | 0.0 | 0.7 |
+| current_dac | xshift | hv_nmos | 1/0.45 | 21 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_nmos | 4/0.45 | 42 | 3.60 | 3.70 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_pmos | 0.3/2 | 14 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | hv_pmos | 2/0.4 | 14 | 3.60 | 3.60 | 3.60 | 147.0 | 0.0 |
+| current_dac | xshift | lv_nmos | 0.3/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| current_dac | xshift | lv_pmos | 0.6/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 2/20 | 2 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 2/40 | 2 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 4/10 | 1 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_channel | tied off | hv_nmos | 10/6 | 16 | 0.00 | 0.00 | 0.00 | 0.0 | 0.0 |
+| stim_core | own | hv_nmos | 10/1 | 4 | 1.09 | 2.71 | 1.22 | 0.0 | 54.6 |
+| stim_core | own | hv_nmos | 10/6 | 9 | 1.65 | 3.03 | 1.65 | 0.0 | 0.8 |
+| stim_core | own | hv_pmos | 0.3/2 | 1 | 3.60 | 0.29 | 3.60 | 99.7 | 0.0 |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 | 3.60 | 1.24 | 3.60 | 99.6 | 0.0 |
+| stim_core | xamp | hv_nmos | 1/14 | 1 | 1.24 | 1.24 | 1.24 | 0.0 | 0.0 |
+| stim_core | xamp | hv_nmos | 2/16 | 10 | 1.07 | 3.38 | 1.07 | 0.0 | 53.0 |
+| stim_core | xamp | hv_nmos | 4/1 | 2 | 1.85 | 3.40 | 1.24 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 1/0.4 | 2 | 1.52 | 3.61 | 3.60 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 1/14 | 1 | 1.71 | 1.71 | 1.71 | 0.0 | 53.0 |
+| stim_core | xamp | hv_pmos | 2/0.4 | 1 | 3.31 | 3.60 | 3.60 | 0.1 | 0.0 |
+| stim_core | xamp | hv_pmos | 2/4 | 8 | 2.40 | 2.40 | 2.40 | 0.0 | 54.5 |
+| stim_core | xamp | hv_pmos | 2/8 | 4 | 1.43 | 0.80 | 1.43 | 0.0 | 0.0 |
+| stim_core | xamp | hv_pmos | 4/1 | 2 | 1.19 | 3.51 | 1.71 | 0.0 | 53.8 |
+| stim_core | xamp | hv_pmos | 10/1.6 | 14 | 3.30 | 2.41 | 3.30 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.69 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xamp.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xamp.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 | 3.60 | 3.60 | 3.60 | 150.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 | 3.60 | 3.75 | 3.60 | 9.5 | 0.0 |
+| stim_core | xbridge | hv_nmos | 5/0.45 | 8 | 2.93 | 3.75 | 3.60 | 0.0 | 0.0 |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 | 3.60 | 3.71 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 | 3.60 | 3.60 | 3.60 | 125.0 | 0.0 |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 | 3.60 | 3.93 | 3.60 | 57.5 | 0.0 |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 | 3.60 | 3.79 | 3.60 | 55.0 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 42 | 3.60 | 3.70 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 | 3.60 | 3.60 | 3.60 | 157.5 | 0.0 |
+| stim_core | xbridge.xshift | lv_nmos | 0.3/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xbridge.xshift | lv_pmos | 0.6/0.13 | 7 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance | hv_nmos | 0.3/0.6 | 2 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+| stim_core | xcompliance | hv_nmos | 0.3/20 | 1 | 1.32 | 2.62 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance | hv_pmos | 0.3/0.6 | 1 | 3.60 | 0.29 | 3.60 | 99.6 | 0.0 |
+| stim_core | xcompliance | hv_pmos | 1/0.6 | 1 | 3.60 | 1.32 | 3.60 | 62.7 | 0.0 |
+| stim_core | xcompliance.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.69 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xcompliance.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xcompliance.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 | 3.60 | 3.03 | 3.60 | 99.6 | 0.0 |
+| stim_core | xmirror | hv_nmos | 1/2.5 | 1 | 0.92 | 0.35 | 0.92 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_nmos | 4/1 | 3 | 0.77 | 2.37 | 0.92 | 0.0 | 0.3 |
+| stim_core | xmirror | hv_nmos | 4/10 | 29 | 0.67 | 3.03 | 0.67 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 1/0.4 | 3 | 1.71 | 3.62 | 3.60 | 0.0 | 0.0 |
+| stim_core | xmirror | hv_pmos | 4/10 | 5 | 2.53 | 2.52 | 2.52 | 0.0 | 53.3 |
+| stim_core | xmirror | hv_pmos | 4.04/10 | 1 | 2.53 | 2.29 | 2.52 | 0.0 | 55.0 |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 6 | 3.60 | 3.69 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 | 3.60 | 3.60 | 3.60 | 110.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_nmos | 0.3/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| stim_core | xmirror.xshift | lv_pmos | 0.6/0.13 | 1 | 1.32 | 1.32 | 1.32 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_nmos | 0.3/45 | 1 | 1.32 | 3.60 | 1.32 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_nmos | 1/0.6 | 1 | 3.60 | 3.60 | 3.60 | 53.0 | 0.1 |
+| vddl_monitor | own | hv_nmos | 1.4/0.6 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+| vddl_monitor | own | hv_nmos | 2.7/0.6 | 1 | 3.60 | 3.60 | 3.60 | 63.1 | 0.0 |
+| vddl_monitor | own | hv_pmos | 0.3/2 | 2 | 3.60 | 3.60 | 3.60 | 160.0 | 5.5 |
+| vddl_monitor | own | hv_pmos | 0.3/100 | 8 | 3.05 | 1.99 | 3.60 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 1/4 | 2 | 0.76 | 2.05 | 0.76 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 2/2 | 7 | 2.13 | 0.00 | 2.13 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 3/0.6 | 1 | 3.60 | 3.60 | 3.60 | 63.1 | 0.0 |
+| vddl_monitor | own | hv_pmos | 5/5 | 1 | 2.05 | 0.00 | 2.05 | 0.0 | 0.0 |
+| vddl_monitor | own | hv_pmos | 6/0.6 | 1 | 3.60 | 3.60 | 3.60 | 160.0 | 0.0 |
+
+Gates above 3.3 V: 349 of 712 hv devices, 181 of them among the 266 under the rated length:
+
+| Cell | Group | Type | W/L (um) | Devices above 3.3 V | Gate (V) | Above 3.3 V (us) | Under rated length |
+|---|---|---|---|---|---|---|---|
+| bias_splitter | own | hv_nmos | 1.2/0.6 | 2 of 3 | 3.60 | 67.6 | no |
+| bias_splitter | own | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.6 | no |
+| bias_splitter | own | hv_pmos | 1/10 | 2 of 2 | 3.36 | 0.2 | no |
+| bias_splitter | xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 147.0 | yes |
+| bias_splitter | xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 147.0 | yes |
+| bias_splitter | xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 147.0 | no |
+| bias_splitter | xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 147.0 | yes |
+| current_dac | dummies | hv_pmos | 1/1 | 40 of 40 | 3.45 | 1.1 | no |
+| current_dac | own | hv_nmos | 1/0.6 | 12 of 12 | 3.60 | 107.9 | no |
+| current_dac | own | hv_pmos | 1/0.5 | 1 of 1 | 3.60 | 67.6 | no |
+| current_dac | own | hv_pmos | 1/1 | 63 of 65 | 3.60 | 4.6 | no |
+| current_dac | xshift | hv_nmos | 1/0.45 | 21 of 21 | 3.60 | 147.0 | yes |
+| current_dac | xshift | hv_nmos | 4/0.45 | 14 of 42 | 3.60 | 147.0 | yes |
+| current_dac | xshift | hv_pmos | 0.3/2 | 14 of 14 | 3.60 | 147.0 | no |
+| current_dac | xshift | hv_pmos | 2/0.4 | 14 of 14 | 3.60 | 147.0 | yes |
+| stim_core | own | hv_pmos | 0.3/2 | 1 of 1 | 3.60 | 99.7 | no |
+| stim_core | xamp | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 99.6 | yes |
+| stim_core | xamp | hv_pmos | 2/0.4 | 1 of 1 | 3.31 | 0.1 | yes |
+| stim_core | xamp.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xamp.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xamp.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| stim_core | xbridge | hv_nmos | 2/0.45 | 8 of 8 | 3.60 | 150.5 | yes |
+| stim_core | xbridge | hv_nmos | 4/0.45 | 8 of 8 | 3.60 | 9.5 | yes |
+| stim_core | xbridge | hv_nmos | 6/0.45 | 4 of 4 | 3.60 | 157.5 | yes |
+| stim_core | xbridge | hv_pmos | 6/0.4 | 4 of 4 | 3.60 | 125.0 | yes |
+| stim_core | xbridge | hv_pmos | 8/0.4 | 8 of 8 | 3.60 | 57.5 | yes |
+| stim_core | xbridge | hv_pmos | 10/0.4 | 12 of 12 | 3.60 | 55.0 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 1/0.45 | 21 of 21 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_nmos | 4/0.45 | 14 of 42 | 3.60 | 157.5 | yes |
+| stim_core | xbridge.xshift | hv_pmos | 0.3/2 | 14 of 14 | 3.60 | 157.5 | no |
+| stim_core | xbridge.xshift | hv_pmos | 2/0.4 | 14 of 14 | 3.60 | 157.5 | yes |
+| stim_core | xcompliance | hv_nmos | 0.3/0.6 | 1 of 2 | 3.60 | 160.0 | no |
+| stim_core | xcompliance | hv_pmos | 0.3/0.6 | 1 of 1 | 3.60 | 99.6 | no |
+| stim_core | xcompliance | hv_pmos | 1/0.6 | 1 of 1 | 3.60 | 62.7 | no |
+| stim_core | xcompliance.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xcompliance.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xcompliance.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xcompliance.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| stim_core | xmirror | hv_nmos | 1/0.45 | 7 of 7 | 3.60 | 99.6 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 1/0.45 | 3 of 3 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_nmos | 4/0.45 | 2 of 6 | 3.60 | 110.0 | yes |
+| stim_core | xmirror.xshift | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 110.0 | no |
+| stim_core | xmirror.xshift | hv_pmos | 2/0.4 | 2 of 2 | 3.60 | 110.0 | yes |
+| vddl_monitor | own | hv_nmos | 1/0.6 | 1 of 1 | 3.60 | 53.0 | no |
+| vddl_monitor | own | hv_nmos | 1.4/0.6 | 1 of 1 | 3.60 | 160.0 | no |
+| vddl_monitor | own | hv_nmos | 2.7/0.6 | 1 of 1 | 3.60 | 63.1 | no |
+| vddl_monitor | own | hv_pmos | 0.3/2 | 2 of 2 | 3.60 | 160.0 | no |
+| vddl_monitor | own | hv_pmos | 3/0.6 | 1 of 1 | 3.60 | 63.1 | no |
+| vddl_monitor | own | hv_pmos | 6/0.6 | 1 of 1 | 3.60 | 160.0 | no |
+
+Steady conduction (over 1 uA for over 10 us) with more than 1.5 V across a device under the rated length: 0 devices.
+
+Bare peaks, before the 50 ns hold: gate 4.58 V, drain-source 11.71 V.
+
+Nodes more than 0.7 V beyond a rail for more than 50 ns:
+
+| Node | Side | Peak (V) | Longest stretch (us) | Starts (us) | Run | Cause |
+|---|---|---|---|---|---|---|
+| 50 nodes (net_85_67_256_84_m3, net_72_17_235_84_m3 and others) | below vss | -1.55 to -1.52 | up to 59.41 | 37.50 to 37.52 | stress_pulse fast_hot | M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's gate line |
+| 20 nodes (vddl, xcore_xcompliance_xshift_inb and others) | above vdda | 1.32 to 1.32 | up to 16.41 | 6.30 to 6.30 | stress_powerup fast_hot vddl first | logic node at vddl while vdda is still down, vddl first |
+| 63 nodes (net_72_5_171_9, net_126_5_255_9 and others) | below vss | -1.00 to -0.99 | up to 0.09 | 4.79 to 4.80 | stress_pulse slow_cold_vdd_3.6 | node between a DAC unit's source device and its cascode, at 0 V in standby and pulled down through the source device's gate by the DAC gate line falling at the bias enable, until that device turns on |
