@@ -405,20 +405,30 @@ def is_short_and_stressed(row):
     return rated is not None and row["l_um"] < rated * 1e6 - 1e-6 and row["steady_us"] > STEADY_TIME * 1e6
 
 
-def write_rows(rows, path):
+def write_table(rows, path, fields):
     with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, FIELDS)
+        writer = csv.DictWriter(stream, fields)
         writer.writeheader()
         writer.writerows(rows)
 
 
-def read_rows(path):
+def read_table(path):
+    """Header and rows of a CSV file that a post wrote."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"{path}: not written")
     with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows or set(rows[0]) != set(FIELDS):
+        reader = csv.DictReader(stream)
+        return reader.fieldnames, list(reader)
+
+
+def write_rows(rows, path):
+    write_table(rows, path, FIELDS)
+
+
+def read_rows(path):
+    header, rows = read_table(path)
+    if not rows or set(header) != set(FIELDS):
         raise StressError(f"{path}: no device rows")
     try:
         for row in rows:
@@ -433,22 +443,14 @@ EXCURSION_FIELDS = ["node", "side", "peak_v", "beyond_v", "duration_us", "start_
 
 
 def write_excursions(rows, path):
-    with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, EXCURSION_FIELDS)
-        writer.writeheader()
-        writer.writerows(rows)
+    write_table(rows, path, EXCURSION_FIELDS)
 
 
 def read_excursions(path):
     """Rows of a nodes.csv; a file with no rows is a run with no node beyond a rail."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"{path}: not written")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != EXCURSION_FIELDS:
-            raise StressError(f"{path}: header {reader.fieldnames}")
-        rows = list(reader)
+    header, rows = read_table(path)
+    if header != EXCURSION_FIELDS:
+        raise StressError(f"{path}: header {header}")
     try:
         for row in rows:
             if row["floating"] not in ("yes", "no"):
