@@ -21,7 +21,8 @@ pytest:
 
 # Every configuration runs, so that one failure does not hide the verdicts of the others. They run
 # side by side, each printing its report when it ends, so the short cell runs fill the cores that
-# the channel's last benches leave idle.
+# the channel's last benches leave idle. MAKEFLAGS is cleared for signoff, because the flow's own
+# make inherited -j and -k from it and failed its floorplan stage.
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff: rtl layout
@@ -29,7 +30,7 @@ signoff: rtl layout
 
 .PHONY: $(SIGNOFF_RUNS)
 $(SIGNOFF_RUNS): signoff-%:
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS signoff run signoff/$*.toml
 
 # MAIN JOB
 pulse: rtl layout
