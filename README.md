@@ -34,49 +34,50 @@ Microstimulator for Low-Voltage Biomedical Applications" (Farahmand, Maghami and
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a clean clone at commit bce005f on
-2026-12-23 at 18:37 (the CI job, which runs `signoff run` on every configuration in `signoff/`),
-except the two rows of the model against transistors. In that run the model bench's asymmetric
-deck stopped at slow_hot with "timestep too small", and its two rows were not measured. The deck
-was mended in a885497, and those two rows are from the model bench run at the four corners on
-that commit (`signoff sim`). signoff/gorvane.toml ended SIGNOFF FAIL in that run on those two
-rows alone, and every other configuration ended as described below. Every channel bench simulates the whole channel from stim_channel's
-flat extraction (capacitance only); the table calls this "extracted channel". Each figure is the
-worst over the four corners, or over the 30 mismatch samples at tt where a sample count is given.
+Every figure below is from one run of `bash .ci/run` on a clean clone at commit d8ac119 on
+2026-12-24 from 01:30 (the CI job, which runs every configuration in `signoff/`). That run did
+not pass. signoff/gorvane.toml ended SIGNOFF FAIL because the sequencer's flow stopped in its
+floorplan stage: the flow's make inherited -j and -k from the make that ran the configurations
+side by side. The fix (MAKEFLAGS cleared for signoff) is in the next commit and has been run on
+the flow bench alone, not in a clean-clone run. Every other row was measured, every cell
+configuration ended SIGNOFF PASS, and the four planted faults were caught. Every channel bench
+simulates the whole channel from stim_channel's flat extraction (capacitance only); the table
+calls this "extracted channel". Each figure is the worst over the four corners, or over the 30
+mismatch samples at tt where a sample count is given.
 
 | Row | Bench | Netlist | Limit | Worst | Where | Range |
 |---|---|---|---|---|---|---|
-| Phase charge, tt | pulse | extracted channel | 12.222 to 12.978 nC | 12.657 nC | tt | 12.657 to 12.658 |
-| Phase charge, every corner | pulse | extracted channel | 12.222 to 12.978 nC | 12.667 nC | fast_hot | 12.649 to 12.667 |
+| Phase charge, tt | pulse | extracted channel | 12.222 to 12.978 nC | 12.593 nC | tt | 12.593 to 12.594 |
+| Phase charge, every corner | pulse | extracted channel | 12.222 to 12.978 nC | 12.586 nC | slow_hot | 12.586 to 12.601 |
 | Residual charge before shorting | pulse | extracted channel | at most 1% | 0.0094% | fast_hot | 0.0068 to 0.0094 |
-| Compliance | core | extracted channel | at most 0.40 V (stretch 0.30) | 0.257 V | slow_hot | 0.208 to 0.257 |
-| Rout, 0.6 to 1.5 V headroom | core | extracted channel | at least 10 MOhm (stretch 50) | 77.4 MOhm | slow_hot | 77.4 to 248.4 |
-| Full-scale current | transfer | extracted channel | 244.44 to 259.56 uA | 253.36 uA | fast_hot | 253.05 to 253.36 |
-| Full-scale current, 30 samples | transfer | extracted channel | 244.44 to 259.56 uA | 256.15 uA | tt, sample 20 | 247.90 to 256.15 |
-| Endpoint INL, 30 samples | transfer | extracted channel | at most 0.6 LSB | 0.225 LSB | tt, sample 12 | 0.019 to 0.225 |
-| Code-0 current, 30 samples | transfer | extracted channel | 0.5 to 1.5 uA | 0.755 uA | tt, sample 12 | 0.755 to 1.203 |
-| Overhead at full scale | supply | extracted channel | at most 80 uA | 54.8 uA | tt | |
-| Analog standby, vddl present and at 0 V | supply | extracted channel | at most 200 nA | 20.8 nA | fast_hot | 6.1 to 20.8 |
+| Compliance | core | extracted channel | at most 0.40 V (stretch 0.30) | 0.259 V | slow_hot | 0.211 to 0.259 |
+| Rout, 0.6 to 1.5 V headroom | core | extracted channel | at least 10 MOhm (stretch 50) | 67.4 MOhm | slow_hot | 67.4 to 217.0 |
+| Full-scale current | transfer | extracted channel | 244.44 to 259.56 uA | 251.74 uA | slow_hot | 251.74 to 251.98 |
+| Full-scale current, 30 samples | transfer | extracted channel | 244.44 to 259.56 uA, and 2% (246.96 to 257.04 uA) | 246.99 uA | tt, sample 15 | 246.99 to 254.79 |
+| Standard deviation of full scale, 30 samples | transfer | extracted channel | at most 1.9 uA | 1.95 uA (open) | tt | |
+| Endpoint INL, 30 samples | transfer | extracted channel | at most 0.6 LSB | 0.195 LSB | tt, sample 4 | 0.024 to 0.195 |
+| Code-0 current, 30 samples | transfer | extracted channel | 0.5 to 1.5 uA | 0.631 uA | tt, sample 30 | 0.631 to 1.333 |
+| Overhead at full scale | supply | extracted channel | at most 80 uA | 54.6 uA | tt | |
+| Analog standby, vddl present and at 0 V | supply | extracted channel | at most 200 nA | 59.4 nA | fast_hot | 15.5 to 59.4 |
 | Logic standby, reported | supply | extracted channel | none | 186 nA | fast_hot | 0.28 to 186 |
-| Phase margin, both loops, codes 1, 8, 32 and 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 67.1 deg | fast_hot | 67.1 to 89.0 |
-| Wake to 1%, bias up | wake | extracted leaves | at most 5 us | 2.69 us | slow_hot | 2.41 to 2.69 |
-| Bias start-up to 1% | wake | extracted leaves | at most 30 us | 8.00 us | slow_hot | 6.73 to 8.00 |
-| Charge through the load at power-up | powerup | extracted channel | at most 12.6 pC | 0.0070 pC | fast_hot | 0.0060 to 0.0070 |
+| Phase margin, both loops, codes 1, 8, 32 and 63, 0.6 and 1.5 V | stability | extracted leaves | at least 45 deg | 68.8 deg | fast_hot | 68.8 to 90.9 |
+| Wake to 1%, bias up | wake | extracted leaves | at most 5 us | 4.41 us | slow_hot | 4.08 to 4.41 |
+| Bias start-up to 1% | wake | extracted leaves | at most 30 us | 8.77 us | slow_hot | 7.43 to 8.77 |
+| Charge through the load at power-up | powerup | extracted channel | at most 12.6 pC | 0.0070 pC | fast_hot | 0.0057 to 0.0070 |
 | Level shifter flip margin, ss 0 C, 3.6 V and 1.08 V | shifter | schematic | at least 0.2 V | 0.344 V | slow_cold at 3.6 V | |
-| Model against transistors, codes 8, 32 and 63 | model | model, extracted channel | at most 0.5% of 12.6 nC | 0.015% | slow_hot, code 63 | 0.0018 to 0.015 |
-| Model full scale, 30 samples | model_mismatch | model, extracted blocks | 244.44 to 259.56 uA | 257.94 uA | tt, sample 3 | 247.95 to 257.94 |
-| Model INL, 30 samples | model_mismatch | model, extracted blocks | at most 0.6 LSB | 0.333 LSB | tt, sample 28 | 0.029 to 0.333 |
-| Failed checks of the sequencer testbench | logic | RTL | 0 | 0 | | 820,886 checks |
+| vddl monitor trip above the shifters' hold level | monitor_margin | extracted monitor, schematic shifter | at least 50 mV | 86.6 mV | slow_hot | 86.6 to 264.9 |
+| Model against transistors, codes 8, 32 and 63 | model | model, extracted channel | at most 0.5% of 12.6 nC | 0.0064% | slow_cold | 0.0027 to 0.0064 |
+| Model full scale, 30 samples | model_mismatch | model, extracted blocks | 244.44 to 259.56 uA | 255.53 uA | tt, sample 12 | 248.69 to 255.53 |
+| Model INL, 30 samples | model_mismatch | model, extracted blocks | at most 0.6 LSB | 0.154 LSB | tt, sample 5 | 0.025 to 0.154 |
+| Failed checks of the sequencer testbench | logic | RTL | 0 | 0 | | |
 | Unknown outputs after reset | logic | RTL | 0 | 0 | | |
-| Routing violations of the sequencer | flow | routed | 0 | 0 | | |
-| Worst slack, slow corner, 5% derate | flow | routed | at least 0 ns | 0.280 ns (hold) | slow | setup 792.6 |
-| Worst slack, fast corner, 5% derate | flow | routed | at least 0 ns | 0.118 ns (hold) | fast | setup 796.9 |
-| Residual of the asymmetric pulse | pulse_asym | extracted channel | at most 1% | 0.598% | slow_cold | 0.549 to 0.598 |
+| Routing violations and slack of the sequencer | flow | routed | 0, and at least 0 ns | not measured (flow failed) | | |
+| Residual of the asymmetric pulse | pulse_asym | extracted channel | at most 1% | 0.596% | slow_cold | 0.545 to 0.596 |
 | Compliance flag, specification's pulse and asymmetric pulse | pulse, pulse_asym | extracted channel | 0 | 0 | every corner | |
-| Compliance flag, cathodic phase into 10 nF | compliance_run | extracted channel | 1 | 1 | every corner | 22.4 to 24.8 nC delivered |
-| Headroom at which comp_hit rises, above the compliance | core | extracted channel | 0 to 0.15 V | 5.8 mV | fast_hot | 5.8 to 10.7 mV |
-| Settling after a code change between phases | wake | extracted leaves | at most 5 us | 0.54 us | slow_hot | 0.42 to 0.54 |
-| Model against transistors, asymmetric pulse's residual | model | model, extracted channel | at most 0.1% of 12.6 nC | 0.015% | fast_hot | 0.0066 to 0.015 |
+| Compliance flag, cathodic phase into 10 nF | compliance_run | extracted channel | 1 | 1 | every corner | |
+| Headroom at which comp_hit rises, above the compliance | core | extracted channel | 0 to 0.15 V | 6.8 mV | tt | 6.8 to 13.4 mV |
+| Settling after a code change between phases | wake | extracted leaves | at most 5 us | 0.69 us | fast_hot | 0.51 to 0.69 |
+| Model against transistors, asymmetric pulse's residual | model | model, extracted channel | at most 0.1% of 12.6 nC | 0.011% | fast_hot | 0.0011 to 0.011 |
 
 The rows of code 0, full scale over samples, bias start-up, power-up, the level shifter, the
 model over mismatch and the last six rows are the project's own: code 0 stays between 0.5 and
@@ -87,38 +88,39 @@ modes and the compliance flag have rows at every corner. The logic standby figur
 bench's fifteen sg13g2_buf_2 control buffers. The stability and wake benches wire the leaves
 themselves, so they simulate each leaf's extraction and load the wires between the leaves with
 capacitors taken from stim_core's and stim_channel's extractions (`benches/core_wires.sp`).
-Full scale over the 30 samples has a mean of 252.74 uA and a standard deviation of 2.12 uA, so
-the 3% window is about 3.4 standard deviations from the mean on the high side. The compliance
-monitor's devices changed every sample's mismatch draws, so these samples differ from earlier
-runs'. The flag's headroom above the compliance is small (5.8 mV at fast_hot), because the M4 gate
+Full scale over the 30 samples has a mean of 251.56 uA and a standard deviation of 1.95 uA
+(0.775%), against 1.62 uA in the resizing's own run before the redesigned vddl monitor moved every
+sample's mismatch draws. The 2% row holds with 0.03 uA to spare at sample 15, and the 0.75% target
+is open (`signoff/pending`). The flag's headroom above the compliance is small (6.8 mV at tt),
+because the M4 gate
 climbs most of its range within the last 50 mV of headroom.
 
 Each drawn cell also has a configuration of kind analog, which runs the kit's DRC deck, LVS and
 extraction, and one row on that cell alone with bench stand-ins for the blocks around it. Every one
 had zero DRC errors and an LVS match in the same run, and stim_channel's LEF abstract passed the
-lef check. All ended SIGNOFF PASS except vddl_monitor, whose trip row is open (SIGNOFF OPEN,
-listed in `signoff/pending` with three recorded attempts in `doc/design_notes.md`).
+lef check. All ended SIGNOFF PASS.
 
 | Cell | Area | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|---|---|
-| output_mirror | 8400 um2 | node A, 31.5 uA in | at least 0.12 V | 0.146 V | slow_cold | 0.146 to 0.168 |
+| output_mirror | 9408 um2 | node A, 31.5 uA in | at least 0.12 V | 0.148 V | slow_cold | 0.148 to 0.171 |
 | boost_amp | 8125 um2 | supply current | at most 16 uA | 12.96 uA | fast_hot | 12.93 to 12.96 |
 | h_bridge | 7243 um2 | top plus bottom switch at 252 uA | at most 76 mV | 57.6 mV | slow_hot | 37.2 to 57.6 |
-| stim_core | 35805 um2 | compliance | at most 0.40 V (stretch 0.30) | 0.257 V | slow_hot | 0.208 to 0.257 |
-| stim_core | | Rout, 0.6 to 1.5 V | at least 10 MOhm (stretch 50) | 77.5 MOhm | slow_hot | 77.5 to 248.5 |
-| stim_core | | wake to 1% | at most 5 us | 1.76 us | slow_hot | 1.57 to 1.76 |
+| stim_core | 37809 um2 | compliance | at most 0.40 V (stretch 0.30) | 0.260 V | slow_hot | 0.211 to 0.260 |
+| stim_core | | Rout, 0.6 to 1.5 V | at least 10 MOhm (stretch 50) | 66.5 MOhm | slow_hot | 66.5 to 214.6 |
+| stim_core | | wake to 1% | at most 5 us | 1.71 us | slow_cold | 1.44 to 1.71 |
 | compliance_monitor | 1819 um2 | supply current enabled | at most 1 uA | 0.40 uA | fast_hot | 0.10 to 0.40 |
 | compliance_monitor | | comp_hit delay | at most 1000 ns | 347 ns | slow_cold | 143 to 347 |
 | current_dac | 17337 um2 | mid-scale step error, 30 samples | at most 0.5 LSB | 0.107 LSB | tt, sample 8 | 0.002 to 0.107 |
-| bias_splitter | 4420 um2 | DAC copy current | 0.985 to 1.015 uA | 1.0007 uA | fast_hot | 1.0000 to 1.0007 |
-| vddl_monitor | 7976 um2 | trip point of ok | 0.70 to 0.98 V | 0.347 V (open) | fast_hot | 0.347 to 0.553 |
-| stim_channel | 103810 um2 | compliance | at most 0.40 V | 0.257 V | slow_hot | 0.208 to 0.257 |
-| stim_channel | | Rout, 0.6 to 1.5 V | at least 10 MOhm | 77.4 MOhm | slow_hot | 77.4 to 248.4 |
-| stim_channel | | phase charge, tt | 12.222 to 12.978 nC | 12.657 nC | tt | |
+| bias_splitter | 8021 um2 | DAC copy current | 0.985 to 1.015 uA | 0.9950 uA | slow_cold | 0.9950 to 0.9954 |
+| vddl_monitor | 7976 um2 | trip point of ok | 0.70 to 0.98 V | 0.740 V | slow_hot | 0.740 to 0.821 |
+| vddl_monitor | | return of ok, 2 ms ramp | at most 0.98 V | 0.891 V | slow_cold | 0.816 to 0.891 |
+| stim_channel | 109935 um2 | compliance | at most 0.40 V | 0.259 V | slow_hot | 0.211 to 0.259 |
+| stim_channel | | Rout, 0.6 to 1.5 V | at least 10 MOhm | 67.4 MOhm | slow_hot | 67.4 to 217.0 |
+| stim_channel | | phase charge, tt | 12.222 to 12.978 nC | 12.593 nC | tt | |
 
-Six planted faults are caught in that run: the boost amplifier's inputs swapped in stim_core
+Six planted faults are caught in that run (the four of signoff/gorvane.toml among them): the boost amplifier's inputs swapped in stim_core
 (schematic and layout script together) fail pulse_typical, the A and B sense wires swapped in the
-layout script fail stim_core's LVS, the bias splitter's DAC copy drawn 18 um long instead of 20 um
+layout script fail stim_core's LVS, the bias splitter's DAC copy drawn 36 um long instead of 40.2 um
 fails pulse_typical (the model reads the raised DAC unit from the same splitter and still agrees,
 so the agreement row cannot catch it), a DAC unit wired to the wrong group fails current_dac's
 LVS, and a gap one cycle short and a charge check that compares the wrong widths in the
@@ -247,36 +249,17 @@ of the ranges.
 
 ## Run times
 
-The CI run above took 64 minutes on 8 cores from its start to its end, against 21 minutes for the
-run before the pulse modes (1,253 s). Most of that is the machine: the core bench of the earlier
-commit 292954d took 152 s at tt on this machine on the same day, beside the new core bench's
-175 s, against 58 s in that earlier CI run, so every bench ran about 2.6 times slower than it
-did then. The time of each bench in the channel's sign-off, from the same run (from each run
-folder's first and last file), one thread a run except the flow's two, with eight runs at a
-time:
-
-| Bench | Runs | Longest | Total |
-|---|---|---|---|
-| pulse | 4 | 409 s | 1,599 s |
-| pulse_asym | 4 | 453 s | 1,761 s |
-| compliance_run | 4 | 289 s | 1,080 s |
-| transfer | 34 (4 corners, 30 samples) | 385 s | 10,643 s |
-| core | 4 | 181 s | 655 s |
-| supply | 4 | 132 s | 503 s |
-| stability | 4 | 357 s | 1,282 s |
-| wake | 4 | 220 s | 833 s |
-| powerup | 4 | 287 s | 1,130 s |
-| model | 4 | 437 s | 1,573 s |
-| model_mismatch | 30 samples | 65 s | 1,641 s |
-| logic | 1 | 69 s | 69 s |
-| flow | 1 | 497 s | 497 s |
-
-The channel's spec check took 2,940 s and its four planted faults 266 s. The pulse modes added
-pulse_asym, compliance_run, the model's asymmetric run and the wake bench's code steps, about
-4,000 CPU-seconds at this run's speed, or about 1,500 at the earlier run's. The sequencer with its
-refusal checks is about three times the cells of the earlier one, and its flow about 3.6 times
-the time. Scaled by the 2.6 of the core bench, the whole CI would take about 25 minutes at the
-earlier run's speed, but this is an estimate, and the run as made did not meet the 30-minute aim.
+The CI run above (d8ac119) took 74 minutes on 8 cores, from 01:30 to 02:44, against the
+30-minute aim, which was not met. It is not a clean measure: for about 50 of those minutes the
+recorded runs of the vddl monitor's power-up, the slow loss of vddl and the stress runs took two to
+three more cores beside it, and the flow, which takes about 500 s, failed after a few seconds.
+The earlier run at bce005f took 64 minutes, and the core bench of an earlier commit ran about 2.4
+times slower on this machine than in its own CI run, so most of the time is the machine's speed.
+Two changes in this commit shorten the run: the configurations now run side by side, so the cell
+runs fill the cores that the channel's last benches leave idle, and the pulse, pulse_asym,
+compliance_run, supply, powerup and stability decks and the model's phase decks use KLU, which
+took about a tenth off each (design notes, solver options). The spec check of signoff/gorvane.toml
+took 4,108 s and its four planted faults 288 s in that run.
 
 The whole channel drawn did not slow the channel benches: its extraction adds 4.3 pF of wiring
 to a channel whose devices already carry far more.
