@@ -290,8 +290,11 @@ shows it.
      - a budget for each share, worked from the kit's mismatch figures and measured block by
        block; the splitter's diode and DAC copy at 8/40 um in common centroid, M1 and M2 at
        10/6 um
-     - row full_scale_2pct_samples and the shares rows of the model_mismatch bench (30 samples,
-       tt); the budget table in the design notes
+     - rows full_scale_2pct_samples and full_scale_sigma and the shares rows of the
+       model_mismatch bench (30 samples, tt); the budget table in the design notes. At ef39d34
+       the transfer bench gave 1.62 uA (0.64%); the clean-clone run at d8ac119, whose new
+       monitor moved every draw, gave 1.95 uA (0.775%) with the 2% row met by 0.03 uA, so the
+       standard deviation row is open
    * - G3
      - In the stress power-up the inner nodes of the vddl monitor's pull chain fell to -8.1 V,
        10.8 V across a device rated 5.3 V

@@ -174,6 +174,15 @@ other rows, full scale at the corners among them, are from the channel before th
 whose nominal full scale at tt was 253.19 uA. The same run gives 251.88 uA at tt without
 mismatch.
 
+The clean-clone run at d8ac119, with the redesigned vddl monitor as well, drew every sample
+anew and gave full scale a mean of 251.56 uA and a standard deviation of 1.95 uA (0.775%) over
+the 30 samples, with the worst sample (15) at 246.99 uA, 0.03 uA inside the 2% row. The
+standard deviation is above the 0.75% (1.9 uA) that puts the 3% window four standard deviations
+out, and that row stands open. The budget in the design notes predicts 0.72% from the kit's
+figures, so the margin found at ef39d34 came partly from its draws. The same run gave 251.74 to
+251.98 uA at the four corners without mismatch, INL at most 0.195 LSB and code 0 from 0.631 to
+1.333 uA over the samples.
+
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
 on the power-up charge and on the level shifter margin are the project's own, and the others are
 the specification's. The INL, DNL and code-0 rows at the corners and the LSB row are figures that

@@ -1800,3 +1800,20 @@ Nodes more than 0.7 V beyond a rail for more than 50 ns:
 | 50 nodes (net_85_67_256_84_m3, net_72_17_235_84_m3 and others) | below vss | -1.55 to -1.52 | up to 59.41 | 37.50 to 37.52 | stress_pulse fast_hot | M3 pieces of the current_dac array that reach no device, each coupled mostly to the DAC's gate line |
 | 20 nodes (vddl, xcore_xcompliance_xshift_inb and others) | above vdda | 1.32 to 1.32 | up to 16.41 | 6.30 to 6.30 | stress_powerup fast_hot vddl first | logic node at vddl while vdda is still down, vddl first |
 | 63 nodes (net_72_5_171_9, net_126_5_255_9 and others) | below vss | -1.00 to -0.99 | up to 0.09 | 4.79 to 4.80 | stress_pulse slow_cold_vdd_3.6 | node between a DAC unit's source device and its cascode, at 0 V in standby and pulled down through the source device's gate by the DAC gate line falling at the bias enable, until that device turns on |
+
+## Clean-clone runs of the margins
+
+- The first run (at 42115ff) stopped mismatch sample 6 of the transfer bench at the bias wake
+  (solver options, above). We stopped it once the rest had been seen to run and started a second
+  run on d8ac119.
+- The second run passed every row but the flow's and the standard deviation of full scale. The
+  flow stopped in its floorplan stage with "No rule to make target 2_1_floorplan.sdc", because
+  the configurations now run side by side under one make, and the flow's own make inherited -j and
+  -k through MAKEFLAGS. The flow bench run alone under `make -j 10 -k -O` failed in the same way
+  with MAKEFLAGS passed on and routed with it cleared, so the Makefile now clears MAKEFLAGS for
+  signoff. A clean-clone run with that fix has not been made.
+- Over the 30 samples full scale spread by 1.95 uA (0.775%), against 1.62 uA (0.64%) in the
+  resizing's own run. The new monitor moved every draw, and 30 samples spread this much from
+  draw to draw about the budget's 0.72%. The amplifier's offset (0.41% in this run) and the
+  DAC's reference pair against its units (0.42%) are the next shares to cut.
+
