@@ -38,8 +38,9 @@ Every figure below is from one run of `bash .ci/run` on a clean clone at commit 
 2026-12-24 from 01:30 (the CI job, which runs every configuration in `signoff/`). That run did
 not pass. signoff/gorvane.toml ended SIGNOFF FAIL because the sequencer's flow stopped in its
 floorplan stage: the flow's make inherited -j and -k from the make that ran the configurations
-side by side. The fix (MAKEFLAGS cleared for signoff) is in the next commit and has been run on
-the flow bench alone, not in a clean-clone run. Every other row was measured, every cell
+side by side. The fix (MAKEFLAGS cleared for signoff) is in a later commit. Run on the flow bench
+alone under the same make, it routed with 0 violations and hold slack of 0.280 ns (slow) and
+0.118 ns (fast), but it has not been through a clean-clone run. Every other row was measured, every cell
 configuration ended SIGNOFF PASS, and the four planted faults were caught. Every channel bench
 simulates the whole channel from stim_channel's flat extraction (capacitance only); the table
 calls this "extracted channel". Each figure is the worst over the four corners, or over the 30

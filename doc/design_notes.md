@@ -1810,8 +1810,9 @@ Nodes more than 0.7 V beyond a rail for more than 50 ns:
   flow stopped in its floorplan stage with "No rule to make target 2_1_floorplan.sdc", because
   the configurations now run side by side under one make, and the flow's own make inherited -j and
   -k through MAKEFLAGS. The flow bench run alone under `make -j 10 -k -O` failed in the same way
-  with MAKEFLAGS passed on and routed with it cleared, so the Makefile now clears MAKEFLAGS for
-  signoff. A clean-clone run with that fix has not been made.
+  with MAKEFLAGS passed on and routed with it cleared (0 violations, hold slack 0.280 ns slow and
+  0.118 ns fast, `signoff sim` of the flow bench at d8ac119), so the Makefile now clears MAKEFLAGS
+  for signoff. A clean-clone run with that fix has not been made.
 - Over the 30 samples full scale spread by 1.95 uA (0.775%), against 1.62 uA (0.64%) in the
   resizing's own run. The new monitor moved every draw, and 30 samples spread this much from
   draw to draw about the budget's 0.72%. The amplifier's offset (0.41% in this run) and the
