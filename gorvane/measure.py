@@ -21,6 +21,12 @@ def _checked(*arrays):
     return arrays
 
 
+def stretches(mask):
+    """First and last index of every run of samples over which mask holds."""
+    edges = np.diff(np.concatenate(([0], np.asarray(mask).astype(int), [0])))
+    return np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+
+
 # LINEARITY
 def endpoint_linearity(currents):
     """INL and DNL in LSB against the line through the first and last code."""

@@ -26,11 +26,16 @@ def resolve(name, available):
     return None
 
 
-def load(path, names):
-    """Return the named traces of a raw file as float arrays, time (or the sweep) first."""
+def existing(path):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise RawError(f"{path}: no raw file")
+    return path
+
+
+def load(path, names):
+    """Return the named traces of a raw file as float arrays, time (or the sweep) first."""
+    path = existing(path)
     try:
         # every trace in one pass: left to read each trace on demand, spicelib reads the whole
         # file again for each one, which took 65 MB and 60 ms a trace from the stress runs
@@ -58,9 +63,7 @@ def load(path, names):
 
 def names(path):
     """Names of the traces in a raw file, read from its header alone."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise RawError(f"{path}: no raw file")
+    path = existing(path)
     try:
         found = list(RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False).get_trace_names())
     except Exception as error:

@@ -351,3 +351,10 @@ def test_trace_of_another_net_is_not_taken():
     available = {name: name for name in ["v(xchannel.xdac_on1)", "v(xchannel_xdac_on0x)"]}
     assert raw.resolve("v(xchannel.xdac.on0)", available) is None
     assert raw.resolve("v(xchannel.xdac.gate)", {}) is None
+
+
+def test_stretches_find_runs_at_both_ends_and_inside():
+    starts, stops = measure.stretches(np.array([True, True, False, False, True, False, True, True, True]))
+    assert list(starts) == [0, 4, 6] and list(stops) == [1, 4, 8]
+    starts, stops = measure.stretches(np.zeros(4, dtype=bool))
+    assert len(starts) == 0 and len(stops) == 0

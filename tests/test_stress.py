@@ -60,7 +60,7 @@ def test_flat_device_with_no_place_fails():
 
 
 def test_nodes_of_every_element_but_kit_inner_nodes():
-    found = stress.nodes(FLAT)
+    found = stress.nodes(FLAT, stress.devices(FLAT))
     assert "xchannel.net_112_67_172_84_m3" in found and "xchannel.a" in found and "bias_en" in found
     assert "xchannel.xcore_m4g" in found and "xchannel.x317.1" not in found
     assert "0" not in found and "net1" not in found

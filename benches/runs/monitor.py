@@ -64,11 +64,11 @@ def run_figures(folder):
     for file_name, order in ORDERS.items():
         path = folder / file_name
         names = raw.names(path)
-        wanted = [name for instance in lows for name in inner_nodes(names, instance)]
-        wanted += [PROBE_NODE, PROBE_DRAIN, PROBE_SOURCE, PROBE_CHANNEL]
-        traces = raw.load(path, wanted)
+        inner = {instance: inner_nodes(names, instance) for instance in lows}
+        wanted = [name for found in inner.values() for name in found]
+        traces = raw.load(path, wanted + [PROBE_NODE, PROBE_DRAIN, PROBE_SOURCE, PROBE_CHANNEL])
         for instance in lows:
-            level, node, moment = lowest(traces, inner_nodes(names, instance))
+            level, node, moment = lowest(traces, inner[instance])
             lows[instance].append(level)
             figures[f"{labels[instance]}_{order}_v"] = [level]
             if instance == "xmonitor":

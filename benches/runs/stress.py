@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.runs import variants
-from gorvane import post, raw
+from gorvane import measure, post, raw
 
 ROOT = Path(__file__).resolve().parents[2]
 POWERUP_BENCH = ROOT / "benches" / "powerup.sp"
@@ -182,19 +182,19 @@ FLOATING = re.compile(r"^\s*\d+\s*:\s*r\.\S+\.rfloat\d+\s+(\S+)", re.M)
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*[rcn]\.(\S+)\s+(\S+)\s+(\S+)")
 
 
-def nodes(listing, top="xchannel"):
+def nodes(listing, found, top="xchannel"):
     """Every node of the resistors, capacitors and MOS devices under the top instance, the
-    ground left out."""
-    found = set()
+    ground left out; found holds the listing's MOS devices, as devices() gives them."""
+    named = set()
     for line in listing.splitlines():
         match = ELEMENT.match(line)
         if match and match[1].startswith(f"{top}."):
             # a numbered node is inside a kit device's own subcircuit (the MIM's plate behind its
             # series resistance), which ngspice does not save by name
-            found.update(node for node in match.group(2, 3) if node != "0" and not node.split(".")[-1].isdigit())
-    for device in devices(listing, top):
-        found.update(node for node in (device.drain, device.gate, device.source, device.bulk) if node != "0")
-    return sorted(found)
+            named.update(node for node in match.group(2, 3) if node != "0" and not node.split(".")[-1].isdigit())
+    for device in found:
+        named.update(node for node in (device.drain, device.gate, device.source, device.bulk) if node != "0")
+    return sorted(named)
 
 
 def voltage(node):
@@ -247,7 +247,7 @@ def stress_control(deck, save_lines, name):
 
 def stress_decks(listing):
     found = devices(listing)
-    lines = saves(found, nodes(listing))
+    lines = saves(found, nodes(listing, found))
     pulse = variants.PULSE_BENCH.read_text()
     loss = variants.deck("vddl_loss", variants.RUNS["vddl_loss"], pulse)
     decks = {
@@ -268,8 +268,7 @@ def longest(time, mask):
     """Longest stretch of time over which mask holds."""
     if not np.any(mask):
         return 0.0
-    edges = np.diff(np.concatenate(([0], mask.astype(int), [0])))
-    starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+    starts, stops = measure.stretches(mask)
     return float(np.max(time[stops] - time[starts]))
 
 
@@ -326,8 +325,7 @@ def excursions(time, traces, names, hold=RAIL_TIME, margin=RAIL_MARGIN):
                                      ("below vss", level < -margin, -level)):
             if not np.any(beyond):
                 continue
-            edges = np.diff(np.concatenate(([0], beyond.astype(int), [0])))
-            starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+            starts, stops = measure.stretches(beyond)
             lengths = time[stops] - time[starts]
             longest_stretch = int(np.argmax(lengths))
             if lengths[longest_stretch] <= hold:
@@ -365,7 +363,7 @@ def run_figures(folder):
     raws = sorted(folder.glob("stress*.raw"))
     if not raws:
         raise StressError(f"{folder}: no stress raw file")
-    voltages = sorted({voltage(node) for node in nodes(text)} - {"0"})
+    voltages = sorted({voltage(node) for node in nodes(text, found)} - {"0"})
     names = voltages + [f"i({current(device)})" for device in found]
     rows = {}
     beyond = []
@@ -583,7 +581,7 @@ def excursion_table(runs):
                      f"up to {max(row['duration_us'] for row in rows):.2f} | {min(starts):.2f} to {max(starts):.2f} | "
                      f"{run} | {cause} |")
     if len(lines) == 2:
-        return "No node passes a rail by more than 0.7 V for more than 50 ns."
+        return f"No node passes a rail by more than {RAIL_MARGIN} V for more than {RAIL_TIME * 1e9:.0f} ns."
     return "\n".join(lines)
 
 

@@ -272,9 +272,7 @@ def phases(time, current, share=STOPPED_SHARE):
     scale in one direction."""
     found = []
     for sign in (1, -1):
-        above = sign * current > share * FULL_SCALE_CURRENT
-        edges = np.diff(np.concatenate(([0], above.astype(int), [0])))
-        starts, stops = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+        starts, stops = measure.stretches(sign * current > share * FULL_SCALE_CURRENT)
         found += [(float(time[start]), float(time[stop]), sign) for start, stop in zip(starts, stops)]
     return sorted(found)
 
