@@ -9,8 +9,9 @@ Vddl vddl 0 {vddl}
 .include $ROOT/benches/bench_reference.sp
 
 * CONTROL BUFFERS
-* the channel benches' buffers in their order, so that a mismatch sample draws the same values for
-* the blocks here as in the channel runs (agauss draws in netlist order)
+* the channel benches' control buffers, which drive the controls here as there. A seed draws other
+* values here than in the channel runs, which take the channel from its flat extraction, whose
+* devices come in another order.
 $BUFFERS
 Vbias bias_en_src 0 {vddl}
 * the controls of the blocks left out, held low
