@@ -1803,6 +1803,10 @@ Nodes more than 0.7 V beyond a rail for more than 50 ns:
 
 ## Clean-clone runs of the margins
 
+- Before those runs, the supply bench stalled at tt at the phase edge ("timestep too small" on
+  iref) with the resized splitter and the new monitor together, at the xmu=0.1 that the monitor's
+  own runs had needed. xmu=0.2 and 0.05 both ran the four corners with the same standby and
+  overhead figures, and the bench now uses 0.2.
 - The first run (at 42115ff) stopped mismatch sample 6 of the transfer bench at the bias wake
   (solver options, above). We stopped it once the rest had been seen to run and started a second
   run on d8ac119.
