@@ -128,7 +128,8 @@ The figures below were simulated at four corners.
 
 ## Electrical characteristics
 
-Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on the drawn channel, except the rows marked ef39d34 (see below). Minimum and maximum are
+Every figure in this table is from the clean-clone CI run at bce005f of 2026-12-23 at 18:37, on
+the drawn channel, except the rows marked ef39d34 or d8ac119 (see below). Minimum and maximum are
 taken over the four corners and typical is the tt corner, unless the run is 30 fixed-seed
 mismatch samples at tt, where minimum and maximum span the samples and typical is tt without
 mismatch.
@@ -151,15 +152,14 @@ mismatch.
 | DNL | magnitude, worst step | 0.0046 | 0.0050 | 0.0056 | LSB | | transfer | extracted channel | 4 corners |
 | DNL | as above, ef39d34 | 0.015 | 0.0082 | 0.118 | LSB | | transfer | extracted channel | 30 samples |
 | Compliance | code 63, headroom at a 1% drop from the current at 1.0 V | 0.208 | 0.208 | 0.257 | V | at most 0.40 (stretch 0.30) | core | extracted channel | 4 corners |
-| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 77.4 | 187.7 | 248.4 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners |
+| Output resistance | code 63, least over 0.6 to 1.5 V headroom | 67.4 | | 217.0 | MOhm | at least 10 (stretch 50) | core | extracted channel | 4 corners, d8ac119 |
 | Phase charge | code 63, 50/10/50 us, each phase | 12.649 | 12.657 | 12.667 | nC | 12.222 to 12.978 | pulse | extracted channel | 4 corners |
 | Residual charge before shorting | as above, share of 12.6 nC | 0.0068 | 0.0071 | 0.0094 | % | at most 1 | pulse | extracted channel | 4 corners |
 | Overhead current | code 63, vdda current less the load current |  | 54.77 |  | uA | at most 80 (tt) | supply | extracted channel | 4 corners |
-| Analog standby current | STANDBY, vddl present | 7.7 | 10.8 | 20.8 | nA | at most 200 | supply | extracted channel | 4 corners |
-| Analog standby current | STANDBY, vddl at 0 V | 6.1 | 6.7 | 11.0 | nA | at most 200 | supply | extracted channel | 4 corners |
+| Analog standby current | STANDBY, vddl present or at 0 V | 15.5 | | 59.4 | nA | at most 200 | supply | extracted channel | 4 corners, d8ac119 |
 | Logic standby current | STANDBY, with the bench's 15 control buffers | 0.28 | 3.1 | 186 | nA | reported | supply | extracted channel | 4 corners |
 | Phase margin | least over the boost and input loops, codes 1, 8, 32 and 63, headroom 0.6 and 1.5 V | 67.1 | 67.8 | | deg | at least 45 | stability | extracted leaves, rest schematic | 4 corners |
-| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 2.41 | 2.51 | 2.69 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners |
+| Wake to 1% | bias up, DAC and mirror enabled on the bypass path | 4.08 | | 4.41 | us | at most 5 | wake | extracted leaves, rest schematic | 4 corners, d8ac119 |
 | Bias start-up to 1% | bias_en to the DAC gate line settled | 6.73 | 6.96 | 8.00 | us | at most 30 | wake | extracted leaves, rest schematic | 4 corners |
 | Charge through the load at power-up | either supply first, controls held in reset | 0.0060 | 0.0068 | 0.0070 | pC | at most 12.6 | powerup | extracted channel | 4 corners |
 | Level shifter input margin | below vddl, ss at 0 C, vdda 3.6 V, vddl 1.08 V | 0.344 | | | V | at least 0.2 | shifter | schematic | slow_cold at 3.6 V |
@@ -169,19 +169,22 @@ that commit, on the extracted channel, after the splitter's diode and DAC copy a
 triode units were resized for the full-scale spread. Over its 30 samples full scale has a mean
 of 251.46 uA and a standard deviation of 1.62 uA (0.64%), and the worst sample (18, at 248.34
 uA) is 3.66 uA from 252 uA. The specification's 3% window lies 4.3 standard deviations below
-the mean and 5.0 above it. The
-other rows, full scale at the corners among them, are from the channel before the resizing,
-whose nominal full scale at tt was 253.19 uA. The same run gives 251.88 uA at tt without
-mismatch.
+the mean and 5.0 above it. The rows that name no commit, full scale at the corners among them,
+are from the channel before the resizing, whose nominal full scale at tt was 253.19 uA. The same
+run gives 251.88 uA at tt without mismatch.
 
-The clean-clone run at d8ac119, with the redesigned vddl monitor as well, drew every sample
-anew and gave full scale a mean of 251.56 uA and a standard deviation of 1.95 uA (0.775%) over
-the 30 samples, with the worst sample (15) at 246.99 uA, 0.03 uA inside the 2% row. The
-standard deviation is above the 0.75% (1.9 uA) that puts the 3% window four standard deviations
-out, and that row stands open. The budget in the design notes predicts 0.72% from the kit's
-figures, so the margin found at ef39d34 came partly from its draws. The same run gave 251.74 to
-251.98 uA at the four corners without mismatch, INL at most 0.195 LSB and code 0 from 0.631 to
-1.333 uA over the samples.
+The rows marked d8ac119 are from the clean-clone CI run at that commit (2026-12-24 from 01:30),
+whose circuits and layout are those of the channel as it stands. Only their range over the four
+corners was recorded from that run, over both vddl states for the standby current, so they have
+no typical figure.
+
+The same run, with the redesigned vddl monitor in, drew every sample anew and gave full scale a
+mean of 251.56 uA and a standard deviation of 1.95 uA (0.775%) over the 30 samples, with the worst
+sample (15) at 246.99 uA, 0.03 uA inside the 2% row. The standard deviation is above the 0.75% (1.9
+uA) that puts the 3% window four standard deviations out, and that row stands open. The budget in
+the design notes predicts 0.72% from the kit's figures, so the margin found at ef39d34 came partly
+from its draws. The same run gave 251.74 to 251.98 uA at the four corners without mismatch, INL at
+most 0.195 LSB and code 0 from 0.631 to 1.333 uA over the samples.
 
 The limits on the code-0 current, on the full-scale current over samples, on the bias start-up,
 on the power-up charge and on the level shifter margin are the project's own, and the others are
@@ -192,8 +195,7 @@ tt. The phase margins of all 64 cases lie between 67.0 and 89.0 deg.
 
 Each drawn cell also has a row of its own, run in the cell's configuration on its extraction
 with bench stand-ins for the blocks around it, in the same CI run. The vddl_monitor rows are from
-the cell's own run after the monitor's redesign (`signoff run signoff/vddl_monitor.toml`), and the
-standby rows above predate that redesign. See Loss of the logic supply for the new figures.
+the cell's own run after the monitor's redesign (`signoff run signoff/vddl_monitor.toml`).
 
 | Cell | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
@@ -684,15 +686,14 @@ falls fast, and with vddl gone the copied current holds ok low until vddl return
 | Rise of ok | from the start of a 1 us return of vddl | 2.3 | 2.9 | 4.5 | us | | monitor |
 | Monitor current | vddl present | 19.1 | 32.6 | 46.5 | nA | | monitor |
 | Monitor current | vddl at 0 V | 9.7 | 16.5 | 23.4 | nA | | monitor |
-| Analog standby current | STANDBY, vddl present | 24.5 | 38.6 | 59.4 | nA | at most 200 | supply |
-| Analog standby current | STANDBY, vddl at 0 V | 15.5 | 22.9 | 34.0 | nA | at most 200 | supply |
 
-The monitor figures are from the monitor's own extraction at the four corners. The margin comes
-from the monitor's extraction beside a schematic level shifter, and the standby rows from the
-whole channel's extraction. At the cold crossings with vdda at 3.6 V (`make monitor-margin`) the
-trip is 0.914 V (ss) and 0.927 V (sf), 185 and 241 mV above the shifter's hold level. The margin
-is least at the slow corners with vdda at 3.0 V, because the copied current, and with it the trip,
-rises with vdda while the shifters' hold level does not.
+The monitor figures are from the monitor's own extraction at the four corners, and the margin
+from the monitor's extraction beside a schematic level shifter. The channel's analog standby
+current, the monitor's included, is in Electrical characteristics. At the cold crossings with
+vdda at 3.6 V (`make monitor-margin`) the trip is 0.914 V (ss) and 0.927 V (sf), 185 and 241 mV
+above the shifter's hold level. The margin is least at the slow corners with vdda at 3.0 V,
+because the copied current, and with it the trip, rises with vdda while the shifters' hold level
+does not.
 
 In the recorded run of `make vddl-loss` (code 63, 50/10/50 us, slow_cold, extracted channel),
 vddl fell to 0 V in 1 us, 25 us into the cathodic phase, with the sequencer's reset falling with
