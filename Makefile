@@ -14,7 +14,7 @@ $(BUILD)/rtl/stim_sequencer: rtl/stim_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -50,6 +50,13 @@ layout:
 	for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/gds/$$cell.gds || exit 1; done
 	test -s $(BUILD)/lef/stim_channel.lef
 	python3 -m gorvane.resistor_marks $(BUILD)/gds/current_dac.gds $(BUILD)/gds/stim_channel.gds
+
+# LAYOUT RULES
+# LU.b, M1.e and Mn.e measured as the kit's layout rules write them, since the kit's deck, which
+# signoff runs, implements both more loosely (gorvane/rule_check.py)
+.PHONY: rules
+rules: layout
+	python3 -m gorvane.rule_check $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 # PYTHON_EXE is the Python that has the klayout module.
 .PHONY: layout-plot

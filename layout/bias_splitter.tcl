@@ -181,6 +181,13 @@ proc draw_bias_splitter {} {
 
     # TIES AND RAILS
     ring ptap $vss_x 1.0 $vss_right 102.5
+    # Two ties cross the column in the gaps on either side of the D and C group, where the
+    # rows' gate bars leave about 1.3 um clear, so that no part of a 40 um sink lies over 20 um
+    # from a tie (LU.b). They sit symmetrically about the column's centre, as the rows do.
+    foreach r {4 14} {
+        set y [expr {$row_0 + $pitch * ($r + 0.5)}]
+        ptap $vss_x [expr {$y - 0.1}] $vss_right [expr {$y + 0.1}]
+    }
     ring ntap $vss_x 105.5 25.0 116.0
     rect m3 0.0 0.0 $right 2.0
     rect m3 0.0 [expr {$cell_top - 1.2}] $right $cell_top

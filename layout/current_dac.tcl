@@ -35,9 +35,11 @@ proc dac_groups {} {
     return $groups
 }
 
-# Gate line from x0 to x2, lifted between x1 and x2 clear of the drain stack of a group unit
+# Gate line from x0 to x2, lifted between x1 and x2 clear of the drain stack of a group unit.
+# The lift of 0.42 um leaves 0.24 um (M3.e) both to the vdda stub under the lifted part and to
+# the tap track of the row above.
 proc gate_jog {x0 x1 x2 y} {
-    set y_high [expr {$y + 0.45}]
+    set y_high [expr {$y + 0.42}]
     hwire m3 $y $x0 $x1
     vwire m3 $x1 $y $y_high
     hwire m3 $y_high $x1 $x2
@@ -187,9 +189,10 @@ proc draw_current_dac {} {
             hwire m3 $y_gate [expr {$x_array + 6 * $pitch_x - 5.5}] [expr {$right + 0.5}]
         }
 
-        # group tracks shielded on M3 above and below and on M2 underneath
+        # group tracks shielded on M3 above and below and on M2 underneath; the shield is 0.7 um
+        # wide, which leaves 0.24 um (M3.e) to the track below and to the cascode gate line above
         if {$banded} {
-            hwire m3 $y_shield [expr {$x_array - 5.6}] [expr {$right + 0.3}] 0.76
+            hwire m3 $y_shield [expr {$x_array - 5.6}] [expr {$right + 0.3}] 0.7
             rect m2 [expr {$x_array - 5.6}] [expr {$y_tap - 0.2}] [expr {$right + 0.3}] [expr {$y - 1.13}]
         }
 

@@ -368,6 +368,12 @@ proc draw_output_mirror {} {
     ring ntap 0.9 51.5 71.8 65.8
     ring ptap 0.8 1.0 70.0 33.0
     ring ptap [expr {$edge - 3.0}] 1.0 [expr {$star_x + 2.3}] 64.6
+    # The ring alone leaves the middle column of the triode array over 20 um from a tie (LU.b):
+    # two ties cross the array in the row gaps on either side of the M1 row, symmetric about M1.
+    foreach r {1 2} {
+        set y [expr {$row_0 + 12.5 * $r + 6.25}]
+        ptap [expr {$edge - 3.0}] [expr {$y - 0.1}] [expr {$star_x + 2.3}] [expr {$y + 0.1}]
+    }
     rect m3 0.0 0.0 $right 2.0
     rect m3 0.0 65.2 $right $cell_top
     foreach x [list 4.0 20.0 36.0 52.0 $edge [expr {$edge + 8.0}] [expr {$edge + 16.0}] [expr {$edge + 24.0}] \

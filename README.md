@@ -169,16 +169,16 @@ with a plot of the electrode current and voltage in `doc/pulse_tt.png`:
 make pulse
 ```
 
-The tests (measurement tests, then the layout and every configuration in `signoff/`, the
-configurations side by side, each printing its report when it ends):
+The tests (measurement tests, then the layout and its rule check, then every configuration in
+`signoff/`, the configurations side by side, each printing its report when it ends):
 
 ```
 make test
 ```
 
 Other targets: `make layout` draws every cell into `build/gds` and the channel's abstract into
-`build/lef`, `make layout-plot` renders `doc/stim_core_layout.png` and
-`doc/stim_channel_layout.png`, `make datasheet-plots` renders `doc/transfer_tt.png` and
+`build/lef`, `make rules` measures LU.b, M1.e and Mn.e on those cells (below), `make layout-plot`
+renders `doc/stim_core_layout.png` and `doc/stim_channel_layout.png`, `make datasheet-plots` renders `doc/transfer_tt.png` and
 `doc/headroom_tt_slow_hot.png`, `make long-train` runs the model's long train and renders
 `doc/long_train_tt.png`, `make model-spread` prints the model's spread over the mismatch samples
 beside the transfer bench's from a sign-off run, and `make recorded` runs the long recorded runs
@@ -191,6 +191,12 @@ The project needs `signoff`, the sign-off command of this machine, which judges 
 `signoff/gorvane.limits.toml` over the corners, and the drawn cells' DRC, LVS and extraction.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
+
+signoff's DRC runs the kit's KLayout deck, which reads two layout rules more loosely than the
+kit's layout rules write them: the latch-up tie distance (LU.b) and the space beside wide metal
+lines (M1.e, Mn.e). It passes layouts that break them. `make rules` (`gorvane/rule_check.py`,
+run by `make test`) measures those two rules as written on every drawn cell and fails on any
+finding, which it names CELL:drc:CELL/RULE. `doc/layout_notes.md` (Checks) says what it measures.
 
 It also needs ngspice 45 with d_cosim and Icarus Verilog 13 (the pulse bench runs the sequencer
 RTL inside ngspice, and the logic bench runs its testbench in Icarus), Magic with the kit's device

@@ -1822,3 +1822,18 @@ Nodes more than 0.7 V beyond a rail for more than 50 ns:
   draw to draw about the budget's 0.72%. The amplifier's offset (0.41% in this run) and the
   DAC's reference pair against its units (0.42%) are the next shares to cut.
 
+
+## Latch-up ties and wide-line spaces
+
+- The bias splitter's 40 um sinks and the middle column of the output mirror's triode array lay
+  more than 20 um from any substrate tie, against LU.b: the tie rings around them were the only
+  ties. Two tie bars now cross the splitter's column in the row gaps beside the D and C group, and
+  two cross the triode array in the row gaps beside the M1 row, each pair symmetric about the
+  centre.
+- In the DAC array each row's vdda shield (0.76 um) lay 0.21 um from its group tracks and from
+  the cascode gate pieces, which are 0.4 um wide, and each lifted gate line 0.23 um from the tap
+  track of the row above; M3.e asks 0.24 um beside a line wider than 0.39 um. The shield is now
+  0.7 um wide on the same centre, and the gate line is lifted by 0.42 um instead of 0.45 um.
+- The kit's deck, which signoff runs, passes layouts that break both rules, so `make rules`
+  measures LU.b, M1.e and Mn.e as the layout rules write them (layout notes, Checks). It finds
+  nothing on the drawn cells.

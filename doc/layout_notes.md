@@ -34,7 +34,9 @@ out, so the wiring between the leaves can be followed.
 - Every port is labelled on metal in the cell's top. output_mirror labels `a` twice, on the
   force pad and on the sense pad of node A.
 - Substrate and well ties are rings of 0.2 um contact bars. Narrower bars leave the thick
-  oxide around them under its 0.86 um minimum width.
+  oxide around them under its 0.86 um minimum width. Where a ring leaves some N+ diffusion
+  more than 20 um from a tie (LU.b) or some PMOS more than 20 um from a well tie (LU.a), a tie
+  bar crosses the block.
 
 ## Output mirror
 
@@ -47,6 +49,9 @@ dummies, all with vertical gates and the drain on the left. Every dummy has its 
   the star point, and the only way out to vss is a separate M4 strap from there to the rail.
   The dummies share the source lines but carry no current. The ties and every other vss user
   join the rail, never the trunk.
+- A substrate tie ring surrounds the array, and two tie bars on M1 cross it in the row gaps on
+  either side of the M1 row, symmetric about M1. The ring alone left the middle column over
+  20 um from a tie (LU.b). The bars join the ring only.
 - The drain lines meet a 3 um M4 trunk on the left. M4 sits on the middle drain line, so its
   252 uA enters at the middle row and splits to the outer rows through the trunk.
 - Node B is sensed by one via in the middle of the middle drain line, over M1, where no
@@ -93,6 +98,10 @@ short M3 link. LVS merges the pieces of each device.
   centres full scale on 252 uA.
 - A 20 um dummy sink with its gate, drain and source on vss closes each end of the column. The
   dummies drop out of LVS.
+- The column lies in one substrate tie ring. Two more tie bars cross the column in the gaps
+  between the M A M A halves and the end dummies of the D and C group, where the gate bars
+  leave about 1.3 um clear, so that no part of a 40 um sink lies more than 20 um from a tie
+  (LU.b). They sit symmetrically about the column's centre.
 - Every sink source runs left on its own M3 stub to a vss trunk on M4. The gates are taken
   from the bottom contact bars and run right, under the cascodes, to the gate trunk. The four
   tail nodes, the three outputs and the cascode line have M4 trunks of their own on the right.
@@ -215,13 +224,15 @@ whole block:
   two dummy columns, and one M4 spine in the first active column joins the rows and meets an M3
   bus over the array, with the gate-off switch and the top of rhigh. The spine lies left of every
   group track, so no group drain crosses the gate line's wiring.
-- Over the cascode of each group unit the gate line is lifted by 0.45 um, and a vdda stub on M3,
-  tied up to the tap of the row above, lies between it and the drain's via stack.
+- Over the cascode of each group unit the gate line is lifted by 0.42 um, and a vdda stub on M3,
+  tied up to the tap of the row above, lies between it and the drain's via stack. The lift
+  leaves 0.24 um to both the stub and the row above's tap track, the space that M3.e asks
+  beside a line wider than 0.39 um.
 - Each unit's cascode gate has its own short M3 piece, taken up to an M5 spine over its column.
   The seven spines meet the ib bus under the array, with the bottom of rhigh and the ib pin.
   No cascode line runs along the row, so the drains drop past none.
 - Under each row a band holds one M3 track for each group that the row feeds. The tracks lie
-  between a vdda shield under the units and the vdda track over the N tap, over an M2 vdda plate
+  between a 0.7 um vdda shield under the units and the vdda track over the N tap, over an M2 vdda plate
   and under M4 vdda covers that are open only where the drains drop through. Each unit's drain
   drops on M4 to its track, and each source to the vdda track.
 - The reference drains rise on M4 to the gate line of their own row.
@@ -380,6 +391,18 @@ LVS match.
 - The amplifier's row is its supply current, because the budget gives it 16 uA and sets no
   figure for its gain.
 - Mismatch was not simulated in any of these rows.
+
+The kit's KLayout deck, which these configurations run, reads two rules more loosely than the
+kit's layout rules write them. For LU.b (section 7.2) it flags an N+ diffusion only where no part
+of it comes within 20 um of a substrate tie, and for M1.e and Mn.e (sections 5.16 and 5.17) it
+found no pair on layouts where a line wider than 0.39 um ran 0.21 um from another over more than
+1 um. `make rules`, part of `make test`, measures both rules as written on every drawn cell
+(`gorvane/rule_check.py`): any portion of N+ diffusion outside NWell more than 20 um from a tie,
+and any space under 0.22 um (Metal1) or 0.24 um (Metal2 to Metal5) over a run of more than 1 um
+with one side on a part wider than 0.3 um or 0.39 um. It prints each finding under the
+name CELL:drc:CELL/RULE and fails on any. `tests/test_rule_check.py` tries it on small drawn
+cases and on a copy of the layout built with `tests/faults/mirror_ties_left_out.patch`, which
+leaves out the output mirror's two tie bars.
 
 ## Traps
 
