@@ -48,7 +48,9 @@ Cload double_layer elec_r 100n
 * 1.9 uA on the ammeter for good, and with xmu=0.3 it stopped at fast_hot; xmu=0.2 gets through.
 * With the compliance monitor's wire on the M4 gate, tt stopped again on iref, at the wake edge
 * with 20 ns steps and at the first code step with 10 ns; 10 ns steps with xmu=0.1 get through.
-.options method=trap xmu=0.1
+* With ties added to the splitter and mirror layouts and the DAC's shield narrowed, slow_cold
+* stopped on iref at the wake edge; xmu=0.05 and 0.2, and 5 ns steps at xmu=0.1, got through.
+.options method=trap xmu=0.05
 
 .control
 save i(vsink) v(wake) v(anodic) v(bias_en) v(vdda) v(xdac.gate)

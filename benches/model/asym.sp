@@ -45,6 +45,10 @@ Vcode5 code5_src 0 PWL(0 0 {wake} 0 {wake + edge} {on} {change} {on} {change + e
 Vload elec_w load_w 0
 Rload load_w double_layer 5k
 Cload double_layer elec_r 100n
+* Gear integration, the header's, stopped slow_cold at the second phase's edge with "timestep
+* too small" on the bias_en buffer, and so did 40 ns edges and 20 ns steps; damped trapezoidal
+* integration gets through.
+.options method=trap xmu=0.2
 .ic v(elec_w)=0 v(load_w)=0 v(double_layer)=0 v(elec_r)=0
 
 .control

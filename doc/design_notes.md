@@ -1837,3 +1837,14 @@ Nodes more than 0.7 V beyond a rail for more than 50 ns:
 - The kit's deck, which signoff runs, passes layouts that break both rules, so `make rules`
   measures LU.b, M1.e and Mn.e as the layout rules write them (layout notes, Checks). It finds
   nothing on the drawn cells.
+
+## Wake bench and model's asymmetric run stalled at slow_cold
+
+With the ties and the narrower DAC shield in the extractions, the first clean-clone run stopped
+two runs at slow_cold with "timestep too small": the wake bench on iref at the wake edge (40 us,
+trapezoidal at xmu=0.1), and the model's asymmetric deck on the bias_en buffer at the second
+phase's edge (36 us, the header's gear integration). Run alone in ngspice on that run's netlists,
+the wake deck got through with xmu=0.05, with xmu=0.2 and with 5 ns steps at xmu=0.1, and the
+asymmetric deck with trapezoidal integration at xmu=0.2 but not with 40 ns source edges (it
+stopped at 31 us) nor with 20 ns steps (6 us). The wake bench now uses xmu=0.05 and the
+asymmetric deck trapezoidal integration at xmu=0.2.
