@@ -66,10 +66,11 @@ class Cell:
 def tie_reach(cell):
     """LU.b: the parts of N+Activ in PWell farther than 20 um from every pSD-PWell tie."""
     activ = cell.region(ACTIV)
+    p_plus = cell.region(PSD)
     pwell = db.Region(cell.top.bbox().enlarged(cell.um(50), cell.um(50)))
     pwell -= cell.region(NWELL) + cell.region(PWELL_BLOCK)
-    ties = activ & cell.region(PSD) & pwell
-    n_plus = (activ - (cell.region(PSD) + cell.region(NSD_BLOCK))) & pwell
+    ties = activ & p_plus & pwell
+    n_plus = (activ - (p_plus + cell.region(NSD_BLOCK))) & pwell
     far = n_plus - ties.minkowski_sum(disc(cell.um(TIE_REACH_UM)))
     return [cell.place(polygon.bbox()) for polygon in far.each()]
 
